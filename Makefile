@@ -1,0 +1,46 @@
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+RUNS := $(filter-out $(LOCKED),$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all rtl demo test pytest signoff pending loops timing clean
+
+all: rtl
+
+# SEQUENCER
+rtl: build/seq.vvp
+
+build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s seq_cosim -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+# DEMONSTRATION AT TYPICAL
+demo: rtl
+	signoff sim signoff/culflash.toml ramp --corner tt
+	$(PYTHON) -m culflash.plot build/signoff/culflash.sim.ramp/spec/ramp/tt/ramp.txt doc/ramp_codes.png
+
+# TESTS AND SIGN-OFF
+test: pytest signoff pending
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(RUNS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# RECORDED RUNS
+loops: rtl
+	signoff sim signoff/culflash.toml loops
+
+timing: rtl
+	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md
+
+clean:
+	rm -rf build

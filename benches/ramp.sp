@@ -1,0 +1,82 @@
+culflash ramp, whole converter from enable
+.include ../cells/seq.spice
+.include ../cells/channel.spice
+.include ../cells/culflash.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vtop reft 0 0.9
+vbot refb 0 0.7
+rtop reft vreft 10
+rbot refb vrefb 10
+
+* CLOCK AND CONTROL
+vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
+ren ensrc en 50
+vgrant grant 0 0
+vrate rate 0 0
+
+* INPUT
+* Held at -200 mV through calibration, then 2 mV a sample from 360 ns, 400 mV in 800 ns.
+vdiff diff 0 pwl(0 -0.2 360n -0.2 1160n 0.2 1200n 0.2)
+einp srcp 0 vol='0.8 + v(diff)/2'
+einm srcm 0 vol='0.8 - v(diff)/2'
+rinp srcp vinp 100
+rinm srcm vinm 100
+
+* CONVERTER AND LOADS
+xdut vinp vinm vreft vrefb clk en grant rate d0 d1 d2 d3 d4 d5 d6 ready vdd 0 culflash
+xload0 d0 l0 vdd 0 load_inverter
+xload1 d1 l1 vdd 0 load_inverter
+xload2 d2 l2 vdd 0 load_inverter
+xload3 d3 l3 vdd 0 load_inverter
+xload4 d4 l4 vdd 0 load_inverter
+xload5 d5 l5 vdd 0 load_inverter
+xload6 d6 l6 vdd 0 load_inverter
+xloadr ready lr vdd 0 load_inverter
+
+.subckt load_inverter in out vdd vss
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
+cwire in vss 10f
+.ends
+
+.save v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready) i(vsup)
+.save v(xdut.xch0.vaux) v(xdut.xch1.vaux) v(xdut.xch2.vaux) v(xdut.xch3.vaux) v(xdut.xch4.vaux) v(xdut.xch5.vaux) v(xdut.xch6.vaux)
+
+.control
+tran 20p 1170n 0 100p
+meas tran idd avg i(vsup) from=360n to=1160n
+let idd_ma = -idd*1000
+echo "idd_ma = $&idd_ma"
+
+* VAUX OVER THE RAMP, ONE FIGURE A CHANNEL
+meas tran vaux0 pp v(xdut.xch0.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux0
+echo "vaux_change_mv = $&vaux_change_mv"
+meas tran vaux1 pp v(xdut.xch1.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux1
+echo "vaux_change_mv = $&vaux_change_mv"
+meas tran vaux2 pp v(xdut.xch2.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux2
+echo "vaux_change_mv = $&vaux_change_mv"
+meas tran vaux3 pp v(xdut.xch3.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux3
+echo "vaux_change_mv = $&vaux_change_mv"
+meas tran vaux4 pp v(xdut.xch4.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux4
+echo "vaux_change_mv = $&vaux_change_mv"
+meas tran vaux5 pp v(xdut.xch5.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux5
+echo "vaux_change_mv = $&vaux_change_mv"
+meas tran vaux6 pp v(xdut.xch6.vaux) from=360n to=1160n
+let vaux_change_mv = 1000*vaux6
+echo "vaux_change_mv = $&vaux_change_mv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)
+.endc
+.end

@@ -1,0 +1,33 @@
+.subckt channel vinp vinm vrefp vrefm ck ibias tap tapb sig sigb loop loopb sense senseb follow followb d vdd vss
+* LOCAL BIAS
+xdn ibias ibias vss vss sg13_lv_nmos w=4u l=4u          ; 10 uA from the bias block, tail mirror unit
+* The replicas are large because their mismatch with the tails must stay well inside the trim range.
+xmp vbp ibias vss vss sg13_lv_nmos w=4u l=4u
+xdp vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=2u            ; load replica, 10 uA
+* vcm_ref and vaux follow the supply, which keeps the headroom of the loads and of the
+* A1 output in proportion from 1.08 to 1.32 V.
+xr1 vdd vcm vss rhigh w=0.5u l=16u                      ; vcm_ref at 0.60 vdd
+xr2 vcm vaux vss rhigh w=0.5u l=2u                      ; vaux at 0.55 vdd
+xr3 vaux vss vss rhigh w=0.5u l=22u                     ; 130 kOhm in all, 9 uA
+
+* INPUT GATES
+* Signal and tap gates are break-before-make from ctrlbuf. Under 2 kOhm from 0.65 to 0.95 V at ss_cold.
+xgsp vinp inp sig sigb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
+xgsm vinm inm sig sigb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
+xgtp vrefp inp tap tapb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
+xgtm vrefm inm tap tapb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
+
+* PREAMPLIFIER AND LOOPS
+xpre inp inm vrefp vrefm op om cos vaux ccm ibias vbp vdd vss preamp
+xa1 op om vaux a1out sense senseb follow followb ibias vdd vss ota_a1
+xa2 op vcm ibias a2out sense senseb follow followb ibias vdd vss ota_a2
+xhold a1out a2out cos ccm loop loopb vdd vss hold
+
+* LATCH
+xlatch op om ck d vdd vss latch
+
+* WIRES
+xwinp inp vss cparasitic c=5f
+xwinm inm vss cparasitic c=5f
+xwbias ibias vss cparasitic c=5f
+.ends

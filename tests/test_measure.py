@@ -1,0 +1,378 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(CASES))
+
+import records  # noqa: E402
+from culflash import measure, post  # noqa: E402
+from culflash.measure import MeasureError  # noqa: E402
+
+VDD = records.VDD
+IDEAL = 50.0 * (np.arange(7) - 3)
+
+
+def thermometer(code):
+    return np.arange(7) < code
+
+
+# READ_TABLE
+
+def test_read_table_names_and_values():
+    table = measure.read_table(CASES / "table_good.txt", ("clk", "d0", "ibias"))
+    assert list(table) == ["time", "clk", "d0", "ibias"]
+    assert table["time"][2] == pytest.approx(2e-9)
+    assert table["clk"][1] == pytest.approx(1.2)
+    assert table["ibias"][2] == pytest.approx(-3.5e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_table.txt", "no such file"),
+    ("table_empty.txt", "empty"),
+    ("table_header_only.txt", "no data"),
+    ("table_garbled.txt", "not a number"),
+    ("table_short_row.txt", "fields"),
+])
+def test_read_table_bad_input_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.read_table(CASES / name)
+
+
+def test_read_table_missing_column_fails():
+    with pytest.raises(MeasureError, match="missing column ready"):
+        measure.read_table(CASES / "table_good.txt", ("clk", "ready"))
+
+
+# EDGES AND INTERPOLATION
+
+def test_rising_edges_interpolate_and_ignore_falls():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 1.0, 0.0, 0.0, 0.4, 1.2])
+    assert measure.rising_edges(t, v, 0.6) == pytest.approx([0.6, 4.25])
+    assert measure.falling_edges(t, v, 0.6) == pytest.approx([1.4])
+
+
+def test_value_at_interpolates_and_rejects_outside():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, -2.0])
+    assert measure.value_at(t, v, [0.25, 2.0]) == pytest.approx([0.5, 0.0])
+    with pytest.raises(MeasureError):
+        measure.value_at(t, v, [3.5])
+
+
+# SAMPLES
+
+def test_samples_pair_input_with_the_next_edge():
+    vin = np.array([-30.0, -10.0, 10.0, 30.0])
+    table = records.converter_record(vin, IDEAL)
+    vin_mv, bits = measure.samples(table, VDD)
+    assert vin_mv == pytest.approx(vin)
+    assert bits[:, 3].tolist() == [False, False, True, True]
+
+
+def test_samples_read_ready_at_the_next_edge():
+    vin = 10.0 * np.arange(6)
+    table = records.converter_record(vin, IDEAL, ready=[0, 0, 1, 1, 0, 1])
+    vin_mv, _ = measure.samples(table, VDD)
+    assert vin_mv == pytest.approx([20.0, 30.0, 50.0])
+
+
+def test_samples_without_clock_edge_fail():
+    table = records.converter_record(np.zeros(4), IDEAL)
+    table["clk"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="clock"):
+        measure.samples(table, VDD)
+
+
+def test_samples_without_ready_fail():
+    table = records.converter_record(np.zeros(4), IDEAL, ready=np.zeros(4))
+    with pytest.raises(MeasureError, match="ready"):
+        measure.samples(table, VDD)
+
+
+# TRANSITIONS
+
+def ramp(offsets, step=2.0, ready=None, codes=None):
+    vin = -201.0 + step * np.arange(int(402 / step) + 1)
+    return records.converter_record(vin, IDEAL + np.asarray(offsets), ready=ready, codes=codes)
+
+
+def test_transition_levels_known_answer():
+    offsets = [4, -6, 0, 2, -8, 12, -2]
+    vin_mv, bits = measure.samples(ramp(offsets), VDD)
+    error, levels = measure.transition_error_lsb(vin_mv, bits)
+    assert levels == pytest.approx(IDEAL + offsets, abs=1e-9)
+    assert error == pytest.approx(12 / 50)
+
+
+def test_transition_error_worst_in_both_orders():
+    low_worst = [-14, 2, 0, 0, 0, 4, 6]
+    for offsets in (low_worst, low_worst[::-1]):
+        vin_mv, bits = measure.samples(ramp(offsets), VDD)
+        assert measure.transition_error_lsb(vin_mv, bits)[0] == pytest.approx(14 / 50)
+
+
+def test_transition_error_latency_matters():
+    # pairing d with the input at its own edge would move every level up by one 2 mV step
+    table = ramp([0] * 7)
+    edges = measure.clock_edges(table, VDD)
+    t = table["time"]
+    vin_same_edge = 1e3 * (measure.value_at(t, table["vinp"], edges) - measure.value_at(t, table["vinm"], edges))
+    bits_same_edge = np.column_stack([measure.value_at(t, table[f"d{k}"], edges) > VDD / 2 for k in range(7)])
+    wrong = measure.transition_levels(vin_same_edge, bits_same_edge)
+    right = measure.transition_levels(*measure.samples(table, VDD))
+    assert right == pytest.approx(IDEAL)
+    assert wrong == pytest.approx(IDEAL + 2.0)
+
+
+def test_transition_excludes_samples_with_ready_low():
+    # a refresh window from 111 to 129 mV with every bit low; counted, it would move d0 to d5
+    count = 202
+    window = range(156, 166)
+    ready = np.ones(count, dtype=bool)
+    ready[list(window)] = False
+    codes = {n: np.zeros(7, dtype=bool) for n in window}
+    vin_mv, bits = measure.samples(ramp([0] * 7, ready=ready, codes=codes), VDD)
+    error, levels = measure.transition_error_lsb(vin_mv, bits)
+    assert levels == pytest.approx(IDEAL)
+    assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_transition_with_toggling_bit_takes_the_midway_rule():
+    # first high at 4 mV comes before the last low at 6 mV, so the level is 5 mV
+    vin_mv = np.array([0.0, 2.0, 4.0, 6.0, 8.0, 10.0])
+    bit = np.array([False, False, True, False, True, True])
+    assert measure.transition_level(vin_mv, bit) == pytest.approx(5.0)
+
+
+def test_transition_not_crossed_fails():
+    vin_mv = np.linspace(-100, 100, 41)
+    bits = vin_mv[:, None] > IDEAL[None, :]
+    with pytest.raises(MeasureError, match="d0 not crossed"):
+        measure.transition_error_lsb(vin_mv, bits)
+
+
+def test_trip_known_answer_and_sign():
+    vin_mv = 150.0 - 8.0 + 0.5 * np.arange(33)
+    assert measure.trip_mv(vin_mv, vin_mv > 151.6, 150.0) == pytest.approx(1.75)
+    assert measure.trip_mv(vin_mv, vin_mv > 147.1, 150.0) == pytest.approx(-2.75)
+    with pytest.raises(MeasureError):
+        measure.trip_mv(vin_mv, vin_mv > 170.0, 150.0)
+
+
+def test_samples_read_a_named_window():
+    vin = 150.0 - 8.0 + 0.5 * np.arange(33)
+    window = np.zeros(33)
+    window[10:] = 1
+    table = records.converter_record(vin, [151.6] * 7, ready=window)
+    table["window_p150"] = table.pop("ready")
+    vin_mv, bits = measure.samples(table, VDD, bits=("d6",), valid="window_p150")
+    assert vin_mv == pytest.approx(vin[10:])
+    assert measure.trip_mv(vin_mv, bits[:, 0], 150.0) == pytest.approx(1.75)
+    with pytest.raises(KeyError):
+        measure.samples(table, VDD, bits=("d6",))
+
+
+def test_window_that_misses_the_trip_fails():
+    vin = 150.0 - 8.0 + 0.5 * np.arange(33)
+    window = np.zeros(33)
+    window[:16] = 1
+    table = records.converter_record(vin, [151.6] * 7, ready=window)
+    vin_mv, bits = measure.samples(table, VDD, bits=("d6",))
+    with pytest.raises(MeasureError):
+        measure.trip_mv(vin_mv, bits[:, 0], 150.0)
+
+
+def test_shift_known_answer_and_worst_in_both_orders():
+    assert measure.shift_mv([1.0, -2.0], [1.5, -2.0]) == pytest.approx(0.5)
+    assert measure.shift_mv([1.0, -2.0], [1.0, -5.0]) == pytest.approx(3.0)
+    assert measure.shift_mv([-2.0, 1.0], [-5.0, 1.0]) == pytest.approx(3.0)
+    assert measure.shift_mv([0.0, 0.0], [-0.8, 0.3]) == pytest.approx(0.8)
+
+
+def test_shift_unpaired_fails():
+    with pytest.raises(MeasureError):
+        measure.shift_mv([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        measure.shift_mv([], [])
+
+
+# CODES
+
+def test_code_error_ideal_is_zero_and_distance_known():
+    vin_mv = np.array([-180.0, -120.0, -20.0, 20.0, 120.0, 180.0])
+    ideal_bits = vin_mv[:, None] > IDEAL[None, :]
+    assert measure.code_error_lsb(vin_mv, ideal_bits) == pytest.approx(0.0)
+
+    # 20 mV read as code 2, whose interval ends at -50 mV: 70 mV away
+    bits = ideal_bits.copy()
+    bits[3] = thermometer(2)
+    assert measure.code_error_lsb(vin_mv, bits) == pytest.approx(70 / 50)
+
+
+def test_code_error_ends_of_range_are_open():
+    vin_mv = np.array([-400.0, 400.0])
+    bits = np.array([thermometer(0), thermometer(7)])
+    assert measure.code_error_lsb(vin_mv, bits) == pytest.approx(0.0)
+    bits = np.array([thermometer(7), thermometer(0)])
+    assert measure.code_error_lsb(vin_mv, bits) == pytest.approx(550 / 50)
+
+
+def test_code_error_worst_in_both_orders():
+    # 30 mV as code 5 is 0.4 LSB out, 10 mV as code 3 is 0.2 LSB out
+    vin_mv = np.array([30.0, 10.0])
+    bits = np.array([thermometer(5), thermometer(3)])
+    assert measure.code_error_lsb(vin_mv, bits) == pytest.approx(0.4)
+    assert measure.code_error_lsb(vin_mv[::-1], bits[::-1]) == pytest.approx(0.4)
+
+
+def test_code_error_non_thermometer_counts_one_lsb():
+    vin_mv = np.array([20.0, 20.0])
+    bits = np.array([thermometer(4), thermometer(4)])
+    bits[1, 1] = False   # four bits high but not a thermometer code
+    assert measure.code_error_lsb(vin_mv, bits) == pytest.approx(1.0)
+
+
+def test_code_error_refresh_window_excluded():
+    vin = 190.0 * np.sin(2 * np.pi * np.arange(64) / 64 + 0.1)
+    ready = np.ones(64, dtype=bool)
+    ready[20:30] = False
+    codes = {n: thermometer(7) ^ (np.arange(7) == 2) for n in range(20, 30)}
+    vin_mv, bits = measure.samples(records.converter_record(vin, IDEAL, ready=ready, codes=codes), VDD)
+    assert len(vin_mv) == 54
+    assert measure.code_error_lsb(vin_mv, bits) == pytest.approx(0.0)
+
+
+# READY AND SETTLING
+
+def test_ready_ns_known_answer():
+    assert measure.ready_ns(records.ready_case(), VDD) == pytest.approx(344.0)
+
+
+def test_ready_ns_without_ready_rise_fails():
+    table = records.ready_case()
+    table["ready"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="ready"):
+        measure.ready_ns(table, VDD)
+
+
+def test_settle_mv_worst_in_both_orders():
+    cos = (0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+    ccm = (0, -0.05, -0.1, -0.15, -0.2, -0.25, -0.3)
+    assert measure.settle_mv(records.ready_case(cos, ccm), VDD) == pytest.approx(0.6)
+    assert measure.settle_mv(records.ready_case(cos[::-1], ccm[::-1]), VDD) == pytest.approx(0.6)
+    assert measure.settle_mv(records.ready_case(ccm, [0.9] + [0] * 6), VDD) == pytest.approx(0.9)
+    assert measure.settle_mv(records.ready_case(ccm, [0] * 6 + [-0.9]), VDD) == pytest.approx(0.9)
+
+
+def test_settle_mv_without_cal_loop_fall_fails():
+    table = records.ready_case()
+    table["cal_loop"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError, match="cal_loop"):
+        measure.settle_mv(table, VDD)
+
+
+# START-UP
+
+def test_start_ns_takes_the_last_entry():
+    case = records.startup_case()
+    assert measure.start_ns(case["time"], case["en"], case["ibias"], VDD) == pytest.approx(36.6667, abs=1e-3)
+
+
+def test_start_ns_undershoot_known_answer():
+    t = np.array([0, 9.95, 10.05, 30, 50, 400]) * 1e-9
+    en = np.array([0, 0, VDD, VDD, VDD, VDD])
+    current = np.array([0, 0, 0, 0, 10, 10]) * 1e-6
+    # enters the band at 9 uA, 18 ns after 30 ns
+    assert measure.start_ns(t, en, current, VDD) == pytest.approx(38.0)
+
+
+def test_start_ns_of_a_reference_that_never_started_fails():
+    t = np.array([0, 9.95, 10.05, 200, 400]) * 1e-9
+    en = np.array([0, 0, VDD, VDD, VDD])
+    leakage = np.array([2e-11, 2e-11, 2e-11, 5e-11, 1e-10])
+    with pytest.raises(MeasureError, match="before en rose"):
+        measure.start_ns(t, en, leakage, VDD)
+
+
+def test_start_ns_without_en_fails():
+    case = records.startup_case()
+    with pytest.raises(MeasureError, match="en"):
+        measure.start_ns(case["time"], np.zeros_like(case["en"]), case["ibias"], VDD)
+
+
+# POST
+
+def run_post(monkeypatch, capsys, bench, folder=CASES / "post"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    status = post.main([bench])
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}, err
+
+
+def test_post_ramp(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "ramp")
+    assert status == 0
+    assert figures["transition_error_lsb"] == pytest.approx(0.6)
+    assert [figures[f"transition_{k}_mv"] for k in range(7)] == pytest.approx([-140, -120, -50, 10, 40, 130, 140])
+    assert figures["asymmetry_150_mv"] == pytest.approx(0.0)
+
+
+def test_asymmetry_sign_and_scale():
+    assert measure.asymmetry_mv(151.0, -148.0) == pytest.approx(3.0)
+    assert measure.asymmetry_mv(148.0, -151.0) == pytest.approx(-3.0)
+    assert measure.asymmetry_mv(150.0, -150.0) == pytest.approx(0.0)
+
+
+def test_post_sine_ready_startup(monkeypatch, capsys):
+    assert run_post(monkeypatch, capsys, "sine")[1] == {"code_error_lsb": 0.0}
+    assert run_post(monkeypatch, capsys, "ready")[1] == pytest.approx({"ready_ns": 344.0, "settle_mv": 0.6})
+    assert run_post(monkeypatch, capsys, "startup")[1]["start_ns"] == pytest.approx(36.6667, abs=1e-3)
+
+
+def test_post_missing_file_prints_no_figure(monkeypatch, capsys, tmp_path):
+    status, figures, err = run_post(monkeypatch, capsys, "ramp", folder=tmp_path)
+    assert status != 0
+    assert figures == {}
+    assert "no such file" in err
+
+
+def test_post_without_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["ramp"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_probed_channel_is_current():
+    from culflash import probe_channel
+    assert probe_channel.TARGET.read_text() == probe_channel.probed(probe_channel.SOURCE.read_text())
+
+
+def test_probed_channel_rejects_a_channel_without_hold_nodes():
+    text = probe_channel_source().replace(" cos vaux ccm ", " c_os vaux c_cm ")
+    from culflash import probe_channel
+    with pytest.raises(ValueError):
+        probe_channel.probed(text)
+
+
+def probe_channel_source():
+    return (ROOT / "cells" / "channel.spice").read_text()
+
+
+def test_committed_records_match_their_generator():
+    expected = {
+        "ramp.txt": records.format_table(records.ramp_case()),
+        "ready.txt": records.format_table(records.ready_case()),
+        "sine.txt": records.format_table(records.sine_case()),
+        "startup.txt": records.format_table(records.startup_case(), currents=("ibias",)),
+    }
+    for name, text in expected.items():
+        assert (CASES / "post" / name).read_text() == text
