@@ -3,7 +3,9 @@ LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all rtl demo test pytest signoff pending loops timing clean
+DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
+
+.PHONY: all rtl demo test pytest signoff pending loops blocks timing clean
 
 all: rtl
 
@@ -38,6 +40,11 @@ pending:
 # RECORDED RUNS
 loops: rtl
 	signoff sim signoff/culflash.toml loops
+
+blocks: rtl
+	@for bench in $(DESIGN_BENCHES); do \
+		signoff sim signoff/culflash.toml $$bench || exit 1; \
+	done
 
 timing: rtl
 	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md

@@ -9,10 +9,10 @@ rbot refb vrefb 10
 xladder vreft vrefb t1 t2 t3 t4 t5 t6 t7 0 ladder
 xbias en vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias
 ven en 0 {vdd}
-xspare1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u
-xspare2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
-xspare4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
-xspare5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
+xspare1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare4 ib4 ib4 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare5 ib5 ib5 0 0 sg13_lv_nmos w=8u l=2u ng=2
 
 * CAL MODE CONTROLS
 vtap tap 0 {vdd}

@@ -10,11 +10,11 @@ rbot refb vrefb 10
 xladder vreft vrefb t1 t2 t3 t4 t5 t6 t7 0 ladder
 ven en 0 {vdd}
 xbias en vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias
-xspare1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u
-xspare2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
-xspare3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=2u
-xspare4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
-xspare5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
+xspare1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare3 ib3 ib3 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare4 ib4 ib4 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare5 ib5 ib5 0 0 sg13_lv_nmos w=8u l=2u ng=2
 
 * CONTROLS
 * Signal gates on, loops open, A1 and A2 sensing, so op and om carry their CAL-mode load.
@@ -108,7 +108,11 @@ foreach ch 6 0
   echo "residual_ch{$ch}_mv = $&residual_mv"
 
   * GAIN AT THE THRESHOLD
-  dc vdiff $thr-0.02 $thr+0.02 0.0005
+  let from = $thr - 0.02
+  let to = $thr + 0.02
+  set from = "$&from"
+  set to = "$&to"
+  dc vdiff $from $to 0.0005
   let vo = v({$node}.op) - v({$node}.om)
   let g = deriv(vo)
   meas dc gain find g at=$thr

@@ -47,7 +47,9 @@ cwire in vss 10f
 .save v(xdut.xch0.vaux) v(xdut.xch1.vaux) v(xdut.xch2.vaux) v(xdut.xch3.vaux) v(xdut.xch4.vaux) v(xdut.xch5.vaux) v(xdut.xch6.vaux)
 
 .control
-tran 20p 1170n 0 100p
+* The run starts from zero, as at power-up: at ss_cold the operating point with en low
+* does not converge.
+tran 20p 1170n 0 100p uic
 meas tran idd avg i(vsup) from=360n to=1160n
 let idd_ma = -idd*1000
 echo "idd_ma = $&idd_ma"

@@ -47,7 +47,9 @@ cwire in vss 10f
 .save v(xdut.xch0.ccm) v(xdut.xch1.ccm) v(xdut.xch2.ccm) v(xdut.xch3.ccm) v(xdut.xch4.ccm) v(xdut.xch5.ccm) v(xdut.xch6.ccm)
 
 .control
-tran 20p 450n 0 100p
+* The run starts from zero, as at power-up: at ss_cold the operating point with en low
+* does not converge.
+tran 20p 450n 0 100p uic
 let cal_loop = v(xdut.cal_loop)
 let cos0 = v(xdut.xch0.cos)
 let cos1 = v(xdut.xch1.cos)

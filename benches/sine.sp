@@ -47,7 +47,9 @@ cwire in vss 10f
 .save v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)
 
 .control
-tran 20p 1000n 0 100p
+* The run starts from zero, as at power-up: at ss_cold the operating point with en low
+* does not converge.
+tran 20p 1000n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)

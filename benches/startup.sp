@@ -8,13 +8,13 @@ ren en_source en 50
 * BIAS WITH SEVEN CHANNEL DIODES
 xdut en vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias
 vmeasure ib0 diode0 0
-xd0 diode0 diode0 0 0 sg13_lv_nmos w=2u l=2u
-xd1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u
-xd2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
-xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=2u
-xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
-xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
-xd6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=2u
+xd0 diode0 diode0 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xd1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xd2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xd3 ib3 ib3 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xd4 ib4 ib4 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xd5 ib5 ib5 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xd6 ib6 ib6 0 0 sg13_lv_nmos w=8u l=2u ng=2
 cw0 diode0 0 50f
 cw1 ib1 0 50f
 cw2 ib2 0 50f

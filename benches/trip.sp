@@ -11,11 +11,11 @@ xladder vreft vrefb t1 t2 t3 t4 t5 t6 t7 0 ladder
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
 ren ensrc en 50
 xbias en vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias
-xspare1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u
-xspare2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u
-xspare3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=2u
-xspare4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
-xspare5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
+xspare1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare3 ib3 ib3 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare4 ib4 ib4 0 0 sg13_lv_nmos w=8u l=2u ng=2
+xspare5 ib5 ib5 0 0 sg13_lv_nmos w=8u l=2u ng=2
 
 * CLOCK
 vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
@@ -56,6 +56,9 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
 cwire in vss 10f
 .ends
 
+* Gear integration: with the trapezoidal rule some mismatch samples stopped with a timestep
+* too small at the ladder's top node.
+.option method=gear
 .save v(clk) v(vinp) v(vinm) v(d0) v(d6) v(window_p150) v(window_m150)
 
 .control

@@ -1,14 +1,17 @@
 .subckt channel vinp vinm vrefp vrefm ck ibias tap tapb sig sigb loop loopb sense senseb follow followb d vdd vss
 * LOCAL BIAS
-xdn ibias ibias vss vss sg13_lv_nmos w=4u l=4u          ; 10 uA from the bias block, tail mirror unit
-* The replicas are large because their mismatch with the tails must stay well inside the trim range.
-xmp vbp ibias vss vss sg13_lv_nmos w=4u l=4u
-xdp vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=2u            ; load replica, 10 uA
+* The replicas carry 40 uA so that their mismatch with the tails and loads stays well inside
+* the trim range. Every NMOS mirror of the channel runs at their current density.
+xdn ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4     ; 40 uA from the bias block, fingers as wide as the tails
+xmp vbp ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
+xdp vbp vbp vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4     ; load replica, 40 uA
 * vcm_ref and vaux follow the supply, which keeps the headroom of the loads and of the
 * A1 output in proportion from 1.08 to 1.32 V.
 xr1 vdd vcm vss rhigh w=0.5u l=16u                      ; vcm_ref at 0.60 vdd
 xr2 vcm vaux vss rhigh w=0.5u l=2u                      ; vaux at 0.55 vdd
 xr3 vaux vss vss rhigh w=0.5u l=22u                     ; 130 kOhm in all, 9 uA
+xcvcm vcm vss cap_cmim w=11.5u l=11.5u                  ; 0.2 pF holds vcm_ref against kicks from op
+xcvaux vaux vss cap_cmim w=11.5u l=11.5u                 ; 0.2 pF holds vaux against kicks through M7
 
 * INPUT GATES
 * Signal and tap gates are break-before-make from ctrlbuf. Under 2 kOhm from 0.65 to 0.95 V at ss_cold.

@@ -13,8 +13,8 @@ xfm_p inm followb out vdd sg13_lv_pmos w=1u l=0.5u
 * DEGENERATED INPUT PAIR
 xi1 f1 inp s1 vss sg13_lv_nmos w=2u l=2u                ; long for headroom at 0.55 vdd
 xi2 f2 inm s2 vss sg13_lv_nmos w=2u l=2u
-xt1 s1 vbn vss vss sg13_lv_nmos w=3.2u l=4u             ; 8 uA each
-xt2 s2 vbn vss vss sg13_lv_nmos w=3.2u l=4u
+xt1 s1 vbn vss vss sg13_lv_nmos w=1.6u l=2u             ; 8 uA each
+xt2 s2 vbn vss vss sg13_lv_nmos w=1.6u l=2u
 xrdeg s1 s2 vss rhigh w=0.5u l=46u                      ; 150 kOhm sets gm near 9 uS at every corner
 * The follower shorts the degeneration, so the preset slews on the whole tail current.
 xbypass s1 follow s2 vss sg13_lv_nmos w=1u l=0.13u
@@ -33,9 +33,9 @@ xn2 y2 x1 vss vss sg13_lv_nmos w=4u l=2u
 
 * LOCAL BIAS
 xba vbpa vbpa vdd vdd sg13_lv_pmos w=16u l=2u ng=4      ; replica of the folding sources
-xban vbpa vbn vss vss sg13_lv_nmos w=6.4u l=4u          ; 16 uA
+xban vbpa vbn vss vss sg13_lv_nmos w=3.2u l=2u          ; 16 uA
 xbp vbpc vbpc vdd vdd sg13_lv_pmos w=0.8u l=2u          ; a tenth of the cascode W/L leaves 0.2 V on the sources
-xbpn vbpc vbn vss vss sg13_lv_nmos w=1.6u l=4u
+xbpn vbpc vbn vss vss sg13_lv_nmos w=0.8u l=2u
 xbn vbnc vbnc vss vss sg13_lv_nmos w=0.4u l=2u          ; narrow diode lifts the mirror drains to 0.25 V
 xbnp vbnc vbpa vdd vdd sg13_lv_pmos w=4u l=2u
 

@@ -13,8 +13,8 @@ xfm_p inm followb out vdd sg13_lv_pmos w=1u l=0.5u
 * DEGENERATED INPUT PAIR
 xi1 x1 inp s1 vss sg13_lv_nmos w=2u l=2u
 xi2 out inm s2 vss sg13_lv_nmos w=2u l=2u
-xt1 s1 vbn vss vss sg13_lv_nmos w=2u l=4u               ; 5 uA each, 10 uA for slewing
-xt2 s2 vbn vss vss sg13_lv_nmos w=2u l=4u
+xt1 s1 vbn vss vss sg13_lv_nmos w=1u l=2u               ; 5 uA each, 10 uA for slewing
+xt2 s2 vbn vss vss sg13_lv_nmos w=1u l=2u
 xrdeg s1 s2 vss rhigh w=0.5u l=130u                     ; 420 kOhm for gm of 4 to 5 uS
 * The follower shorts the degeneration, so the preset slews on the whole tail current.
 xbypass s1 follow s2 vss sg13_lv_nmos w=1u l=0.13u

@@ -1,0 +1,43 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from culflash import timing  # noqa: E402
+
+
+def deck(tmp_path, text):
+    path = tmp_path / "bench.sp"
+    path.write_text(text)
+    return path
+
+
+def test_simulated_time_units(tmp_path):
+    assert timing.simulated_ns(deck(tmp_path, "title\n.control\ntran 20p 1170n 0 100p\n.endc\n")) == pytest.approx(1170)
+    assert timing.simulated_ns(deck(tmp_path, "title\ntran 20p 2.45u 0 100p uic\n")) == pytest.approx(2450)
+    assert timing.simulated_ns(deck(tmp_path, "title\ntran 1p 500p\n")) == pytest.approx(0.5)
+    assert timing.simulated_ns(deck(tmp_path, "title\ntran 1n 4e-7\n")) == pytest.approx(400)
+
+
+def test_deck_without_transient(tmp_path):
+    assert timing.simulated_ns(deck(tmp_path, "title\nop\nac dec 10 1k 1g\n")) is None
+    assert timing.simulated_ns(None) is None
+
+
+def test_garbled_stop_time_fails(tmp_path):
+    with pytest.raises(ValueError):
+        timing.simulated_ns(deck(tmp_path, "title\ntran 20p tstop\n"))
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(OSError):
+        timing.simulated_ns(tmp_path / "absent.sp")
+
+
+def test_bench_list_from_the_configuration():
+    names = [name for name, _ in timing.benches(ROOT / "signoff" / "culflash.toml")]
+    assert names[:3] == ["ramp", "sine", "ready"]
+    assert "trip" in names and "hold" in names

@@ -16,3 +16,5 @@ We made three changes:
 - The sense device and the pull-up are sized so that the start-up lets go late in the rise, but does let go. One intermediate version still kicked into ngate and let go at a few microamperes, and start_ns was 46 ns at tt and 62 ns at ss_cold. Another never let go, and its kick device sat just below threshold, where its leakage adds to the core current.
 
 With these changes start_ns is about 20 to 25 ns at tt, ss_cold and ff_hot (startup bench, schematic, signoff sim with a scratch configuration). We also removed the kick device in a copy of that run's netlist. The output then stayed below 0.11 µA for 390 ns at all three corners, which confirms that the zero-current state exists and that the start-up is what leaves it.
+
+The outputs were later raised to 40 µA for the channels' replica matching, which puts four times the output gate area on pgate. The startup bench then gives 39 ns at ff_hot, 45 ns at tt and 51 ns at ss_cold (schematic, signoff sim).
