@@ -89,10 +89,10 @@ foreach ch 6 0
     let dcos = -$ed/$sd
     let dccm = -$ec/sc
     if abs(dcos) > 0.03
-      let dcos = 0.03*sgn(dcos)
+      let dcos = 0.03*dcos/abs(dcos)
     end
     if abs(dccm) > 0.03
-      let dccm = 0.03*sgn(dccm)
+      let dccm = 0.03*dccm/abs(dccm)
     end
     let cos = $cos + dcos
     let ccm = $ccm + dccm
