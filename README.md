@@ -81,7 +81,7 @@ Block benches, run with `make blocks` and `make loops` on 2026-12-20 (schematic)
 | ctrlbuf | smallest break-before-make gap (ps) | 446 | 618 | 361 |
 | seq_cosim | en to ready through d_cosim (ns) | 343.6 | 343.6 | 343.6 |
 
-The CPU time of one run of each bench at ss_cold is in `doc/bench_times.md`, made by `make timing`.
+The CPU time of one run of each bench at ss_cold is in `doc/bench_times.md`, made by `make timing`. The whole `.ci/run` on a clean clone took 34 minutes and 220 CPU minutes on 8 cores, over the aim of 30 minutes and 170 CPU minutes. On a 2-core machine that is about 110 minutes of simulation, close to CI's limit of 120 minutes.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
