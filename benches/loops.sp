@@ -30,9 +30,9 @@ vck ck 0 0
 * CHANNELS
 .include probed_channel.spice
 
-xm3 t4 t4 t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 osh0 osg0 cmh0 cmg0 vdd 0 probed_channel
-xz0 t4 t4 t4 t4 ck ib3 tap tapb sig sigb loop loopb sense senseb follow followb d3 osh3 osg3 cmh3 cmg3 vdd 0 probed_channel
-xp3 t4 t4 t7 t1 ck ib6 tap tapb sig sigb loop loopb sense senseb follow followb d6 osh6 osg6 cmh6 cmg6 vdd 0 probed_channel
+xm3 t4 t4 t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 osh0 osg0 cmh0 cmg0 a1o0 a1o0 a2o0 a2o0 vdd 0 probed_channel
+xz0 t4 t4 t4 t4 ck ib3 tap tapb sig sigb loop loopb sense senseb follow followb d3 osh3 osg3 cmh3 cmg3 a1o3 a1o3 a2o3 a2o3 vdd 0 probed_channel
+xp3 t4 t4 t7 t1 ck ib6 tap tapb sig sigb loop loopb sense senseb follow followb d6 osh6 osg6 cmh6 cmg6 a1o6 a1o6 a2o6 a2o6 vdd 0 probed_channel
 
 cd0 d0 0 10f
 cd3 d3 0 10f

@@ -39,8 +39,8 @@ rinm srcm vinm 100
 
 * CHANNELS +3 AND -3
 * The bench sets C_os and C_cm as calibration would, by Newton steps on the operating point.
-xp3 vinp vinm t7 t1 ck ib6 tap tapb sig sigb loop loopb sense senseb follow followb d6 cos6 cos6 ccm6 ccm6 vdd 0 probed_channel
-xm3 vinp vinm t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 cos0 cos0 ccm0 ccm0 vdd 0 probed_channel
+xp3 vinp vinm t7 t1 ck ib6 tap tapb sig sigb loop loopb sense senseb follow followb d6 cos6 cos6 ccm6 ccm6 a1o6 a1o6 a2o6 a2o6 vdd 0 probed_channel
+xm3 vinp vinm t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 cos0 cos0 ccm0 ccm0 a1o0 a1o0 a2o0 a2o0 vdd 0 probed_channel
 cd6 d6 0 10f
 cd0 d0 0 10f
 vcos6 cos6 0 dc 0.6

@@ -1,4 +1,4 @@
-.subckt ota_a1 op om vaux out sense senseb follow followb vbn vdd vss
+.subckt ota_a1 op om vaux out fb sense senseb follow followb vbn vdd vss
 * INPUT SELECTORS
 * Outside calibration A1 follows vaux, so its output sits beside C_os and draws no current.
 xsp_n inp sense om vss sg13_lv_nmos w=0.5u l=0.5u        ; gate load only, resistance unimportant
@@ -7,8 +7,8 @@ xsm_n inm sense op vss sg13_lv_nmos w=0.5u l=0.5u
 xsm_p inm senseb op vdd sg13_lv_pmos w=1u l=0.5u
 xfp_n inp follow vaux vss sg13_lv_nmos w=0.5u l=0.5u
 xfp_p inp followb vaux vdd sg13_lv_pmos w=1u l=0.5u
-xfm_n inm follow out vss sg13_lv_nmos w=0.5u l=0.5u
-xfm_p inm followb out vdd sg13_lv_pmos w=1u l=0.5u
+xfm_n inm follow fb vss sg13_lv_nmos w=0.5u l=0.5u
+xfm_p inm followb fb vdd sg13_lv_pmos w=1u l=0.5u
 
 * DEGENERATED INPUT PAIR
 xi1 f1 inp s1 vss sg13_lv_nmos w=2u l=2u                ; long for headroom at 0.55 vdd
