@@ -1,14 +1,16 @@
 .subckt ota_a2 op vcm vbias out fb sense senseb follow followb vbn vdd vss
 * INPUT SELECTORS
-* Outside calibration A2 follows the tail bias, so its output sits beside C_cm.
-xsp_n inp sense op vss sg13_lv_nmos w=0.5u l=0.5u        ; gate load only
-xsp_p inp senseb op vdd sg13_lv_pmos w=1u l=0.5u
-xsm_n inm sense vcm vss sg13_lv_nmos w=0.5u l=0.5u
-xsm_p inm senseb vcm vdd sg13_lv_pmos w=1u l=0.5u
-xfp_n inp follow vbias vss sg13_lv_nmos w=0.5u l=0.5u
-xfp_p inp followb vbias vdd sg13_lv_pmos w=1u l=0.5u
-xfm_n inm follow fb vss sg13_lv_nmos w=0.5u l=0.5u
-xfm_p inm followb fb vdd sg13_lv_pmos w=1u l=0.5u
+* Outside calibration A2 follows the tail bias, so its output sits beside C_cm. The selectors
+* are sized as the loop gates, because the follow selector's resistance with the input
+* capacitance is a pole inside the follower's loop.
+xsp_n inp sense op vss sg13_lv_nmos w=1u l=0.5u          ; under 20 kOhm from 0.3 to 0.9 V at ss_cold
+xsp_p inp senseb op vdd sg13_lv_pmos w=2u l=0.5u
+xsm_n inm sense vcm vss sg13_lv_nmos w=1u l=0.5u
+xsm_p inm senseb vcm vdd sg13_lv_pmos w=2u l=0.5u
+xfp_n inp follow vbias vss sg13_lv_nmos w=1u l=0.5u
+xfp_p inp followb vbias vdd sg13_lv_pmos w=2u l=0.5u
+xfm_n inm follow fb vss sg13_lv_nmos w=1u l=0.5u
+xfm_p inm followb fb vdd sg13_lv_pmos w=2u l=0.5u
 
 * DEGENERATED INPUT PAIR
 xi1 x1 inp s1 vss sg13_lv_nmos w=2u l=2u
