@@ -85,3 +85,96 @@ in the README and in doc/notes/.
      - Moderate
      - 240 µA of tails per channel, budgets with the real load, ladder term added.
      - ``benches/preamp.sp`` .ac with the real load at three corners; ``benches/trip.sp``.
+
+Second round
+------------
+
+A second reading of the plan and the first cut's own runs gave R11 to R16, and one more
+independent reading of the revised plan gave R17 to R20 and a revision of R15. Each case
+below was checked against the first cut by the run or arithmetic named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Trip at ss_cold, 30 samples: 3.61 and 3.11 mV sigma on 28 samples. The loop nulls
+       the preamplifier's output to A1's own input offset, and A1's degeneration turned
+       every current mismatch behind its pair into 21.6 mV sigma of offset.
+     - Serious
+     - A1 undegenerated on one shared tail, input pair in weak inversion, folding sources
+       and mirror at low gm/ID. The offset loop's crossover is set by gm6/gm1 of about a
+       tenth and A1's current.
+     - Bench ``a1_offset`` (30 samples at ss_cold, project row ``a1_offset``; DC gain
+       row ``a1_gain``); bench ``trip`` at ss_cold.
+   * - R12
+     - A -200 mV input stepped to -110 mV just after an edge: with a 29 MHz differential
+       pole at ss_cold, channel -3 still reads low at the next edge.
+     - Serious
+     - Differential pole at least 110 MHz at ss_cold with the real load, gain at least 8
+       at the ±150 mV thresholds.
+     - Bench ``step`` at every corner (project row ``step``, no wrong decision);
+       ``benches/preamp.sp`` prints the differential pole.
+   * - R13
+     - A1 as a follower with its loop gate open rang with 56 to 83% overshoot, and no row
+       measured the follower, the mode A1 is in during conversion.
+     - Serious
+     - Both followers stable with the loop gate open and closed, at least 55 degrees at
+       every corner.
+     - Bench ``followers`` (four project rows at every corner).
+   * - R14
+     - The ready bench's matched channels start at the balanced value, so settle_mv reads
+       near zero however slow the loop is.
+     - Serious
+     - Settling is shown on channels with real offsets.
+     - Bench ``trip`` prints each sample's settle_mv (project row ``trip_settle``, 30
+       samples at ss_cold); bench ``ready`` skews its channels.
+   * - R15
+     - The first cut's CI took 220 CPU minutes and 34 minutes on 8 cores, and priced at its
+       measured 18 to 20 CPU minutes a simulated microsecond the remaining parts would
+       bring it near 280.
+     - Serious
+     - Shorter simulated times (fine ramp steps only near the thresholds, shorter sine,
+       ready and trip runs) and each deck's own maximum step, each checked against the
+       figure it changes.
+     - ``make timing`` (doc/bench_times.md) and one timed ``.ci/run``, in the README.
+   * - R16
+     - The MCU grants 500 cycles after ready, but the watchdog had already started a
+       refresh at 500 cycles after the loop opened, so the grant fell inside it.
+     - Moderate
+     - The watchdog refresh starts 510 cycles after the loop opens.
+     - ``tests/test_seq.py`` with a grant 500 cycles after ready, which must start the
+       refresh.
+   * - R17
+     - An undegenerated A1 with a 1.2 µA tail slews a discharged C_os for about 250 ns,
+       past the preset.
+     - Serious
+     - A1's tail is raised while it follows, and the follower is stable at that current.
+     - Benches ``ready`` and ``trip`` start from zero at every corner of their rows;
+       ``followers``.
+   * - R18
+     - A faster preamplifier lowers its output common-mode resistance, so the first cut's
+       trim and A2 would cross at 1.9 to 3.8 MHz.
+     - Serious
+     - A2 and the trim sized again from the new common-mode gain and pole, crossing at
+       6.6 MHz or more at the slowest corner and at 0.4 of the pole or less at the fastest.
+     - ``benches/preamp.sp`` (common-mode pole, gain from C_cm to op) and bench ``loops``
+       at three corners.
+   * - R19
+     - A1's follow selector at vaux was 100 to 300 kΩ at ss_cold, a pole inside the
+       follower's loop.
+     - Serious
+     - Selectors of A1 and A2 under 20 kΩ from 0.3 to 0.9 V at ss_cold.
+     - Bench ``gates`` sweeps both amplifiers' selectors; bench ``followers``.
+   * - R20
+     - With ±8 mV sweeps in turn, the second trip came 1.84 µs after the first, not 2 µs.
+     - Moderate
+     - The shift is taken between a sweep from the first valid sample after CAL falls
+       and one whose trip lies at least 2.04 µs later.
+     - Bench ``hold`` prints the interval it measured; its measurement's test plants a
+       linear drift over 2.04 µs.
