@@ -1,43 +1,77 @@
 .subckt ota_a1 op om vaux out fb sense senseb follow followb vbn vdd vss
 * INPUT SELECTORS
-* Outside calibration A1 follows vaux, so its output sits beside C_os and draws no current.
-xsp_n inp sense om vss sg13_lv_nmos w=0.5u l=0.5u        ; gate load only, resistance unimportant
-xsp_p inp senseb om vdd sg13_lv_pmos w=1u l=0.5u
-xsm_n inm sense op vss sg13_lv_nmos w=0.5u l=0.5u
-xsm_p inm senseb op vdd sg13_lv_pmos w=1u l=0.5u
-xfp_n inp follow vaux vss sg13_lv_nmos w=0.5u l=0.5u
-xfp_p inp followb vaux vdd sg13_lv_pmos w=1u l=0.5u
-xfm_n inm follow fb vss sg13_lv_nmos w=0.5u l=0.5u
-xfm_p inm followb fb vdd sg13_lv_pmos w=1u l=0.5u
+* The follow selector's resistance with the input capacitance is a pole inside the follower's
+* loop, so every selector is sized as the loop gates.
+xsp_n inp sense om vss sg13_lv_nmos w=1u l=0.5u          ; under 20 kOhm from 0.3 to 0.9 V at ss_cold
+xsp_p inp senseb om vdd sg13_lv_pmos w=2u l=0.5u
+xsm_n inm sense op vss sg13_lv_nmos w=1u l=0.5u
+xsm_p inm senseb op vdd sg13_lv_pmos w=2u l=0.5u
+xfp_n inp follow vaux vss sg13_lv_nmos w=1u l=0.5u
+xfp_p inp followb vaux vdd sg13_lv_pmos w=2u l=0.5u
+xfm_n inm follow fb vss sg13_lv_nmos w=1u l=0.5u
+xfm_p inm followb fb vdd sg13_lv_pmos w=2u l=0.5u
 
-* DEGENERATED INPUT PAIR
-xi1 f1 inp s1 vss sg13_lv_nmos w=2u l=2u                ; long for headroom at 0.55 vdd
-xi2 f2 inm s2 vss sg13_lv_nmos w=2u l=2u
-xt1 s1 vbn vss vss sg13_lv_nmos w=1.6u l=2u             ; 8 uA each
-xt2 s2 vbn vss vss sg13_lv_nmos w=1.6u l=2u
-xrdeg s1 s2 vss rhigh w=0.5u l=46u                      ; 150 kOhm sets gm near 9 uS at every corner
-* The follower shorts the degeneration, so the preset slews on the whole tail current.
-xbypass s1 follow s2 vss sg13_lv_nmos w=1u l=0.13u
+* INPUT PAIR
+xi1 d1 inp s1 vss sg13_lv_nmos w=10u l=1u ng=2           ; weak inversion, 1.2 mV threshold sigma each
+xi2 d2 inm s2 vss sg13_lv_nmos w=10u l=1u ng=2
+xic1 f1 vbic d1 vss sg13_lv_nmos w=8u l=0.5u             ; cascode, the input drains alone would cap the gain near 60 dB
+xic2 f2 vbic d2 vss sg13_lv_nmos w=8u l=0.5u
+
+* SENSE TAIL
+* One tail reaches both sources through equal switches, so the pair is undegenerated.
+xts t vbn vss vss sg13_lv_nmos w=0.75u l=2u              ; 3 uA at ss_cold, 45 uS for the offset loop's crossover
+xss1 s1 sense t vss sg13_lv_nmos w=2u l=0.13u
+xss2 s2 sense t vss sg13_lv_nmos w=2u l=0.13u
+
+* FOLLOW TAILS
+* While A1 follows, split tails of 9 uA slew C_os in the preset. The resistor between the
+* sources holds the follower's transconductance near 30 uS, so that it is stable with the loop
+* gate open. It is polysilicon because rhigh halves from ss_cold to ff_hot.
+xtf1 s1 vbn tf1 vss sg13_lv_nmos w=2.2u l=2u
+xtf2 s2 vbn tf2 vss sg13_lv_nmos w=2.2u l=2u
+xsf1 tf1 follow vss vss sg13_lv_nmos w=1u l=0.13u
+xsf2 tf2 follow vss vss sg13_lv_nmos w=1u l=0.13u
+xrdeg s1 s2 vss rppd w=0.5u l=80u                        ; 45 kOhm
 
 * FOLDING SOURCES
-xp1 f1 vbpa vdd vdd sg13_lv_pmos w=16u l=2u ng=4        ; 16 uA at low overdrive for output swing
-xp2 f2 vbpa vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xp1 f1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2           ; 2.6 uA at low gm/ID
+xp2 f2 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+* The follow sources copy the follow tails, so the cascodes keep their current in either mode.
+xpf1 f1 vbpf vdd vdd sg13_lv_pmos w=12u l=1u ng=2
+xpf2 f2 vbpf vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 
-* CASCODES
-xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=8u l=1u ng=2
-xpc2 out vbpc f2 vdd sg13_lv_pmos w=8u l=1u ng=2
-xnc1 x1 vbnc y1 vss sg13_lv_nmos w=8u l=2u ng=2         ; long for output resistance
-xnc2 out vbnc y2 vss sg13_lv_nmos w=8u l=2u ng=2
-xn1 y1 x1 vss vss sg13_lv_nmos w=4u l=2u
-xn2 y2 x1 vss vss sg13_lv_nmos w=4u l=2u
+* CASCODES AND MIRROR
+xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=2u l=1u               ; small, for the folding pole
+xpc2 out vbpc f2 vdd sg13_lv_pmos w=2u l=1u
+xnc1 x1 vbnc y1 vss sg13_lv_nmos w=2u l=4u
+xnc2 out vbnc y2 vss sg13_lv_nmos w=2u l=4u
+xn1 y1 x1 vss vss sg13_lv_nmos w=1u l=2u                 ; 1.2 uA in sense, a third of the input gm
+xn2 y2 x1 vss vss sg13_lv_nmos w=1u l=2u
+
+* LOAD
+* Holds the follower's crossover near 20 MHz with the loop gate open. In calibration it adds
+* to C_os, which the sense tail allows for.
+xcl out vss cap_cmim w=11.5u l=11.5u                     ; 0.2 pF
+xwout out vss cparasitic c=3f
 
 * LOCAL BIAS
-xba vbpa vbpa vdd vdd sg13_lv_pmos w=16u l=2u ng=4      ; replica of the folding sources
-xban vbpa vbn vss vss sg13_lv_nmos w=3.2u l=2u          ; 16 uA
-xbp vbpc vbpc vdd vdd sg13_lv_pmos w=0.8u l=2u          ; a tenth of the cascode W/L leaves 0.2 V on the sources
-xbpn vbpc vbn vss vss sg13_lv_nmos w=0.8u l=2u
-xbn vbnc vbnc vss vss sg13_lv_nmos w=0.4u l=2u          ; narrow diode lifts the mirror drains to 0.25 V
-xbnp vbnc vbpa vdd vdd sg13_lv_pmos w=4u l=2u
-
-xwout out vss cparasitic c=3f
+xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2          ; replica of the folding sources
+xbpn vbp vbn vss vss sg13_lv_nmos w=0.65u l=2u
+xbpf vbpf vbpf vdd vdd sg13_lv_pmos w=6u l=1u            ; half of a follow source
+xbpfn vbpf vbn sbf vss sg13_lv_nmos w=1.1u l=2u          ; half of a follow tail
+xsbf sbf follow vss vss sg13_lv_nmos w=1u l=0.13u
+xpu vbpf follow vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; parks the follow sources in calibration
+* The input cascodes sit a resistor's drop below vdd, which tracks the input common mode at
+* 0.6 vdd closely enough to keep both the pair and its cascodes saturated at every corner.
+xrbi vdd vbic vss rhigh w=0.5u l=27u
+xbin vbic vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2 uA
+* Each other cascode gate comes from a diode over a device in triode whose gate shares it, so
+* the folding sources and the mirror keep their saturation voltage at every corner.
+xbt rc vbpc vdd vdd sg13_lv_pmos w=1u l=3u
+xbc vbpc vbpc rc vdd sg13_lv_pmos w=2u l=1u
+xbcn vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2 uA
+xbnp vbnc vbp vdd vdd sg13_lv_pmos w=7u l=4u ng=2        ; 2 uA
+xbn vbnc vbnc rn vss sg13_lv_nmos w=2u l=4u
+xbm rn vbnc rm vss sg13_lv_nmos w=1u l=4u
+xrbm rm vss vss rhigh w=0.5u l=6u
 .ends
