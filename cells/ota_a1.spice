@@ -31,7 +31,7 @@ xtf1 s1 vbn tf1 vss sg13_lv_nmos w=2.2u l=2u
 xtf2 s2 vbn tf2 vss sg13_lv_nmos w=2.2u l=2u
 xsf1 tf1 follow vss vss sg13_lv_nmos w=1u l=0.13u
 xsf2 tf2 follow vss vss sg13_lv_nmos w=1u l=0.13u
-xrdeg s1 s2 vss rppd w=0.5u l=80u                        ; 45 kOhm
+xrdeg s1 s2 vss rppd w=0.5u l=60u                        ; 34 kOhm at ss_cold, 29 kOhm at ff_hot
 
 * FOLDING SOURCES
 xp1 f1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2           ; 2.6 uA at low gm/ID
@@ -43,8 +43,8 @@ xpf2 f2 vbpf vdd vdd sg13_lv_pmos w=12u l=1u ng=2
 * CASCODES AND MIRROR
 xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=2u l=1u               ; small, for the folding pole
 xpc2 out vbpc f2 vdd sg13_lv_pmos w=2u l=1u
-xnc1 x1 vbnc y1 vss sg13_lv_nmos w=2u l=4u
-xnc2 out vbnc y2 vss sg13_lv_nmos w=2u l=4u
+xnc1 x1 vbnc y1 vss sg13_lv_nmos w=2u l=2u                ; short, the mirror pole sits in the follower's loop
+xnc2 out vbnc y2 vss sg13_lv_nmos w=2u l=2u
 xn1 y1 x1 vss vss sg13_lv_nmos w=1u l=2u                 ; 1.2 uA in sense, a third of the input gm
 xn2 y2 x1 vss vss sg13_lv_nmos w=1u l=2u
 
@@ -71,7 +71,7 @@ xbt rc vbpc vdd vdd sg13_lv_pmos w=1u l=3u
 xbc vbpc vbpc rc vdd sg13_lv_pmos w=2u l=1u
 xbcn vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2 uA
 xbnp vbnc vbp vdd vdd sg13_lv_pmos w=7u l=4u ng=2        ; 2 uA
-xbn vbnc vbnc rn vss sg13_lv_nmos w=2u l=4u
+xbn vbnc vbnc rn vss sg13_lv_nmos w=2u l=2u
 xbm rn vbnc rm vss sg13_lv_nmos w=1u l=4u
 xrbm rm vss vss rhigh w=0.5u l=6u
 .ends
