@@ -1,10 +1,17 @@
 culflash A1 input offset, gain and transconductance in sense mode
 
 * SUPPLY AND BIAS
-* The channel's local diode, fed 40 uA as the bias block feeds it.
+* The channel's local diode on one output of the bias block, whose current follows the corner.
 vsup vdd 0 {vdd}
-ib vdd ibias 40u
+ven en 0 {vdd}
+xbias en vdd 0 ibias ib1 ib2 ib3 ib4 ib5 ib6 bias
 xdn ibias ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4
+xspare1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=2u ng=4
+xspare2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u ng=4
+xspare3 ib3 ib3 0 0 sg13_lv_nmos w=8u l=2u ng=4
+xspare4 ib4 ib4 0 0 sg13_lv_nmos w=8u l=2u ng=4
+xspare5 ib5 ib5 0 0 sg13_lv_nmos w=8u l=2u ng=4
+xspare6 ib6 ib6 0 0 sg13_lv_nmos w=8u l=2u ng=4
 
 * SENSE MODE
 * A1 follows om through its op input. The feedback carries 0.05 vdd, so the inputs sit at

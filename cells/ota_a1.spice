@@ -19,33 +19,33 @@ xic2 f2 vbic d2 vss sg13_lv_nmos w=8u l=0.5u
 
 * SENSE TAIL
 * One tail reaches both sources through equal switches, so the pair is undegenerated.
-xts t vbn vss vss sg13_lv_nmos w=0.75u l=2u              ; 3 uA at ss_cold, 45 uS for the offset loop's crossover
+xts t vbn vss vss sg13_lv_nmos w=1.1u l=2u               ; 2.9 uA and 43 uS at ss_cold, where the bias block gives least, for the offset loop's crossover
 xss1 s1 sense t vss sg13_lv_nmos w=2u l=0.13u            ; a few kOhm, far below 1/gm of the pair
 xss2 s2 sense t vss sg13_lv_nmos w=2u l=0.13u
 
 * FOLLOW TAILS
-* While A1 follows, split tails of 9 uA slew C_os in the preset. The resistor between the
+* While A1 follows, split tails of 10 uA slew C_os in the preset. The resistor between the
 * sources holds the follower's transconductance near 30 uS, so that it is stable with the loop
 * gate open. It is polysilicon because rhigh halves from ss_cold to ff_hot.
-xtf1 s1 vbn tf1 vss sg13_lv_nmos w=2.2u l=2u             ; 9 uA at ss_cold
+xtf1 s1 vbn tf1 vss sg13_lv_nmos w=2.2u l=2u             ; 10 uA at tt
 xtf2 s2 vbn tf2 vss sg13_lv_nmos w=2.2u l=2u
 xsf1 tf1 follow vss vss sg13_lv_nmos w=1u l=0.13u
 xsf2 tf2 follow vss vss sg13_lv_nmos w=1u l=0.13u
-xrdeg s1 s2 vss rppd w=0.5u l=60u                        ; 34 kOhm at ss_cold, 29 kOhm at ff_hot
+xrdeg s1 s2 vss rppd w=0.5u l=50u                        ; 28 kOhm at ss_cold, 24 kOhm at ff_hot
 
 * FOLDING SOURCES
-xp1 f1 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2           ; 2.6 uA, gm/ID near 11, as low as 0.2 V of headroom allows
-xp2 f2 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+xp1 f1 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2           ; 4 uA at tt, wide enough to stay saturated at ff_hot
+xp2 f2 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 * The follow sources copy the follow tails, so the cascodes keep their current in either mode.
-xpf1 f1 vbpf vdd vdd sg13_lv_pmos w=12u l=1u ng=2
-xpf2 f2 vbpf vdd vdd sg13_lv_pmos w=12u l=1u ng=2
+xpf1 f1 vbpf vdd vdd sg13_lv_pmos w=20u l=1u ng=2        ; wide, for headroom at the follow current
+xpf2 f2 vbpf vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * CASCODES AND MIRROR
 xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=2u l=1u               ; small, for the folding pole
 xpc2 out vbpc f2 vdd sg13_lv_pmos w=2u l=1u
 xnc1 x1 vbnc y1 vss sg13_lv_nmos w=2u l=2u               ; short, the mirror pole sits in the follower's loop
 xnc2 out vbnc y2 vss sg13_lv_nmos w=2u l=2u
-xn1 y1 x1 vss vss sg13_lv_nmos w=1u l=2u                 ; 1.2 uA in sense, a third of the input gm
+xn1 y1 x1 vss vss sg13_lv_nmos w=1u l=2u                 ; 1.6 uA at tt, a third of the input gm
 xn2 y2 x1 vss vss sg13_lv_nmos w=1u l=2u
 
 * LOAD
@@ -55,23 +55,28 @@ xcl out vss cap_cmim w=11.5u l=11.5u                     ; 0.2 pF
 xwout out vss cparasitic c=3f
 
 * LOCAL BIAS
-xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2          ; replica of the folding sources
-xbpn vbp vbn vss vss sg13_lv_nmos w=0.65u l=2u           ; 2.6 uA
-xbpf vbpf vbpf vdd vdd sg13_lv_pmos w=6u l=1u            ; half of a follow source
+xbp vbp vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2          ; replica of the folding sources
+xbpn vbp vbn vss vss sg13_lv_nmos w=0.85u l=2u
+xbpf vbpf vbpf vdd vdd sg13_lv_pmos w=10u l=1u           ; half of a follow source
 xbpfn vbpf vbn sbf vss sg13_lv_nmos w=1.1u l=2u          ; half of a follow tail
 xsbf sbf follow vss vss sg13_lv_nmos w=1u l=0.13u
 xpu vbpf follow vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; parks the follow sources in calibration
 * The input cascodes sit a resistor's drop below vdd, which tracks the input common mode at
 * 0.6 vdd closely enough to keep both the pair and its cascodes saturated at every corner.
-xrbi vdd vbic vss rhigh w=0.5u l=27u                     ; 0.28 V at ss_cold to 0.17 V at ff_hot
-xbin vbic vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2 uA
+xrbi vdd vbic vss rhigh w=0.5u l=27u                     ; 0.18 V at ss_cold to 0.26 V at ff_hot
+xbin vbic vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2.7 uA at tt
 * Each other cascode gate comes from a diode over a device in triode whose gate shares it, so
 * the folding sources and the mirror keep their saturation voltage at every corner.
-xbt rc vbpc vdd vdd sg13_lv_pmos w=1u l=3u               ; in triode, 0.2 to 0.3 V across
+xbt rc vbpc rt vdd sg13_lv_pmos w=1u l=1.5u              ; in triode
+xrbt vdd rt vss rhigh w=0.5u l=6u                        ; falls with temperature as the triode drop rises
 xbc vbpc vbpc rc vdd sg13_lv_pmos w=2u l=1u              ; replica of the PMOS cascodes
-xbcn vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2 uA
-xbnp vbnc vbp vdd vdd sg13_lv_pmos w=7u l=4u ng=2        ; 2 uA
+xbcn vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2.5 uA at tt
+* While A1 follows, more current in the bias branch lowers the folding nodes, so the follow
+* sources have the headroom for their larger current.
+xbcf vbpc vbn sbc vss sg13_lv_nmos w=0.5u l=2u
+xsbc sbc follow vss vss sg13_lv_nmos w=1u l=0.13u
+xbnp vbnc vbp vdd vdd sg13_lv_pmos w=14u l=4u ng=2        ; 3.9 uA at tt
 xbn vbnc vbnc rn vss sg13_lv_nmos w=2u l=2u              ; replica of the NMOS cascodes
-xbm rn vbnc rm vss sg13_lv_nmos w=1u l=4u                ; in triode
+xbm rn vbnc rm vss sg13_lv_nmos w=1u l=2.5u              ; in triode
 xrbm rm vss vss rhigh w=0.5u l=6u                        ; falls with temperature as the triode drop rises
 .ends
