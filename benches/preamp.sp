@@ -107,6 +107,43 @@ foreach ch 6 0
   echo "ccm_ch{$ch}_v = $ccm"
   echo "residual_ch{$ch}_mv = $&residual_mv"
 
+  * GAINS FROM THE HOLD NODES
+  let vo = v({$node}.op) - v({$node}.om)
+  let vp = v({$node}.op)
+  set vo = "$&vo"
+  set vp = "$&vp"
+  alter vcos{$ch} dc = $cos + 0.005
+  alter vccm{$ch} dc = $ccm + 0.005
+  op
+  let gain_cos = (v({$node}.op) - v({$node}.om) - $vo)/0.005
+  set gain_cos = "$&gain_cos"
+  alter vcos{$ch} dc = $cos
+  op
+  let gain_ccm = (v({$node}.op) - $vp)/0.005
+  set gain_ccm = "$&gain_ccm"
+  alter vccm{$ch} dc = $ccm
+  echo "gain_cos_ch{$ch} = $gain_cos"
+  echo "gain_ccm_ch{$ch} = $gain_ccm"
+
+  * CORRECTION RANGE
+  * Output swing with C_os at vaux and 150 mV either side, referred to the input by the gain below.
+  let aux = 0.55*v(vdd)
+  set aux = "$&aux"
+  alter vcos{$ch} dc = $aux
+  op
+  let vmid = v({$node}.op) - v({$node}.om)
+  set vmid = "$&vmid"
+  alter vcos{$ch} dc = $aux + 0.15
+  op
+  let swing_up = v({$node}.op) - v({$node}.om) - $vmid
+  set swing_up = "$&swing_up"
+  alter vcos{$ch} dc = $aux - 0.15
+  op
+  let swing_down = $vmid - (v({$node}.op) - v({$node}.om))
+  set swing_down = "$&swing_down"
+  alter vcos{$ch} dc = $cos
+  op
+
   * GAIN AT THE THRESHOLD
   let from = $thr - 0.02
   let to = $thr + 0.02
@@ -117,6 +154,8 @@ foreach ch 6 0
   let g = deriv(vo)
   meas dc gain find g at=$thr
   echo "gain_ch{$ch} = $&gain"
+  let range_mv = 1000*min($swing_up, $swing_down)/gain
+  echo "range_ch{$ch}_mv = $&range_mv"
 
   * DIFFERENTIAL AND COMMON-MODE POLES
   alter vdiff acmag=1
@@ -126,6 +165,11 @@ foreach ch 6 0
   meas ac pole_diff when vdb=corner fall=1
   let pole_diff_mhz = pole_diff/1e6
   echo "pole_diff_ch{$ch}_mhz = $&pole_diff_mhz"
+  let odb = db((v({$node}.op) - v({$node}.om))/(v({$node}.inp) - v({$node}.inm)))
+  let corner = odb[0] - 3
+  meas ac pole_out when odb=corner fall=1
+  let pole_out_mhz = pole_out/1e6
+  echo "pole_out_ch{$ch}_mhz = $&pole_out_mhz"
   alter vdiff acmag=0
   alter vccm{$ch} acmag=1
   ac dec 20 100k 10g

@@ -1,10 +1,13 @@
 .subckt channel vinp vinm vrefp vrefm ck ibias tap tapb sig sigb loop loopb sense senseb follow followb d vdd vss
 * LOCAL BIAS
-* The replicas carry 40 uA so that their mismatch with the tails and loads stays well inside
-* the trim range. Every NMOS mirror of the channel runs at their current density.
-xdn ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4     ; 40 uA from the bias block, fingers as wide as the tails
-xmp vbp ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
-xdp vbp vbp vdd vdd sg13_lv_pmos w=19.2u l=2u ng=4     ; load replica, 40 uA
+* The bias block's 40 uA sets A1 and A2 through xdn. The preamplifier's tails run from their own
+* diode at half that density, because the tail current at ff_hot is 1.6 times that at tt and
+* the tail mirrors would otherwise leave saturation.
+xdn ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4     ; 40 uA from the bias block, mirrored by A1 and A2
+xmp vbp ibias vss vss sg13_lv_nmos w=4u l=2u ng=2       ; 20 uA into the load replica
+xdp vbp vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1       ; load replica, 20 uA
+xpt vbt vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1       ; 20 uA into the tail replica
+xdt vbt vbt vss vss sg13_lv_nmos w=4u l=1u ng=2         ; half the density of xdn, so the tails keep their headroom at ff_hot
 * vcm_ref and vaux follow the supply, which keeps the headroom of the loads and of the
 * A1 output in proportion from 1.08 to 1.32 V.
 xr1 vdd vcm vss rhigh w=0.5u l=16u                      ; vcm_ref at 0.60 vdd
@@ -21,7 +24,7 @@ xgtp vrefp inp tap tapb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
 xgtm vrefm inm tap tapb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
 
 * PREAMPLIFIER AND LOOPS
-xpre inp inm vrefp vrefm op om cos vaux ccm ibias vbp vdd vss preamp
+xpre inp inm vrefp vrefm op om cos vaux ccm vbt vbp vdd vss preamp
 xa1 op om vaux a1out a1out sense senseb follow followb ibias vdd vss ota_a1
 xa2 op vcm ibias a2out a2out sense senseb follow followb ibias vdd vss ota_a2
 xhold a1out a2out cos ccm loop loopb vdd vss hold

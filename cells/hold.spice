@@ -7,8 +7,5 @@ xcos cos vss cap_cmim w=18.2u l=18.2u                   ; 0.5 pF
 * COMMON-MODE HOLD
 xgcm_n a2out loop ccm vss sg13_lv_nmos w=1u l=0.5u
 xgcm_p a2out loopb ccm vdd sg13_lv_pmos w=2u l=0.5u
-* The resistor under C_cm puts a zero near 6 MHz in the common-mode loop, whose preamplifier
-* path has a pole-zero doublet between 1 and 5 MHz. It carries no current once the loop opens.
-xccm ccm ccm_zero cap_cmim w=18.2u l=18.2u
-xrzero ccm_zero vss vss rhigh w=0.5u l=15.5u            ; 50 kOhm
+xccm ccm vss cap_cmim w=18.2u l=18.2u                   ; 0.5 pF
 .ends

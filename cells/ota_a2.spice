@@ -13,11 +13,11 @@ xfm_n inm follow fb vss sg13_lv_nmos w=1u l=0.5u
 xfm_p inm followb fb vdd sg13_lv_pmos w=2u l=0.5u
 
 * DEGENERATED INPUT PAIR
-xi1 x1 inp s1 vss sg13_lv_nmos w=2u l=2u
-xi2 out inm s2 vss sg13_lv_nmos w=2u l=2u
+xi1 x1 inp s1 vss sg13_lv_nmos w=1u l=1u                 ; small, its gate loads op
+xi2 out inm s2 vss sg13_lv_nmos w=1u l=1u
 xt1 s1 vbn vss vss sg13_lv_nmos w=1u l=2u               ; 5 uA each, 10 uA for slewing
 xt2 s2 vbn vss vss sg13_lv_nmos w=1u l=2u
-xrdeg s1 s2 vss rhigh w=0.5u l=130u                     ; 420 kOhm for gm of 4 to 5 uS
+xrdeg s1 s2 vss rhigh w=0.5u l=48u                      ; 130 kOhm, about 6 uS at tt, least at ss_cold where the trim path has most gain
 * The follower shorts the degeneration, so the preset slews on the whole tail current.
 xbypass s1 follow s2 vss sg13_lv_nmos w=1u l=0.13u
 
