@@ -15,7 +15,7 @@ module seq (
   localparam int PRESET    = 32;
   localparam int CALIBRATE = 48;
   localparam int REFRESH   = 24;
-  localparam int WATCHDOG  = 500;
+  localparam int WATCHDOG  = 510;
 
   // PHASES
   localparam logic [2:0] IDLE       = 3'd0;

@@ -14,7 +14,8 @@ module seq_r5_r8_tb;
   localparam int PRESET     = 32;
   localparam int CALIBRATE  = 48;
   localparam int REFRESH    = 24;
-  localparam int WATCHDOG   = 500;
+  localparam int WATCHDOG   = 510;
+  localparam int MCU_WAIT   = 500;
   localparam int READY_EDGE = 86;
 
   logic clk = 1'b0;
@@ -159,6 +160,18 @@ module seq_r5_r8_tb;
     check_refresh("granted refresh", grant_edge + 1, 1, 800, refresh_fall);
     expect_edge("one refresh only", change(IN, 1'b1, refresh_fall + 1, refresh_fall + WATCHDOG - 1), -1);
     check_refresh("watchdog after grant", refresh_fall + WATCHDOG, 1, 800, refresh_fall);
+
+    // R16: GRANT 500 CYCLES AFTER READY RISES
+    // The MCU times its 2 us from the rise of ready, so its grant must start the
+    // refresh before the watchdog does.
+    grant_edge = READY_EDGE + MCU_WAIT;
+    clear_plan(1'b0);
+    grant_plan[grant_edge] = 1'b1;
+    run(1'b0, 1200);
+    check_start("grant on time", 1, 1200, loop_fall);
+    expect_edge("grant on time, no watchdog refresh before it", change(IN, 1'b1, READY_EDGE, grant_edge), -1);
+    check_refresh("grant on time", grant_edge + 1, 1, 1200, refresh_fall);
+    check_refresh("watchdog after the grant on time", refresh_fall + WATCHDOG, 1, 1200, refresh_fall);
 
     // R8: GRANT HIGH THROUGH RESET AND EN RISE
     clear_plan(1'b1);
