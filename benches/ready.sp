@@ -1,4 +1,4 @@
-culflash ready, whole converter from enable
+culflash ready, whole converter from enable with skewed channels
 .include ../cells/seq.spice
 .include ../cells/channel.spice
 .include ../cells/culflash.spice
@@ -43,13 +43,60 @@ cwire in vss 10f
 .ends
 
 .save v(clk) v(en) v(ready) v(xdut.cal_loop)
+.save v(xdut.xch0.vaux) v(xdut.xch1.vaux) v(xdut.xch2.vaux) v(xdut.xch3.vaux) v(xdut.xch4.vaux) v(xdut.xch5.vaux) v(xdut.xch6.vaux)
 .save v(xdut.xch0.cos) v(xdut.xch1.cos) v(xdut.xch2.cos) v(xdut.xch3.cos) v(xdut.xch4.cos) v(xdut.xch5.cos) v(xdut.xch6.cos)
 .save v(xdut.xch0.ccm) v(xdut.xch1.ccm) v(xdut.xch2.ccm) v(xdut.xch3.ccm) v(xdut.xch4.ccm) v(xdut.xch5.ccm) v(xdut.xch6.ccm)
 
 .control
+* OFFSETS
+* A threshold shift on one input device of each preamplifier gives its channel about that much
+* input offset, with alternating signs, so the loops have real offsets to settle. ngspice 45
+* alters the instance parameter delvto of the kit's PSP devices, and a wrong name stops the run.
+alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
+alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
+alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
+alter @n.xdut.xch3.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
+alter @n.xdut.xch4.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
+alter @n.xdut.xch5.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
+alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
+
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge.
-tran 20p 450n 0 100p uic
+* does not converge. It ends 10 ns after ready rises at edge 86.
+tran 20p 356n 0 100p uic
+
+* CORRECTION HELD BY EACH CHANNEL
+* C_os less vaux as cal_loop falls, which the skew must move well away from zero.
+let half = vecmax(v(en))/2
+meas tran loop_open when v(xdut.cal_loop)=$&half fall=1
+meas tran cos0_held find v(xdut.xch0.cos) at=$&loop_open
+meas tran vaux0_held find v(xdut.xch0.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos0_held - vaux0_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+meas tran cos1_held find v(xdut.xch1.cos) at=$&loop_open
+meas tran vaux1_held find v(xdut.xch1.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos1_held - vaux1_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+meas tran cos2_held find v(xdut.xch2.cos) at=$&loop_open
+meas tran vaux2_held find v(xdut.xch2.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos2_held - vaux2_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+meas tran cos3_held find v(xdut.xch3.cos) at=$&loop_open
+meas tran vaux3_held find v(xdut.xch3.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos3_held - vaux3_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+meas tran cos4_held find v(xdut.xch4.cos) at=$&loop_open
+meas tran vaux4_held find v(xdut.xch4.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos4_held - vaux4_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+meas tran cos5_held find v(xdut.xch5.cos) at=$&loop_open
+meas tran vaux5_held find v(xdut.xch5.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos5_held - vaux5_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+meas tran cos6_held find v(xdut.xch6.cos) at=$&loop_open
+meas tran vaux6_held find v(xdut.xch6.vaux) at=$&loop_open
+let cos_skew_mv = 1000*(cos6_held - vaux6_held)
+echo "cos_skew_mv = $&cos_skew_mv"
+
 let cal_loop = v(xdut.cal_loop)
 let cos0 = v(xdut.xch0.cos)
 let cos1 = v(xdut.xch1.cos)

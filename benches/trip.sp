@@ -1,5 +1,6 @@
 culflash trip points of channels +3 and -3 after calibration
 .include ../cells/channel.spice
+.include calibration.inc
 
 * SUPPLY, REFERENCES AND BIAS
 vsup vdd 0 {vdd}
@@ -8,8 +9,6 @@ vbot refb 0 0.7
 rtop reft vreft 10
 rbot refb vrefb 10
 xladder vreft vrefb t1 t2 t3 t4 t5 t6 t7 0 ladder
-ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
-ren ensrc en 50
 xbias en vdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 bias
 xspare1 ib1 ib1 0 0 sg13_lv_nmos w=8u l=2u ng=2
 xspare2 ib2 ib2 0 0 sg13_lv_nmos w=8u l=2u ng=2
@@ -17,36 +16,35 @@ xspare3 ib3 ib3 0 0 sg13_lv_nmos w=8u l=2u ng=2
 xspare4 ib4 ib4 0 0 sg13_lv_nmos w=8u l=2u ng=2
 xspare5 ib5 ib5 0 0 sg13_lv_nmos w=8u l=2u ng=2
 
-* CLOCK
-vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
-rclk clksrc clk 50
+* CLOCK BUFFER
 xclk clk ck ckseq vdd 0 clkbuf
 cck ck 0 30f                           ; clock inputs of the five channels left out
 cseq ckseq 0 5f
 
-* CALIBRATION CONTROLS
-* The sequencer's start order, 300 ps after the edges that launch it: cal_loop rises at
-* edge 4, cal_sense at edge 36, cal_loop falls at edge 84 and cal_in with cal_sense at 85.
-vcalin cal_in 0 pwl(0 {vdd} 342.3n {vdd} 342.4n 0)
-vcalloop cal_loop 0 pwl(0 0 18.3n 0 18.4n {vdd} 338.3n {vdd} 338.4n 0)
-vcalsense cal_sense 0 pwl(0 0 146.3n 0 146.4n {vdd} 342.3n {vdd} 342.4n 0)
-xctrl cal_in cal_loop cal_sense tap tapb sig sigb loop loopb sense senseb follow followb vdd 0 ctrlbuf
+* INPUTS
+* Each channel has its own source, so both sweeps run at once. From the first valid sample,
+* two edges after the loop opens, each input steps 1 mV a cycle from 16 mV below its ideal
+* threshold to 8 mV below, 0.5 mV a cycle to 8 mV above, and 1 mV a cycle to 16 mV above.
+.param first = {loop_open_edge + 2}
+.param sweep_end = {first + 48}
+vdiff6 diff6 0 pwl(0 0.134 {edge(first)} 0.134 {edge(first + 8)} 0.142 {edge(first + 40)} 0.158 {edge(sweep_end)} 0.166)
+vdiff0 diff0 0 pwl(0 -0.166 {edge(first)} -0.166 {edge(first + 8)} -0.158 {edge(first + 40)} -0.142 {edge(sweep_end)} -0.134)
+einp6 srcp6 0 vol='0.8 + v(diff6)/2'
+einm6 srcm6 0 vol='0.8 - v(diff6)/2'
+einp0 srcp0 0 vol='0.8 + v(diff0)/2'
+einm0 srcm0 0 vol='0.8 - v(diff0)/2'
+rinp6 srcp6 vinp6 100
+rinm6 srcm6 vinm6 100
+rinp0 srcp0 vinp0 100
+rinm0 srcm0 vinm0 100
 
-* INPUT
-* 0.5 mV a cycle over +-8 mV through +150 mV from edge 88, then through -150 mV from edge 132.
-vdiff diff 0 pwl(0 0.142 354n 0.142 482n 0.158 486n 0.158 490n -0.158 530n -0.158 658n -0.142 680n -0.142)
-einp srcp 0 vol='0.8 + v(diff)/2'
-einm srcm 0 vol='0.8 - v(diff)/2'
-rinp srcp vinp 100
-rinm srcm vinm 100
-
-* WINDOWS
-vwinp window_p150 0 pwl(0 0 355n 0 355.1n {vdd} 485n {vdd} 485.1n 0)
-vwinm window_m150 0 pwl(0 0 531n 0 531.1n {vdd} 661n {vdd} 661.1n 0)
+* WINDOW
+* High at the edges that read the sweep's decisions, from first + 1 to sweep_end + 1.
+vwindow window 0 pwl(0 0 {edge(first) + 2n} 0 {edge(first) + 2.1n} {vdd} {edge(sweep_end) + 6n} {vdd} {edge(sweep_end) + 6.1n} 0)
 
 * CHANNELS
-xch6 vinp vinm t7 t1 ck ib6 tap tapb sig sigb loop loopb sense senseb follow followb d6 vdd 0 channel
-xch0 vinp vinm t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 vdd 0 channel
+xch6 vinp6 vinm6 t7 t1 ck ib6 tap tapb sig sigb loop loopb sense senseb follow followb d6 vdd 0 channel
+xch0 vinp0 vinm0 t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 vdd 0 channel
 xload6 d6 l6 vdd 0 load_inverter
 xload0 d0 l0 vdd 0 load_inverter
 
@@ -59,14 +57,19 @@ cwire in vss 10f
 * Gear integration: with the trapezoidal rule some mismatch samples stopped with a timestep
 * too small at the ladder's top node.
 .option method=gear
-.save v(clk) v(vinp) v(vinm) v(d0) v(d6) v(window_p150) v(window_m150)
+.save v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(window) v(cal_loop)
+.save v(xch6.cos) v(xch6.ccm) v(xch0.cos) v(xch0.ccm)
 
 .control
 * The run starts from zero, as at power-up, because with mismatch the operating point with en
-* low sometimes fails to converge.
-tran 20p 670n 0 100p uic
+* low sometimes fails to converge. It ends one cycle after the edge that reads the last decision.
+tran 20p 544n 0 400p uic
+let cos6 = v(xch6.cos)
+let ccm6 = v(xch6.ccm)
+let cos0 = v(xch0.cos)
+let ccm0 = v(xch0.ccm)
 set wr_singlescale
 set wr_vecnames
-wrdata trip.txt v(clk) v(vinp) v(vinm) v(d0) v(d6) v(window_p150) v(window_m150)
+wrdata trip.txt v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(window) v(cal_loop) cos6 ccm6 cos0 ccm0
 .endc
 .end

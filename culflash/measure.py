@@ -93,20 +93,26 @@ def clock_edges(table, vdd):
 
 # SAMPLES
 
-def samples(table, vdd, bits=BITS, valid="ready"):
+def samples(table, vdd, bits=BITS, valid="ready", inputs=("vinp", "vinm")):
     """Input at edge n in mV and the bits read at edge n + 1, for samples with valid high at n + 1."""
+    return timed_samples(table, vdd, bits, valid, inputs)[1:]
+
+
+def timed_samples(table, vdd, bits=BITS, valid="ready", inputs=("vinp", "vinm")):
+    """As samples, with the time of each sample's own edge n first."""
     t = table["time"]
     edges = clock_edges(table, vdd)
     sample_edges = edges[:-1]
     read_edges = edges[1:]
 
-    vin_mv = 1e3 * (value_at(t, table["vinp"], sample_edges) - value_at(t, table["vinm"], sample_edges))
+    plus, minus = inputs
+    vin_mv = 1e3 * (value_at(t, table[plus], sample_edges) - value_at(t, table[minus], sample_edges))
     levels = np.column_stack([value_at(t, table[name], read_edges) for name in bits])
     ready = value_at(t, table[valid], read_edges) > vdd / 2
 
     if not ready.any():
         raise MeasureError(f"no sample has {valid} high")
-    return vin_mv[ready], levels[ready] > vdd / 2
+    return sample_edges[ready], vin_mv[ready], levels[ready] > vdd / 2
 
 
 # TRANSITIONS
@@ -122,6 +128,15 @@ def transition_level(vin_mv, bit):
     if low.size == 0 or high.size == 0:
         raise MeasureError("transition not crossed in the record")
     return (vin_mv[low[-1]] + vin_mv[high[0]]) / 2
+
+
+def transition_time(times, bit):
+    """Midway between the edges of the samples that transition_level pairs."""
+    low = np.nonzero(~bit)[0]
+    high = np.nonzero(bit)[0]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("transition not crossed in the record")
+    return float((times[low[-1]] + times[high[0]]) / 2)
 
 
 def transition_levels(vin_mv, bits):
@@ -147,6 +162,18 @@ def asymmetry_mv(upper_mv, lower_mv):
 
 def trip_mv(vin_mv, bit, ideal_mv):
     return float(transition_level(vin_mv, bit) - ideal_mv)
+
+
+def wrong_decisions(vin_mv, bit, ideal_mv, margin_mv=20.0):
+    """Checked decisions and those that disagree with the ideal threshold; every input must lie clear of it."""
+    vin_mv = np.asarray(vin_mv, dtype=float)
+    bit = np.asarray(bit, dtype=bool)
+    if vin_mv.size == 0:
+        raise MeasureError("no checked decision")
+    close = np.abs(vin_mv - ideal_mv) < margin_mv
+    if close.any():
+        raise MeasureError(f"checked input {vin_mv[close][0]:.1f} mV lies within {margin_mv:g} mV of {ideal_mv:g} mV")
+    return int(vin_mv.size), int(np.count_nonzero(bit != (vin_mv > ideal_mv)))
 
 
 def shift_mv(early_mv, late_mv):
@@ -192,8 +219,14 @@ def ready_ns(table, vdd):
     return float(1e9 * (ready_rise - en_rise))
 
 
-def settle_mv(table, vdd, channels=CHANNELS):
+def hold_columns(channels=range(CHANNELS)):
+    return [f"{prefix}{channel}" for prefix in ("cos", "ccm") for channel in channels]
+
+
+def settle_mv(table, vdd, columns=None):
     """Largest change of any C_os or C_cm between the edges ten cycles and one cycle before cal_loop falls."""
+    if columns is None:
+        columns = hold_columns()
     t = table["time"]
     falls = falling_edges(t, table["cal_loop"], vdd / 2)
     if falls.size == 0:
@@ -207,10 +240,13 @@ def settle_mv(table, vdd, channels=CHANNELS):
     window = edges[[launch[-1] - 10, launch[-1] - 1]]
 
     changes = []
-    for prefix in ("cos", "ccm"):
-        for channel in range(channels):
-            start, end = value_at(t, table[f"{prefix}{channel}"], window)
-            changes.append(abs(end - start))
+    for name in columns:
+        if name not in table:
+            raise MeasureError(f"no column {name} for the settling")
+        start, end = value_at(t, table[name], window)
+        changes.append(abs(end - start))
+    if not changes:
+        raise MeasureError("no hold node for the settling")
     return float(1e3 * max(changes))
 
 

@@ -38,33 +38,75 @@ def startup(folder, vdd):
     return {"start_ns": measure.start_ns(table["time"], table["en"], table["ibias"], vdd)}
 
 
-TRIP_COLUMNS = ("clk", "vinp", "vinm", "d0", "d6")
+TRIP_COLUMNS = ("clk", "vinp6", "vinm6", "vinp0", "vinm0", "d0", "d6", "window", "cal_loop",
+                "cos6", "ccm6", "cos0", "ccm0")
 
 
-def window_trip(table, vdd, bit, window, ideal_mv):
-    vin_mv, bits = measure.samples(table, vdd, bits=(bit,), valid=window)
-    return measure.trip_mv(vin_mv, bits[:, 0], ideal_mv)
+def window_trip(table, vdd, bit, window, ideal_mv, inputs=("vinp", "vinm")):
+    vin_mv, bits = measure.samples(table, vdd, bits=(bit,), valid=window, inputs=inputs)
+    try:
+        return measure.trip_mv(vin_mv, bits[:, 0], ideal_mv)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{bit} in {window}: {error}") from None
 
 
 def trip(folder, vdd):
-    table = measure.read_table(folder / "trip.txt", TRIP_COLUMNS + ("window_p150", "window_m150"))
-    return {"trip_p150_mv": window_trip(table, vdd, "d6", "window_p150", 150.0),
-            "trip_m150_mv": window_trip(table, vdd, "d0", "window_m150", -150.0)}
+    table = measure.read_table(folder / "trip.txt", TRIP_COLUMNS)
+    return {"trip_p150_mv": window_trip(table, vdd, "d6", "window", 150.0, ("vinp6", "vinm6")),
+            "trip_m150_mv": window_trip(table, vdd, "d0", "window", -150.0, ("vinp0", "vinm0")),
+            "settle_mv": measure.settle_mv(table, vdd, ("cos6", "ccm6", "cos0", "ccm0"))}
+
+
+HOLD_COLUMNS = ("clk", "vinp6", "vinm6", "vinp0", "vinm0", "d0", "d6", "early_window", "late_window")
+HOLD_CHANNELS = (("p150", "d6", ("vinp6", "vinm6"), 150.0), ("m150", "d0", ("vinp0", "vinm0"), -150.0))
+
+
+def window_transition(table, vdd, bit, window, inputs):
+    """Time in s and level in mV of one bit's transition among the samples of a window."""
+    times, vin_mv, bits = measure.timed_samples(table, vdd, bits=(bit,), valid=window, inputs=inputs)
+    try:
+        return measure.transition_time(times, bits[:, 0]), measure.transition_level(vin_mv, bits[:, 0])
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{bit} in {window}: {error}") from None
 
 
 def hold(folder, vdd):
-    windows = ("early_p150", "early_m150", "late_p150", "late_m150")
-    table = measure.read_table(folder / "hold.txt", TRIP_COLUMNS + windows)
-    early = [window_trip(table, vdd, "d6", "early_p150", 150.0),
-             window_trip(table, vdd, "d0", "early_m150", -150.0)]
-    late = [window_trip(table, vdd, "d6", "late_p150", 150.0),
-            window_trip(table, vdd, "d0", "late_m150", -150.0)]
-    return {"trip_early_p150_mv": early[0], "trip_early_m150_mv": early[1],
-            "trip_late_p150_mv": late[0], "trip_late_m150_mv": late[1],
-            "shift_mv": measure.shift_mv(early, late)}
+    table = measure.read_table(folder / "hold.txt", HOLD_COLUMNS)
+    figures = {}
+    early, late, intervals = [], [], []
+    for name, bit, inputs, ideal_mv in HOLD_CHANNELS:
+        early_time, early_mv = window_transition(table, vdd, bit, "early_window", inputs)
+        late_time, late_mv = window_transition(table, vdd, bit, "late_window", inputs)
+        figures[f"trip_early_{name}_mv"] = early_mv - ideal_mv
+        figures[f"trip_late_{name}_mv"] = late_mv - ideal_mv
+        early.append(early_mv)
+        late.append(late_mv)
+        intervals.append(late_time - early_time)
+    figures["shift_mv"] = measure.shift_mv(early, late)
+    figures["interval_us"] = 1e6 * min(intervals)
+    return figures
 
 
-BENCHES = {"ramp": ramp, "sine": sine, "ready": ready, "startup": startup, "trip": trip, "hold": hold}
+STEP_CHANNELS = (("d0", ("vinp0", "vinm0"), -150.0), ("d3", ("vinp3", "vinm3"), 0.0), ("d6", ("vinp6", "vinm6"), 150.0))
+STEP_COLUMNS = ("clk", "check", *(column for bit, inputs, _ in STEP_CHANNELS for column in (bit, *inputs)))
+STEP_CHECKS = 6
+
+
+def step(folder, vdd):
+    table = measure.read_table(folder / "step.txt", STEP_COLUMNS)
+    wrong = checked = 0
+    for bit, inputs, ideal_mv in STEP_CHANNELS:
+        vin_mv, bits = measure.samples(table, vdd, bits=(bit,), valid="check", inputs=inputs)
+        count, errors = measure.wrong_decisions(vin_mv, bits[:, 0], ideal_mv)
+        if count != STEP_CHECKS:
+            raise measure.MeasureError(f"{bit}: {count} checked decisions, expected {STEP_CHECKS}")
+        checked += count
+        wrong += errors
+    return {"wrong_decisions": wrong, "checked_decisions": checked}
+
+
+BENCHES = {"ramp": ramp, "sine": sine, "ready": ready, "startup": startup, "trip": trip, "hold": hold,
+           "step": step}
 
 
 def environment(name):

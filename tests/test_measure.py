@@ -373,6 +373,174 @@ def test_committed_records_match_their_generator():
         "ready.txt": records.format_table(records.ready_case()),
         "sine.txt": records.format_table(records.sine_case()),
         "startup.txt": records.format_table(records.startup_case(), currents=("ibias",)),
+        "trip.txt": records.format_table(records.trip_case()),
+        "step.txt": records.format_table(records.step_case()),
     }
     for name, text in expected.items():
         assert (CASES / "post" / name).read_text() == text
+
+
+# TRIP
+
+def test_post_trip_known_answer(monkeypatch, capsys):
+    # +3 trips between 151.0 and 151.5 mV, -3 between -152.5 and -152.0 mV
+    status, figures, _ = run_post(monkeypatch, capsys, "trip")
+    assert status == 0
+    assert figures == pytest.approx({"trip_p150_mv": 1.25, "trip_m150_mv": -2.25, "settle_mv": 0.7})
+
+
+def test_post_trip_coarse_part_of_the_sweep(monkeypatch, capsys, tmp_path):
+    # 13 mV above the ideal threshold lies in the 1 mV steps: between 162 and 163 mV
+    records.write_table(tmp_path / "trip.txt", records.trip_case(threshold6_mv=162.4, threshold0_mv=-163.7))
+    status, figures, _ = run_post(monkeypatch, capsys, "trip", folder=tmp_path)
+    assert status == 0
+    assert figures["trip_p150_mv"] == pytest.approx(12.5)
+    assert figures["trip_m150_mv"] == pytest.approx(-13.5)
+
+
+def test_post_trip_settle_worst_in_both_orders(monkeypatch, capsys, tmp_path):
+    for cos, ccm in (((0.9, 0.1), (0.2, -0.3)), ((0.1, 0.2), (-0.3, -0.9))):
+        records.write_table(tmp_path / "trip.txt", records.trip_case(cos_mv=cos, ccm_mv=ccm))
+        assert run_post(monkeypatch, capsys, "trip", folder=tmp_path)[1]["settle_mv"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("threshold6, threshold0", [(167.0, -152.2), (151.3, -167.0), (133.0, -152.2)])
+def test_post_trip_channel_that_does_not_cross_fails(monkeypatch, capsys, tmp_path, threshold6, threshold0):
+    records.write_table(tmp_path / "trip.txt", records.trip_case(threshold6, threshold0))
+    status, figures, err = run_post(monkeypatch, capsys, "trip", folder=tmp_path)
+    assert status != 0
+    assert figures == {}
+    assert "not crossed" in err
+
+
+def test_post_trip_missing_column_fails(monkeypatch, capsys, tmp_path):
+    table = records.trip_case()
+    del table["cos0"]
+    records.write_table(tmp_path / "trip.txt", table)
+    status, figures, err = run_post(monkeypatch, capsys, "trip", folder=tmp_path)
+    assert status != 0 and figures == {}
+    assert "cos0" in err
+
+
+def test_settle_mv_missing_column_fails():
+    with pytest.raises(MeasureError, match="cos7"):
+        measure.settle_mv(records.ready_case(), VDD, ("cos0", "cos7"))
+    with pytest.raises(MeasureError, match="no hold node"):
+        measure.settle_mv(records.ready_case(), VDD, ())
+
+
+# HOLD
+
+def hold_post(monkeypatch, capsys, folder, **case):
+    records.write_table(folder / "hold.txt", records.hold_case(**case))
+    return run_post(monkeypatch, capsys, "hold", folder=folder)
+
+
+def test_post_hold_without_drift(monkeypatch, capsys, tmp_path):
+    # both trips of +3 between 151.0 and 151.5 mV, 542 cycles apart; -3 between -152.5 and -152.0 mV
+    status, figures, _ = hold_post(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures == pytest.approx({"trip_early_p150_mv": 1.25, "trip_late_p150_mv": 1.25,
+                                     "trip_early_m150_mv": -2.25, "trip_late_m150_mv": -2.25,
+                                     "shift_mv": 0.0, "interval_us": 2.168})
+
+
+def test_post_hold_planted_linear_drift(monkeypatch, capsys, tmp_path):
+    # +3 drifts 1.25 mV/us: its threshold is 151.3 + 0.005 k mV at early sample k, so it trips
+    # between k = 18 and 19 at 151.25 mV, and 154.01 + 0.005 k at late sample k, so between
+    # k = 24 and 25 at 154.25 mV. The trips are 542 + 6 cycles apart, 2.192 us.
+    # -3 drifts -2 mV/us: -152.2 - 0.008 k trips between k = 11 and 12 at -152.25 mV, and
+    # -156.536 - 0.008 k between k = 2 and 3 at -156.75 mV, 542 - 9 cycles apart, 2.132 us.
+    status, figures, _ = hold_post(monkeypatch, capsys, tmp_path, drift6_mv_per_us=1.25, drift0_mv_per_us=-2.0)
+    assert status == 0
+    assert figures == pytest.approx({"trip_early_p150_mv": 1.25, "trip_late_p150_mv": 4.25,
+                                     "trip_early_m150_mv": -2.25, "trip_late_m150_mv": -6.75,
+                                     "shift_mv": 4.5, "interval_us": 2.132})
+
+
+def test_post_hold_worst_in_the_other_order(monkeypatch, capsys, tmp_path):
+    # +3 at 2.5 mV/us trips late between k = 30 and 31 at 157.25 mV, 554 cycles after its early
+    # trip; -3 at -1 mV/us trips late between k = 7 and 8 at -154.25 mV, 538 cycles after
+    status, figures, _ = hold_post(monkeypatch, capsys, tmp_path, drift6_mv_per_us=2.5, drift0_mv_per_us=-1.0)
+    assert status == 0
+    assert figures["shift_mv"] == pytest.approx(6.0)
+    assert figures["interval_us"] == pytest.approx(2.152)
+
+
+def test_post_hold_late_sweep_not_crossed_fails(monkeypatch, capsys, tmp_path):
+    status, figures, err = hold_post(monkeypatch, capsys, tmp_path, drift0_mv_per_us=-5.0)
+    assert status != 0 and figures == {}
+    assert "d0 in late_window" in err
+
+
+def test_post_hold_missing_window_fails(monkeypatch, capsys, tmp_path):
+    table = records.hold_case()
+    del table["late_window"]
+    records.write_table(tmp_path / "hold.txt", table)
+    status, figures, err = run_post(monkeypatch, capsys, "hold", folder=tmp_path)
+    assert status != 0 and figures == {}
+    assert "late_window" in err
+
+
+# STEP
+
+def step_post(monkeypatch, capsys, folder, table):
+    records.write_table(folder / "step.txt", table)
+    return run_post(monkeypatch, capsys, "step", folder=folder)
+
+
+def test_post_step_known_answer(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "step")
+    assert status == 0
+    assert figures == {"wrong_decisions": 0.0, "checked_decisions": 18.0}
+
+
+@pytest.mark.parametrize("flips, wrong", [
+    ((("3", 5),), 1),                         # 25 mV above 0 read low right after the step
+    ((("0", 12), ("6", 4)), 2),               # after the down step, and before the up step
+    ((("6", 13), ("6", 11), ("0", 6)), 3),
+])
+def test_post_step_planted_wrong_decisions_count(monkeypatch, capsys, tmp_path, flips, wrong):
+    status, figures, _ = step_post(monkeypatch, capsys, tmp_path, records.step_case(flips=flips))
+    assert status == 0
+    assert figures == {"wrong_decisions": float(wrong), "checked_decisions": 18.0}
+
+
+def test_post_step_unchecked_sample_does_not_count(monkeypatch, capsys, tmp_path):
+    # sample 7 is the move to +200 mV, which the bench does not check
+    status, figures, _ = step_post(monkeypatch, capsys, tmp_path, records.step_case(flips=(("3", 7),)))
+    assert status == 0
+    assert figures["wrong_decisions"] == 0.0
+
+
+@pytest.mark.parametrize("delay", [1, -1])
+def test_post_step_edge_pairing(monkeypatch, capsys, tmp_path, delay):
+    # one edge late, each channel's first decision after both steps still shows the input before
+    # it; one edge early, the last decision before each step already shows the input after it
+    status, figures, _ = step_post(monkeypatch, capsys, tmp_path, records.step_case(delay_cycles=delay))
+    assert status == 0
+    assert figures == {"wrong_decisions": 6.0, "checked_decisions": 18.0}
+
+
+def test_post_step_checked_input_near_threshold_fails(monkeypatch, capsys, tmp_path):
+    table = records.step_case()
+    table["vinp3"] = table["vinp3"] - 0.010
+    status, figures, err = step_post(monkeypatch, capsys, tmp_path, table)
+    assert status != 0 and figures == {}
+    assert "within 20 mV" in err
+
+
+def test_post_step_missing_check_fails(monkeypatch, capsys, tmp_path):
+    table = records.step_case()
+    table["check"] = np.where(table["time"] > 80e-9, 0.0, table["check"])
+    status, figures, err = step_post(monkeypatch, capsys, tmp_path, table)
+    assert status != 0 and figures == {}
+    assert "expected 6" in err
+
+
+def test_post_step_missing_column_fails(monkeypatch, capsys, tmp_path):
+    table = records.step_case()
+    del table["d3"]
+    status, figures, err = step_post(monkeypatch, capsys, tmp_path, table)
+    assert status != 0 and figures == {}
+    assert "d3" in err

@@ -99,6 +99,119 @@ def ready_case(cos_mv=(0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6), ccm_mv=(0, -0.05, -0.1,
     return table
 
 
+def differential(vin_mv, suffix=""):
+    return {f"vinp{suffix}": 0.8 + vin_mv / 2e3, f"vinm{suffix}": 0.8 - vin_mv / 2e3}
+
+
+def sampled(t, values_mv):
+    """Sample n held at edge n + 1 and moved linearly between edges."""
+    edges = PERIOD * (np.arange(len(values_mv)) + 1)
+    return np.interp(t, edges, values_mv)
+
+
+TRIP_SWEEP = np.concatenate([-16 + np.arange(8), -8 + 0.5 * np.arange(32), 8 + np.arange(9)])
+TRIP_CALIBRATION = 20
+
+
+def trip_case(threshold6_mv=151.3, threshold0_mv=-152.2, cos_mv=(0.3, -0.2), ccm_mv=(0.1, 0.7), vdd=VDD):
+    """Channels +3 and -3 on their own inputs: 20 samples in calibration, then the trip bench's sweep.
+
+    During calibration the decisions toggle and the window is low, so they must not count.
+    cal_loop falls after the edge at 64 ns, so the settling window runs from 24 ns to 60 ns.
+    """
+    held = np.full(TRIP_CALIBRATION, TRIP_SWEEP[0])
+    offsets = np.concatenate([held, TRIP_SWEEP])
+    count = len(offsets)
+    t = time_grid(count + 1)
+    window = np.arange(count) >= TRIP_CALIBRATION
+    toggling = np.arange(count) % 2 == 0
+
+    vin6 = 150.0 + offsets
+    vin0 = -150.0 + offsets
+    table = {"time": t, "clk": clock(t, vdd)}
+    table.update(differential(sampled(t, vin6), "6"))
+    table.update(differential(sampled(t, vin0), "0"))
+    table["d0"] = registered(t, np.where(window, vin0 > threshold0_mv, toggling), vdd)
+    table["d6"] = registered(t, np.where(window, vin6 > threshold6_mv, ~toggling), vdd)
+    table["window"] = registered(t, window, vdd)
+    table["cal_loop"] = np.interp(t, [0, 10e-9, 10.1e-9, 64.3e-9, 64.4e-9, 1], [0, 0, vdd, vdd, 0, 0])
+
+    times = [0, 20e-9, 23e-9, 24e-9, 60e-9, 61e-9, 63e-9, 1]
+    for k, name in enumerate(("6", "0")):
+        cos = 0.5 + np.array([-0.04, -0.04, 0, 0, cos_mv[k], cos_mv[k], 15, 15]) / 1e3
+        ccm = 0.55 + np.array([0.03, 0.03, 0, 0, ccm_mv[k], ccm_mv[k], -25, -25]) / 1e3
+        table[f"cos{name}"] = np.interp(t, times, cos)
+        table[f"ccm{name}"] = np.interp(t, times, ccm)
+    return table
+
+
+HOLD_SWEEP = -8 + 0.5 * np.arange(33)
+HOLD_GAP = 509          # the late sweep starts 542 edges after the early one, as in the bench
+
+
+def hold_case(threshold6_mv=151.3, threshold0_mv=-152.2, drift6_mv_per_us=0.0, drift0_mv_per_us=0.0, vdd=VDD):
+    """Channels +3 and -3 on their own inputs: 10 samples in calibration, the early sweep, 509 samples
+    8 mV below the threshold, the late sweep. Each threshold drifts linearly from the early sweep's first edge."""
+    calibration = 10
+    offsets = np.concatenate([np.full(calibration, HOLD_SWEEP[0]), HOLD_SWEEP,
+                              np.full(HOLD_GAP, HOLD_SWEEP[0]), HOLD_SWEEP])
+    count = len(offsets)
+    index = np.arange(count)
+    early = (index >= calibration) & (index < calibration + len(HOLD_SWEEP))
+    late = index >= count - len(HOLD_SWEEP)
+    toggling = index % 2 == 0
+    edge_us = 1e6 * PERIOD * (index - calibration)
+
+    t = time_grid(count + 1)
+    table = {"time": t, "clk": clock(t, vdd)}
+    decisions = {}
+    for name, ideal, threshold, drift in (("6", 150.0, threshold6_mv, drift6_mv_per_us),
+                                          ("0", -150.0, threshold0_mv, drift0_mv_per_us)):
+        vin = ideal + offsets
+        table.update(differential(sampled(t, vin), name))
+        decisions[name] = np.where(early | late, vin > threshold + drift * edge_us, toggling)
+    table["d0"] = registered(t, decisions["0"], vdd)
+    table["d6"] = registered(t, decisions["6"], vdd)
+    table["early_window"] = registered(t, early, vdd)
+    table["late_window"] = registered(t, late, vdd)
+    return table
+
+
+STEP_CHANNELS = (("0", -150.0), ("3", 0.0), ("6", 150.0))
+STEP_FIRST = 10
+
+
+def step_profile(threshold_mv):
+    """The step bench's input from its first valid sample: -200 mV, 25 mV above, +200 mV, 25 mV below."""
+    return np.array([-200.0] * 5 + [threshold_mv + 25] * 2 + [200.0] * 5 + [threshold_mv - 25] * 3)
+
+
+def step_case(delay_cycles=0, flips=(), vdd=VDD):
+    """Channels -3, 0 and +3: 10 samples in calibration, then the step bench's inputs.
+
+    Checked are the samples 4 to 6 and 11 to 13 after the first valid one. Decisions are ideal,
+    except those listed in flips as (channel, sample after the first valid one), and each d is
+    moved by delay_cycles edges, later when positive.
+    """
+    count = STEP_FIRST + len(step_profile(0.0))
+    t = time_grid(count + 1)
+    index = np.arange(count) - STEP_FIRST
+    check = np.isin(index, (4, 5, 6, 11, 12, 13))
+    toggling = index % 2 == 0
+
+    table = {"time": t, "clk": clock(t, vdd)}
+    for name, threshold in STEP_CHANNELS:
+        vin = np.concatenate([np.full(STEP_FIRST, -200.0), step_profile(threshold)])
+        table.update(differential(sampled(t, vin), name))
+        decisions = np.where(index >= 0, vin > threshold, toggling)
+        for channel, sample in flips:
+            if channel == name:
+                decisions[STEP_FIRST + sample] = not decisions[STEP_FIRST + sample]
+        table[f"d{name}"] = registered(t - delay_cycles * PERIOD, decisions, vdd)
+    table["check"] = registered(t, check, vdd)
+    return table
+
+
 def startup_case(vdd=VDD):
     """Overshoot, first entry into the 10 % band at 35 ns, a dip out of it and the last entry at 46.667 ns."""
     t = np.array([0, 9.95, 10.05, 12, 17, 37, 40, 45, 50, 400]) * 1e-9
@@ -114,6 +227,8 @@ def main():
     write_table(folder / "sine.txt", sine_case())
     write_table(folder / "ready.txt", ready_case())
     write_table(folder / "startup.txt", startup_case(), currents=("ibias",))
+    write_table(folder / "trip.txt", trip_case())
+    write_table(folder / "step.txt", step_case())
     return 0
 
 
