@@ -2,6 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 PYTHON ?= python3
+TIMING_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 
@@ -47,7 +48,7 @@ blocks: rtl
 	done
 
 timing: rtl
-	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md
+	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md ss_cold $(TIMING_WORKERS)
 
 clean:
 	rm -rf build

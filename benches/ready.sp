@@ -62,7 +62,7 @@ alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
 
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
 * does not converge. It ends 10 ns after ready rises at edge 86.
-tran 20p 356n 0 100p uic
+tran 20p 356n 0 400p uic
 
 * CORRECTION HELD BY EACH CHANNEL
 * C_os less vaux as cal_loop falls, which the skew must move well away from zero.

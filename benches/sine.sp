@@ -15,13 +15,16 @@ vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
 ren ensrc en 50
-* One cycle of grant after ready, away from the clock edges, starts a refresh.
-vgrant grant 0 pwl(0 0 364n 0 364.1n {vdd} 368n {vdd} 368.1n 0)
+* One cycle of grant around edge 88, two edges after ready rises, starts a refresh whose
+* ready rises again at edge 115.
+.func edge(n) {2n + n*4n}
+vgrant grant 0 pwl(0 0 {edge(87) + 2n} 0 {edge(87) + 2.1n} {vdd} {edge(88) + 2n} {vdd} {edge(88) + 2.1n} 0)
 vrate rate 0 0
 
 * INPUT
-* Half a period of a 190 mV sine at 250/256 MHz from 480 ns, 128 samples from trough to crest.
-vdiff diff 0 sin(0 0.19 0.9765625e6 480n 0 -90)
+* Half a period of a 190 mV sine at 250/128 MHz from half a cycle after edge 115, 64 samples
+* from trough to crest. Its steepest slope, 2.3 mV/ns, lags a 110 MHz preamplifier by 3.4 mV.
+vdiff diff 0 sin(0 0.19 1.953125e6 {edge(115) + 2n} 0 -90)
 einp srcp 0 vol='0.8 + v(diff)/2'
 einm srcm 0 vol='0.8 - v(diff)/2'
 rinp srcp vinp 100
@@ -48,8 +51,8 @@ cwire in vss 10f
 
 .control
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge.
-tran 20p 1000n 0 100p uic
+* does not converge. It ends half a cycle after edge 180, which reads the last sample.
+tran 20p 724n 0 400p uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)

@@ -110,6 +110,26 @@ def test_transition_levels_known_answer():
     assert error == pytest.approx(12 / 50)
 
 
+def test_transition_levels_on_the_stepped_ramp():
+    # each window holds -8 to +8 mV in 2 mV steps, so a threshold 3.5 mV up lies between +2 and +4 mV
+    offsets = np.array([3.5, -0.5, 7.0, -7.5, 0.5, -3.1, 1.9])
+    vin = records.stepped_ramp()
+    vin_mv, bits = measure.samples(records.converter_record(vin, IDEAL + offsets), VDD)
+    error, levels = measure.transition_error_lsb(vin_mv, bits)
+    assert levels - IDEAL == pytest.approx([3, -1, 7, -7, 1, -3, 1])
+    assert error == pytest.approx(7 / 50)
+
+
+def test_transition_outside_its_window_is_overstated():
+    # 9 mV up lies between the window's +8 mV and the next window's first sample, 42 mV up
+    offsets = np.array([0.5, 0.5, 0.5, 9.0, 0.5, 0.5, -9.0])
+    vin_mv, bits = measure.samples(records.converter_record(records.stepped_ramp(), IDEAL + offsets), VDD)
+    error, levels = measure.transition_error_lsb(vin_mv, bits)
+    assert levels[3] == pytest.approx(25.0)
+    assert levels[6] == pytest.approx(125.0)
+    assert error == pytest.approx(0.5)
+
+
 def test_transition_error_worst_in_both_orders():
     low_worst = [-14, 2, 0, 0, 0, 4, 6]
     for offsets in (low_worst, low_worst[::-1]):

@@ -74,6 +74,14 @@ def ramp_case():
     return converter_record(vin, thresholds)
 
 
+def stepped_ramp():
+    """The ramp bench's input: -200 mV, then 2 mV a sample over 8 mV each side of every threshold, then +200 mV."""
+    vin = [-200.0]
+    for k in range(7):
+        vin += list(50.0 * (k - 3) + np.arange(-8.0, 9.0, 2.0))
+    return np.array(vin + [200.0, 200.0])
+
+
 def sine_case():
     thresholds = 50.0 * (np.arange(7) - 3)
     n = np.arange(40)
