@@ -23,12 +23,12 @@ cseq ckseq 0 5f
 
 * INPUTS
 * Each channel has its own source, so both sweeps run at once. From the first valid sample,
-* two edges after the loop opens, each input steps 1 mV a cycle from 16 mV below its ideal
-* threshold to 8 mV below, 0.5 mV a cycle to 8 mV above, and 1 mV a cycle to 16 mV above.
+* two edges after the loop opens, each input steps 2 mV a cycle from 20 mV below its ideal
+* threshold to 12 mV below, 1 mV a cycle to 12 mV above, and 2 mV a cycle to 20 mV above.
 .param first = {loop_open_edge + 2}
-.param sweep_end = {first + 48}
-vdiff6 diff6 0 pwl(0 0.134 {edge(first)} 0.134 {edge(first + 8)} 0.142 {edge(first + 40)} 0.158 {edge(sweep_end)} 0.166)
-vdiff0 diff0 0 pwl(0 -0.166 {edge(first)} -0.166 {edge(first + 8)} -0.158 {edge(first + 40)} -0.142 {edge(sweep_end)} -0.134)
+.param sweep_end = {first + 32}
+vdiff6 diff6 0 pwl(0 0.130 {edge(first)} 0.130 {edge(first + 4)} 0.138 {edge(first + 28)} 0.162 {edge(sweep_end)} 0.170)
+vdiff0 diff0 0 pwl(0 -0.170 {edge(first)} -0.170 {edge(first + 4)} -0.162 {edge(first + 28)} -0.138 {edge(sweep_end)} -0.130)
 einp6 srcp6 0 vol='0.8 + v(diff6)/2'
 einm6 srcm6 0 vol='0.8 - v(diff6)/2'
 einp0 srcp0 0 vol='0.8 + v(diff0)/2'
@@ -62,8 +62,8 @@ cwire in vss 10f
 
 .control
 * The run starts from zero, as at power-up, because with mismatch the operating point with en
-* low sometimes fails to converge. It ends one cycle after the edge that reads the last decision.
-tran 20p 544n 0 400p uic
+* low sometimes fails to converge. It ends half a cycle after the edge that reads the last decision.
+tran 20p 480n 0 400p uic
 let cos6 = v(xch6.cos)
 let ccm6 = v(xch6.ccm)
 let cos0 = v(xch0.cos)

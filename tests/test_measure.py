@@ -403,19 +403,20 @@ def test_committed_records_match_their_generator():
 # TRIP
 
 def test_post_trip_known_answer(monkeypatch, capsys):
-    # +3 trips between 151.0 and 151.5 mV, -3 between -152.5 and -152.0 mV
+    # +3 trips between 151 and 152 mV, -3 between -153 and -152 mV
     status, figures, _ = run_post(monkeypatch, capsys, "trip")
     assert status == 0
-    assert figures == pytest.approx({"trip_p150_mv": 1.25, "trip_m150_mv": -2.25, "settle_mv": 0.7})
+    assert figures == pytest.approx({"trip_p150_mv": 1.5, "trip_m150_mv": -2.5, "settle_mv": 0.7})
 
 
 def test_post_trip_coarse_part_of_the_sweep(monkeypatch, capsys, tmp_path):
-    # 13 mV above the ideal threshold lies in the 1 mV steps: between 162 and 163 mV
-    records.write_table(tmp_path / "trip.txt", records.trip_case(threshold6_mv=162.4, threshold0_mv=-163.7))
+    # 13 mV above the ideal threshold lies in the 2 mV steps, between 162 and 164 mV;
+    # 15.7 mV below lies between -166 and -164 mV
+    records.write_table(tmp_path / "trip.txt", records.trip_case(threshold6_mv=162.4, threshold0_mv=-165.7))
     status, figures, _ = run_post(monkeypatch, capsys, "trip", folder=tmp_path)
     assert status == 0
-    assert figures["trip_p150_mv"] == pytest.approx(12.5)
-    assert figures["trip_m150_mv"] == pytest.approx(-13.5)
+    assert figures["trip_p150_mv"] == pytest.approx(13.0)
+    assert figures["trip_m150_mv"] == pytest.approx(-15.0)
 
 
 def test_post_trip_settle_worst_in_both_orders(monkeypatch, capsys, tmp_path):
@@ -424,7 +425,7 @@ def test_post_trip_settle_worst_in_both_orders(monkeypatch, capsys, tmp_path):
         assert run_post(monkeypatch, capsys, "trip", folder=tmp_path)[1]["settle_mv"] == pytest.approx(0.9)
 
 
-@pytest.mark.parametrize("threshold6, threshold0", [(167.0, -152.2), (151.3, -167.0), (133.0, -152.2)])
+@pytest.mark.parametrize("threshold6, threshold0", [(171.0, -152.2), (151.3, -171.0), (129.0, -152.2)])
 def test_post_trip_channel_that_does_not_cross_fails(monkeypatch, capsys, tmp_path, threshold6, threshold0):
     records.write_table(tmp_path / "trip.txt", records.trip_case(threshold6, threshold0))
     status, figures, err = run_post(monkeypatch, capsys, "trip", folder=tmp_path)

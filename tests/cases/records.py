@@ -117,7 +117,7 @@ def sampled(t, values_mv):
     return np.interp(t, edges, values_mv)
 
 
-TRIP_SWEEP = np.concatenate([-16 + np.arange(8), -8 + 0.5 * np.arange(32), 8 + np.arange(9)])
+TRIP_SWEEP = np.concatenate([-20 + 2.0 * np.arange(4), -12 + np.arange(24), 12 + 2.0 * np.arange(5)])
 TRIP_CALIBRATION = 20
 
 
