@@ -1,0 +1,7 @@
+# Decisions after a full-scale step
+
+The step bench calibrates channels -3, 0 and +3 with the shipped sequence and then steps each input from -200 mV to 25 mV above the channel's threshold, and from +200 mV to 25 mV below it. Each step starts 200 ps after a clock edge and takes 100 ps, so the next edge sees the new input 3.7 ns after it arrived. The bench checks the last decision before each step and the two after it, 18 decisions in all.
+
+With the present preamplifier the bench counts 2 wrong decisions at ss_cold and none at tt or ff_hot (`signoff sim signoff/culflash.toml step` at each corner, schematic). Both wrong decisions are the first after a step of 375 mV: channel +3 reads low at 175 mV after the step up from -200 mV, and channel -3 reads high at -175 mV after the step down from +200 mV. Channel 0, whose steps are 225 mV, decides right. The next decision after each step is right.
+
+The cause is the preamplifier's differential output pole, 29 MHz at ss_cold, or a time constant of 5.5 ns. The outputs clip during the hold at ±200 mV, and in 3.7 ns they cannot swing through the 350 mV that lies between the clipped level and the far side of the threshold. The fix is the faster preamplifier of the plan, with a differential pole of at least 110 MHz at ss_cold, which is not in this tree yet. The step row stays open until then.
