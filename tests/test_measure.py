@@ -111,18 +111,19 @@ def test_transition_levels_known_answer():
 
 
 def test_transition_levels_on_the_stepped_ramp():
-    # each window holds -8 to +8 mV in 2 mV steps, so a threshold 3.5 mV up lies between +2 and +4 mV
-    offsets = np.array([3.5, -0.5, 7.0, -7.5, 0.5, -3.1, 1.9])
+    # each window holds -9 to +9 mV in 2 mV steps, so a threshold 3.5 mV up lies between +3 and +5 mV
+    offsets = np.array([3.5, -0.5, 7.0, -8.5, 0.5, -3.1, 1.9])
     vin = records.stepped_ramp()
     vin_mv, bits = measure.samples(records.converter_record(vin, IDEAL + offsets), VDD)
     error, levels = measure.transition_error_lsb(vin_mv, bits)
-    assert levels - IDEAL == pytest.approx([3, -1, 7, -7, 1, -3, 1])
-    assert error == pytest.approx(7 / 50)
+    assert levels - IDEAL == pytest.approx([4, 0, 8, -8, 0, -4, 2])
+    assert error == pytest.approx(8 / 50)
 
 
 def test_transition_outside_its_window_is_overstated():
-    # 9 mV up lies between the window's +8 mV and the next window's first sample, 42 mV up
-    offsets = np.array([0.5, 0.5, 0.5, 9.0, 0.5, 0.5, -9.0])
+    # 9.5 mV up lies between the window's +9 mV and the next window's first sample, 41 mV up;
+    # 9.5 mV below the top threshold lies between the window below's +9 mV and its own -9 mV
+    offsets = np.array([0.5, 0.5, 0.5, 9.5, 0.5, 0.5, -9.5])
     vin_mv, bits = measure.samples(records.converter_record(records.stepped_ramp(), IDEAL + offsets), VDD)
     error, levels = measure.transition_error_lsb(vin_mv, bits)
     assert levels[3] == pytest.approx(25.0)

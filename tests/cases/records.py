@@ -75,10 +75,10 @@ def ramp_case():
 
 
 def stepped_ramp():
-    """The ramp bench's input: -200 mV, then 2 mV a sample over 8 mV each side of every threshold, then +200 mV."""
+    """The ramp bench's input: -200 mV, then 2 mV a sample from 9 mV below every threshold to 9 mV above, then +200 mV."""
     vin = [-200.0]
     for k in range(7):
-        vin += list(50.0 * (k - 3) + np.arange(-8.0, 9.0, 2.0))
+        vin += list(50.0 * (k - 3) + np.arange(-9.0, 10.0, 2.0))
     return np.array(vin + [200.0, 200.0])
 
 
