@@ -69,7 +69,7 @@ cwire in vss 10f
 * The run starts from zero, as at power-up, because with mismatch the operating point with en
 * low sometimes fails to converge. It ends 2.31 us after cal_loop falls, half a cycle after
 * the edge that reads the late sweep's last decision.
-tran 20p 2648n 0 400p uic
+tran 20p 2648n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(early_window) v(late_window)

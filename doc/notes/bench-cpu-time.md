@@ -1,0 +1,25 @@
+# CPU time of the benches
+
+The first landing's whole `.ci/run` took 220 CPU minutes and 34 minutes on 8 cores. The whole converter simulates at about 0.6 CPU seconds per nanosecond at ss_cold with a few runs side by side, and about 1.1 with eight. Each run takes about 60 time points a clock cycle, set by the latches, whatever the maximum step, so the levers are the simulated time and the maximum step.
+
+## Cuts
+
+Every cut was checked by running the bench at ss_cold before and after it (`signoff sim signoff/culflash.toml BENCH --corner ss_cold`, schematic, on a machine shared with other runs, so CPU times vary by about 20%).
+
+| Bench | Before | After | Resolution after | Figures before | Figures after | CPU before | CPU after |
+|---|---|---|---|---|---|---|---|
+| ramp | 1170 ns, 2 mV a sample over ±200 mV | 640 ns, 2 mV a sample from 9 mV below each threshold to 9 mV above | 2 mV | 0.0778 LSB, idd 1.598 mA, asymmetry 5.74 mV, vaux 1.07 to 1.32 mV | 0.0779 LSB, idd 1.598 mA, asymmetry 5.75 mV, vaux 1.60 to 2.35 mV | 761 s | 367 s |
+| sine | 1000 ns, 128 samples at 250/256 MHz | 724 ns, 64 samples at 250/128 MHz, refresh granted at edge 88 | | 0.0525 LSB | 0.117 LSB | 665 s | 535 s |
+| ready | 450 ns, matched channels | 356 ns, channels skewed by ±20 mV | | ready 341.2 ns | ready 341.2 ns, settle 1.02 mV | 516 s (first landing) | 267 s |
+| trip | 670 ns, one sweep after the other, 0.5 mV a cycle over ±8 mV | 480 ns, both sweeps at once, 1 mV a cycle over ±12 mV and 2 mV to ±20 mV | 1 mV, 2 mV beyond ±12 mV | nominal -0.25 mV at +150 mV and +1.25 mV at -150 mV, settle 0.116 mV | nominal +0.50 and +1.50 mV, each within a step of before, settle 0.116 mV | 92 s | 77 s |
+| hold | 2450 ns, 1.84 µs between trips | 2648 ns, at least 2.04 µs between trips | 0.5 mV | | shift 0.5 mV, interval 2.168 µs at ff_hot | | 330 s at ff_hot |
+
+The ramp's vaux figure now runs from the first valid sample, 346 ns, where it used to start at 360 ns, so it includes the recovery of vaux after calibration. From 360 ns the new ramp gives much the same vaux change as the old one at ff_hot (7.83 against 7.40 mV on channel +3, both with a 400 ps maximum step), and from 346 ns it gives 17.2 mV there.
+
+The sine is twice as fast as before. Its steepest slope, 2.3 mV/ns, lags a preamplifier with a 110 MHz pole by 3.4 mV, or 0.07 LSB, which the plan allows. The present preamplifier has a 29 MHz pole at ss_cold, and the sine figure there rose from 0.052 to 0.117 LSB. At tt and ff_hot it reads 0.080 and 0.079 LSB.
+
+A 400 ps maximum step in place of 100 ps removed 23% of the iterations of a channel bench and 7% of the ramp's CPU time, and changed no figure by more than 0.01 mV (ramp and ready at ss_cold, trip nominal at ss_cold). The whole-converter decks keep it. The channel decks run with gear, and there the larger step stopped one trip sample of 30 and the step bench at ss_cold with a timestep too small, so trip, step and hold keep 100 ps. A 1 ns maximum step or a longer print step removed no further iterations.
+
+## Estimate
+
+From the runs above at every corner that the rows need, on the same shared machine: ramp 1100 s, sine 1440 s, ready 690 s, trip 2080 s for its 30 samples, step about 350 s, hold about 400 s, loops and startup about 90 s, or about 100 CPU minutes before the A1 offset and follower benches. Eight runs side by side cost 1.6 to 1.7 times as much CPU as a few (ramp 1287 against 761 s, sine 1107 against 665 s), so the whole `.ci/run` may come to about 160 CPU minutes on 8 cores, over the aim of 120. It has not been timed.
