@@ -12,7 +12,7 @@ Every cut was checked by running the bench at ss_cold before and after it (`sign
 | sine | 1000 ns, 128 samples at 250/256 MHz | 724 ns, 64 samples at 250/128 MHz, refresh granted at edge 88 | | 0.0525 LSB | 0.117 LSB | 665 s | 535 s |
 | ready | 450 ns, matched channels | 356 ns, channels skewed by ±20 mV | | ready 341.2 ns | ready 341.2 ns, settle 1.02 mV | 516 s (first landing) | 267 s |
 | trip | 670 ns, one sweep after the other, 0.5 mV a cycle over ±8 mV | 480 ns, both sweeps at once, 1 mV a cycle over ±12 mV and 2 mV to ±20 mV | 1 mV, 2 mV beyond ±12 mV | nominal -0.25 mV at +150 mV and +1.25 mV at -150 mV, settle 0.116 mV | nominal +0.50 and +1.50 mV, each within a step of before, settle 0.116 mV | 92 s | 77 s |
-| hold | 2450 ns, 1.84 µs between trips | 2648 ns, at least 2.04 µs between trips | 0.5 mV | | shift 0.5 mV, interval 2.168 µs at ff_hot | | 330 s at ff_hot |
+| hold | 2450 ns, 1.84 µs between trips | 2648 ns, at least 2.04 µs between trips | 0.5 mV | | shift 0.5 mV, interval 2.164 µs at ff_hot | | 454 s at ff_hot |
 
 The ramp's vaux figure now runs from the first valid sample, 346 ns, where it used to start at 360 ns, so it includes the recovery of vaux after calibration. From 360 ns the new ramp gives much the same vaux change as the old one at ff_hot (7.83 against 7.40 mV on channel +3, both with a 400 ps maximum step), and from 346 ns it gives 17.2 mV there.
 
@@ -20,6 +20,8 @@ The sine is twice as fast as before. Its steepest slope, 2.3 mV/ns, lags a pream
 
 A 400 ps maximum step in place of 100 ps removed 23% of the iterations of a channel bench and 7% of the ramp's CPU time, and changed no figure by more than 0.01 mV (ramp and ready at ss_cold, trip nominal at ss_cold). The whole-converter decks keep it. The channel decks run with gear, and there the larger step stopped one trip sample of 30 and the step bench at ss_cold with a timestep too small, so trip, step and hold keep 100 ps. A 1 ns maximum step or a longer print step removed no further iterations.
 
+The table in `doc/bench_times.md` comes from one `make timing` run with the step bench and the hold bench still at 400 ps, where the step bench stopped at ss_cold. At 100 ps the step bench took 110 s at ss_cold, 120 s at tt and 107 s at ff_hot, and the hold bench 454 s at ff_hot with the same shift as at 400 ps.
+
 ## Estimate
 
-From the runs above at every corner that the rows need, on the same shared machine: ramp 1100 s, sine 1440 s, ready 690 s, trip 2080 s for its 30 samples, step about 350 s, hold about 400 s, loops and startup about 90 s, or about 100 CPU minutes before the A1 offset and follower benches. Eight runs side by side cost 1.6 to 1.7 times as much CPU as a few (ramp 1287 against 761 s, sine 1107 against 665 s), so the whole `.ci/run` may come to about 160 CPU minutes on 8 cores, over the aim of 120. It has not been timed.
+From the runs above at every corner that the rows need, on the same shared machine: ramp 1100 s, sine 1440 s, ready 690 s, trip 2080 s for its 30 samples, step 340 s, hold 454 s, loops and startup about 90 s, or about 100 CPU minutes before the A1 offset and follower benches. Eight runs side by side cost 1.6 to 1.7 times as much CPU as a few (ramp 1287 against 761 s, sine 1107 against 665 s), so the whole `.ci/run` may come to about 160 CPU minutes on 8 cores, over the aim of 120. It has not been timed.
