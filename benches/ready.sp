@@ -51,7 +51,8 @@ cwire in vss 10f
 * OFFSETS
 * A threshold shift on one input device of each preamplifier gives its channel about that much
 * input offset, with alternating signs, so the loops have real offsets to settle. ngspice 45
-* alters the instance parameter delvto of the kit's PSP devices, and a wrong name stops the run.
+* alters the instance parameter delvto of the kit's PSP devices. A wrong instance name is an ngspice
+* error, which voids the run.
 alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
 alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
 alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
