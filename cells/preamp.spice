@@ -10,11 +10,11 @@ xm2r om refm nr vss sg13_lv_nmos w=14u l=2u ng=4
 * AUXILIARY PAIR
 * Split tails and a resistor between the sources keep gm6 near a tenth of the signal pair's
 * transconductance at the threshold, linear over C_os within vaux +-150 mV.
-xm6 om cos na6 vss sg13_lv_nmos w=4u l=2u          ; sources at 0.17 V or more at ss_cold with C_os 150 mV below vaux
-xm7 op vaux na7 vss sg13_lv_nmos w=4u l=2u
+xm6 om cos na6 vss sg13_lv_nmos w=5u l=2u          ; sources at 0.16 V or more at ss_cold with C_os 150 mV below vaux
+xm7 op vaux na7 vss sg13_lv_nmos w=5u l=2u
 xrdeg_aux na6 na7 vss rppd w=0.5u l=19u            ; 10 kOhm
-xma6 na6 vbn vss vss sg13_lv_nmos w=1.5u l=1u      ; 7.5 uA each, correction range of 15 mV at the input
-xma7 na7 vbn vss vss sg13_lv_nmos w=1.5u l=1u
+xma6 na6 vbn vss vss sg13_lv_nmos w=1.25u l=1u     ; 6 uA each, correction range of 14 mV at the input
+xma7 na7 vbn vss vss sg13_lv_nmos w=1.25u l=1u
 
 * LOADS
 * The current sources carry almost all of the tail current, so the outputs sit at vcm_ref with
