@@ -20,4 +20,4 @@ With the old A2 and the resistor the loop crossed at only 2.2 to 3.9 MHz. We rem
 
 Loops bench, channels -3, 0 and +3 in CAL mode, schematic, `signoff sim signoff/culflash.toml loops --corner C`. A 20 kOhm resistor under C_cm gave 77 to 91 degrees but pushed the crossover at ss_cold to 8.9 MHz, past 0.4 of the pole, so we left it out.
 
-As a follower A2 has 99.3 to 101.8 degrees with its loop gate closed and 77.5 to 78.9 degrees with it open, at 4.1 to 4.7 MHz and 113 to 136 MHz (the followers deck of the A1 work, run outside the repository on this channel at the three corners, schematic).
+As a follower A2 has 99.3 to 101.8 degrees with its loop gate closed and 77.5 to 78.9 degrees with it open, at 4.1 to 4.7 MHz and 113 to 136 MHz (the followers bench, run from a copy outside the repository on this channel at the three corners, schematic).
