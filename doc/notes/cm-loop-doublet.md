@@ -21,3 +21,5 @@ With the old A2 and the resistor the loop crossed at only 2.2 to 3.9 MHz. We rem
 Loops bench, channels -3, 0 and +3 in CAL mode, schematic, `signoff sim signoff/culflash.toml loops --corner C`. A 20 kOhm resistor under C_cm gave 77 to 91 degrees but pushed the crossover at ss_cold to 8.9 MHz, past 0.4 of the pole, so we left it out.
 
 As a follower A2 has 99.3 to 101.8 degrees with its loop gate closed and 77.5 to 78.9 degrees with it open, at 4.1 to 4.7 MHz and 113 to 136 MHz (the followers bench, run from a copy outside the repository on this channel at the three corners, schematic).
+
+A2 still presets C_cm to the channel's bias line, 70 mV (ss_cold) to 200 mV (ff_hot) above the calibrated value, so calibration starts with the outputs pulled down. The ready bench, which starts from en with matched channels, gives settle_mv of 0.20 mV at ss_cold, 0.59 mV at tt and 0.09 mV at ff_hot (`signoff sim signoff/culflash.toml ready --corner C`, schematic). Presetting C_cm to the tail replica's gate instead, 44 mV above the calibrated value at ss_cold, gave 0.56 mV there (same bench, on a scratch copy of the channel), so we kept the bias line.
