@@ -58,6 +58,8 @@ foreach ch 6 0
 
   * THRESHOLD
   op
+  let supply = v(vdd)
+  set supply = "$&supply"
   let thr = v(t7) - v(t1)
   if $ch = 0
     let thr = v(t1) - v(t7)
@@ -179,6 +181,25 @@ foreach ch 6 0
   let pole_cm_mhz = pole_cm/1e6
   echo "pole_cm_ch{$ch}_mhz = $&pole_cm_mhz"
   alter vccm{$ch} acmag=0
+
+  * DIFFERENTIAL POLE IN CONVERSION
+  * A1 and A2 follow, so their inputs leave op and om behind the open selectors.
+  alter vsense dc = 0
+  alter vsenseb dc = $supply
+  alter vfollow dc = $supply
+  alter vfollowb dc = 0
+  alter vdiff acmag=1
+  ac dec 20 100k 10g
+  let rdb = db(v({$node}.op) - v({$node}.om))
+  let corner = rdb[0] - 3
+  meas ac pole_run when rdb=corner fall=1
+  let pole_run_mhz = pole_run/1e6
+  echo "pole_run_ch{$ch}_mhz = $&pole_run_mhz"
+  alter vdiff acmag=0
+  alter vsense dc = $supply
+  alter vsenseb dc = 0
+  alter vfollow dc = 0
+  alter vfollowb dc = $supply
 end
 .endc
 .end

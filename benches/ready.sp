@@ -50,16 +50,18 @@ cwire in vss 10f
 .control
 * OFFSETS
 * A threshold shift on one input device of each preamplifier gives its channel about that much
-* input offset, with alternating signs, so the loops have real offsets to settle. ngspice 45
+* input offset, with alternating signs, so the loops have real offsets to settle. The middle
+* channels have about twice the gain of channels -3 and +3 and so half their correction range,
+* about 7 mV at ss_cold, and 5 mV moves C_os by 50 to 110 mV there. ngspice 45
 * alters the instance parameter delvto of the kit's PSP devices. A wrong instance name is an ngspice
 * error, which voids the run.
-alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
-alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
-alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
-alter @n.xdut.xch3.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
-alter @n.xdut.xch4.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
-alter @n.xdut.xch5.xpre.xm1.nsg13_lv_nmos[delvto] = -0.02
-alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.02
+alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
+alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.005
+alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
+alter @n.xdut.xch3.xpre.xm1.nsg13_lv_nmos[delvto] = -0.005
+alter @n.xdut.xch4.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
+alter @n.xdut.xch5.xpre.xm1.nsg13_lv_nmos[delvto] = -0.005
+alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
 
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
 * does not converge. It ends 10 ns after ready rises at edge 86.
