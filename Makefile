@@ -6,7 +6,7 @@ TIMING_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 
-.PHONY: all rtl demo test pytest signoff pending loops blocks timing clean
+.PHONY: all rtl demo test pytest signoff pending loops blocks timing crossings clean
 
 all: rtl
 
@@ -49,6 +49,9 @@ blocks: rtl
 
 timing: rtl
 	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md ss_cold $(TIMING_WORKERS)
+
+crossings: rtl
+	$(PYTHON) -m culflash.crossings signoff/crossings/crossings.toml doc/crossings.md
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ xspare6 ib6 ib6 0 0 sg13_lv_nmos w=8u l=2u ng=4
 * vcm_ref (0.6 vdd) and the output at vaux (0.55 vdd), as in calibration.
 vom om 0 {0.6*vdd}
 vaux vaux 0 {0.55*vdd}
-xa1 op om vaux out out vdd 0 0 vdd ibias vdd 0 ota_a1
+xa1 op om vaux out out vdd 0 0 vdd vdd 0 ibias vdd 0 ota_a1
 vshift op fb {0.05*vdd}
 
 * The inductor closes the loop at DC only, and the source drives op above 1 Hz.

@@ -24,8 +24,8 @@ xgate in out on off vdd 0 tgate nw=8u nl=0.3u pw=14u pl=0.3u
 vsel sel 0 dc 0.6
 ib vdd ibias 40u
 xdn ibias ibias 0 0 sg13_lv_nmos w=8u l=2u ng=4
-xa1s sel sel sel a1s sel on off off on ibias vdd 0 ota_a1
-xa1f sel sel sel a1f sel off on on off ibias vdd 0 ota_a1
+xa1s sel sel sel a1s sel on off off on on off ibias vdd 0 ota_a1
+xa1f sel sel sel a1f sel off on on off off on ibias vdd 0 ota_a1
 xa2s sel sel sel a2s sel on off off on ibias vdd 0 ota_a2
 xa2f sel sel sel a2f sel off on on off ibias vdd 0 ota_a2
 va1sp sel xa1s.inp 1m

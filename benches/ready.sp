@@ -51,17 +51,18 @@ cwire in vss 10f
 * OFFSETS
 * A threshold shift on one input device of each preamplifier gives its channel about that much
 * input offset, with alternating signs, so the loops have real offsets to settle. The middle
-* channels have about twice the gain of channels -3 and +3 and so half their correction range,
-* about 7 mV at ss_cold, and 5 mV moves C_os by 50 to 110 mV there. ngspice 45
+* channels have about 1.5 times the gain of channels -3 and +3, so their correction range is
+* about 12 mV at ss_cold, and 12 mV ran C_os out of range there. 8 mV moves C_os by about 65 to
+* 100 mV. ngspice 45
 * alters the instance parameter delvto of the kit's PSP devices. A wrong instance name is an ngspice
 * error, which voids the run.
-alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
-alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.005
-alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
-alter @n.xdut.xch3.xpre.xm1.nsg13_lv_nmos[delvto] = -0.005
-alter @n.xdut.xch4.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
-alter @n.xdut.xch5.xpre.xm1.nsg13_lv_nmos[delvto] = -0.005
-alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.005
+alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
+alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.008
+alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
+alter @n.xdut.xch3.xpre.xm1.nsg13_lv_nmos[delvto] = -0.008
+alter @n.xdut.xch4.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
+alter @n.xdut.xch5.xpre.xm1.nsg13_lv_nmos[delvto] = -0.008
+alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
 
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
 * does not converge. It ends 10 ns after ready rises at edge 86.

@@ -25,7 +25,7 @@ xgtm vrefm inm tap tapb vdd vss tgate nw=8u nl=0.3u pw=14u pl=0.3u
 
 * PREAMPLIFIER AND LOOPS
 xpre inp inm vrefp vrefm op om cos vaux ccm vbt vbp vdd vss preamp
-xa1 op om vaux a1out a1out sense senseb follow followb ibias vdd vss ota_a1
+xa1 op om vaux a1out a1out sense senseb follow followb loop loopb ibias vdd vss ota_a1
 xa2 op vcm ibias a2out a2out sense senseb follow followb ibias vdd vss ota_a2
 xhold a1out a2out cos ccm loop loopb vdd vss hold
 

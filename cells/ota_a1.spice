@@ -1,4 +1,4 @@
-.subckt ota_a1 op om vaux out fb sense senseb follow followb vbn vdd vss
+.subckt ota_a1 op om vaux out fb sense senseb follow followb loop loopb vbn vdd vss
 * INPUT SELECTORS
 * The follow selector's resistance with the input capacitance is a pole inside the follower's
 * loop, so every selector is sized as the loop gates.
@@ -31,7 +31,11 @@ xtf1 s1 vbn tf1 vss sg13_lv_nmos w=2.2u l=2u             ; 10 uA at tt
 xtf2 s2 vbn tf2 vss sg13_lv_nmos w=2.2u l=2u
 xsf1 tf1 follow vss vss sg13_lv_nmos w=1u l=0.13u
 xsf2 tf2 follow vss vss sg13_lv_nmos w=1u l=0.13u
-xrdeg s1 s2 vss rppd w=0.5u l=50u                        ; 28 kOhm at ss_cold, 24 kOhm at ff_hot
+xrdeg1 s1 sm vss rppd w=0.5u l=25u                       ; 28 kOhm in all at ss_cold, 24 kOhm at ff_hot
+xrdeg2 sm s2 vss rppd w=0.5u l=25u
+* In the preset the loop gate ties C_os to the output, which holds the follower stable at twice
+* the transconductance, so half the resistor is shorted and the preset slews faster.
+xdegsw s1 loop sm vss sg13_lv_nmos w=2u l=0.13u          ; under a tenth of the half resistor
 
 * FOLDING SOURCES
 xp1 f1 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2           ; 4 uA at tt, wide enough to stay saturated at ff_hot
@@ -49,9 +53,14 @@ xn1 y1 x1 vss vss sg13_lv_nmos w=1u l=2u                 ; 1.6 uA at tt, a third
 xn2 y2 x1 vss vss sg13_lv_nmos w=1u l=2u
 
 * LOAD
-* Holds the follower's crossover between 19 and 29 MHz with the loop gate open. In calibration it adds
-* to C_os, which the sense tail allows for.
-xcl out vss cap_cmim w=11.5u l=11.5u                     ; 0.2 pF
+* Holds the follower's crossover between 19 and 29 MHz with the loop gate open. While the loop
+* gate is closed C_os loads the output instead, so the load is switched off and its plate is
+* kept at vaux, ready for the run.
+xcl load vss cap_cmim w=11.5u l=11.5u                    ; 0.2 pF
+xgl_n out loopb load vss sg13_lv_nmos w=1u l=0.5u        ; loop-gate size, under 20 kOhm at ss_cold
+xgl_p out loop load vdd sg13_lv_pmos w=2u l=0.5u
+xkeep_n load loop vaux vss sg13_lv_nmos w=1u l=0.5u
+xkeep_p load loopb vaux vdd sg13_lv_pmos w=2u l=0.5u
 xwout out vss cparasitic c=3f
 
 * LOCAL BIAS
