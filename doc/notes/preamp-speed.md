@@ -47,3 +47,7 @@ Every row is the preamp bench at ss_cold, schematic, through scratch copies of t
 | shipped: 14/2 µm pairs, 120 kΩ, 170 µA loads, tail replica | 8.07 | 71 MHz | |
 
 To reach 110 MHz at gain 8 the tails at ss_cold need about 35% more current. At tt that is about 0.85 mA more, or about 4.5 mA for the converter. A bias current that falls less at ss_cold, or a smaller load from A1's inputs, would close most of the gap without that.
+
+## Pole in conversion
+
+The preamp bench measures the pole above with A1 and A2 sensing, their calibration load. During conversion both amplifiers follow, so their inputs sit behind open selectors and only the selectors' junctions load op and om. The bench now also prints that pole (pole_run). With A1 redesigned, whose input pair is larger, the calibration pole at ss_cold is 50 MHz, and the conversion pole is 99 MHz (`signoff sim signoff/culflash.toml preamp --corner ss_cold`, schematic). The conversion pole is the one a step between samples sees, and the step bench makes no wrong decision at any corner. It is still short of the plan's 110 MHz, which stays listed as a plan target.

@@ -5,3 +5,9 @@ The step bench calibrates channels -3, 0 and +3 with the shipped sequence and th
 With the present preamplifier the bench counts 2 wrong decisions at ss_cold and none at tt or ff_hot (`signoff sim signoff/culflash.toml step` at each corner, schematic). Both wrong decisions are the first after a step of 375 mV: channel +3 reads low at 175 mV after the step up from -200 mV, and channel -3 reads high at -175 mV after the step down from +200 mV. Channel 0, whose steps are 225 mV, decides right. The next decision after each step is right.
 
 The cause is the preamplifier's differential output pole, 29 MHz at ss_cold, or a time constant of 5.5 ns. The outputs clip during the hold at ±200 mV, and in 3.7 ns they cannot swing through the 350 mV that lies between the clipped level and the far side of the threshold. The fix is the faster preamplifier of the plan, with a differential pole of at least 110 MHz at ss_cold, which is not in this tree yet. The step row stays open until then.
+
+With the preamplifier rebuilt for speed (about 99 MHz at ss_cold with A1 and A2 following, see the note on preamplifier speed) the bench counts no wrong decision at ss_cold, tt or ff_hot (`signoff sim signoff/culflash.toml step --corner C`, schematic).
+
+## Timestep at the clock node
+
+The first run of the bench with the new channel at tt stopped with "timestep too small" at the clock node, 206 ns into calibration. The channel benches drive the clock buffer's input through 50 Ω with nothing else on it, so the node's time constant was under a picosecond, far stiffer than anything else in the deck. The shared calibration include now puts 20 fF on that node, the route to a clock pin, and the bench runs at every corner.
