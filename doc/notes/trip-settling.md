@@ -1,0 +1,13 @@
+# Settling on the trip bench's mismatch samples
+
+The trip bench carries the shipped calibration on channels +3 and -3 with the kit's mismatch, and prints settle_mv, the largest change of C_os or C_cm over the last ten cycles of calibration. The project's own row holds every one of the 30 samples at ss_cold to 1 mV. Each attempt below is `signoff sim signoff/culflash.toml trip --corner ss_cold --samples 30` (schematic).
+
+| Attempt | Design | Samples over 1 mV | Largest |
+|---|---|---|---|
+| 1 | A1 as first redesigned, 0.2 pF load on its output in every mode | 5 of 30 | 6.81 mV |
+| 2 | A1 with the loop gate's control, load off and half its degeneration shorted in the preset | 1 of 30 | 1.43 mV |
+| 3 | attempt 2 with A2's tails doubled, so that C_cm's preset slews faster | not run | |
+
+In attempt 1 each failing sample entered the sense phase with C_os 40 to 60 mV short of vaux, because the follower had not finished the preset, and C_os then slewed at about 0.6 mV/ns. Attempt 2 finishes the preset (see the note on A1 as a follower and the preset).
+
+The one sample left in attempt 2 (sample 13) holds C_os of channel +3 64 mV below vaux. Its C_os slews down at about 0.6 mV/ns from 146 to 250 ns, overshoots by 19 mV and is still moving by 1.4 mV in the last ten cycles. C_cm of both channels is preset to the bias line, 70 to 200 mV from its calibrated value, and is still slewing at 1.7 mV/ns until about 220 ns, so the offset loop works on a preamplifier whose output common mode is still moving. Attempt 3 doubled A2's tails for a faster preset of C_cm, but the common-mode loop then had 48.3° at ss_cold (loops bench, `--corner ss_cold`), under the specification's 55°, so it was dropped before the trip run. The row stays open with the figure of attempt 2. The next step is a preset value of C_cm nearer its calibrated one, or a higher tail for A2 while it follows only.
