@@ -133,7 +133,8 @@ below was checked against the first cut by the run or arithmetic named in its ro
      - Serious
      - Settling is shown on channels with real offsets.
      - Bench ``trip`` prints each sample's settle_mv (project row ``trip_settle``, 30
-       samples at ss_cold); bench ``ready`` skews its channels.
+       samples at ss_cold); bench ``ready`` shifts one input device of each channel by
+       8 mV, with alternating signs, at every corner.
    * - R15
      - The first cut's CI took 220 CPU minutes and 34 minutes on 8 cores, and priced at its
        measured 18 to 20 CPU minutes a simulated microsecond the remaining parts would
@@ -154,9 +155,11 @@ below was checked against the first cut by the run or arithmetic named in its ro
      - An undegenerated A1 with a 1.2 µA tail slews a discharged C_os for about 250 ns,
        past the preset.
      - Serious
-     - A1's tail is raised while it follows, and the follower is stable at that current.
-     - Benches ``ready`` and ``trip`` start from zero at every corner of their rows;
-       ``followers``.
+     - A1's tail is raised while it follows. While the loop gate is closed, half of A1's
+       follow degeneration is shorted and its output load is switched off, so the preset
+       ends within the preset phase.
+     - Bench ``followers`` prints the preset time; benches ``ready`` and ``trip`` start
+       from zero at every corner of their rows.
    * - R18
      - A faster preamplifier lowers its output common-mode resistance, so the first cut's
        trim and A2 would cross at 1.9 to 3.8 MHz.
