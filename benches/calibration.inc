@@ -6,7 +6,7 @@
 
 vclk clksrc 0 pulse(0 {vdd} {clock_delay} 100p 100p {clock_period/2 - 100p} {clock_period})
 rclk clksrc clk 50
-cclk clk 0 20f                         ; route to the clock pin; without it the gear runs stop at the clock node
+cclk clk 0 60f                         ; route to the clock pin; with less the runs stopped at the clock node
 ven ensrc 0 pwl(0 0 5n 0 5.1n {vdd})
 ren ensrc en 50
 

@@ -60,15 +60,13 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
 cwire in vss 10f
 .ends
 
-* Gear integration: with the trapezoidal rule some mismatch samples stopped with a timestep
-* too small at the ladder's top node.
-.option method=gear
 .save v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(early_window) v(late_window)
 
 .control
 * The run starts from zero, as at power-up, because with mismatch the operating point with en
 * low sometimes fails to converge. It ends 2.31 us after cal_loop falls, half a cycle after
-* the edge that reads the late sweep's last decision.
+* the edge that reads the late sweep's last decision. It uses the default integration: with gear
+* the run at ff_hot stopped with a timestep too small at the control buffer's input.
 tran 20p 2648n 0 100p uic
 set wr_singlescale
 set wr_vecnames

@@ -56,8 +56,9 @@ cwire in vss 10f
 
 .control
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge. It ends half a cycle after edge 159, which reads the last sample.
-tran 20p 640n 0 400p uic
+* does not converge. It ends half a cycle after edge 159, which reads the last sample. With a
+* 400 ps maximum step the runs at tt and ff_hot stopped in the preset with a timestep too small.
+tran 20p 640n 0 100p uic
 meas tran idd avg i(vsup) from=346n to=638n
 let idd_ma = -idd*1000
 echo "idd_ma = $&idd_ma"

@@ -25,3 +25,7 @@ The table in `doc/bench_times.md` comes from one `make timing` run with the step
 ## Estimate
 
 From the runs above at every corner that the rows need, on the same shared machine: ramp 1100 s, sine 1440 s, ready 690 s, trip 2080 s for its 30 samples, step 340 s, hold 454 s, loops and startup about 90 s, or about 100 CPU minutes before the A1 offset and follower benches. Eight runs side by side cost 1.6 to 1.7 times as much CPU as a few (ramp 1287 against 761 s, sine 1107 against 665 s), so the whole `.ci/run` may come to about 160 CPU minutes on 8 cores, over the aim of 120. It has not been timed.
+
+## Later changes
+
+With the final channel (A1 with the loop gate's control, the faster preamplifier) the whole `.ci/run` stopped in two benches with a timestep too small. The ramp at tt and ff_hot stopped in the preset at a 400 ps maximum step, and runs to 160 ns passed with 100 ps (trapezoidal) and with gear at 400 ps, so the ramp is back at 100 ps. The hold bench at ff_hot stopped at the clock buffer's input with 20 fF on that node, with gear and with the default integration, and at the control buffer's input with gear and 60 fF. It ran through with the default integration and 60 fF, which it now uses. Each was checked with `signoff sim` at the corner where it had stopped (schematic).
