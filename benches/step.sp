@@ -65,12 +65,11 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
 cwire in vss 10f
 .ends
 
-* Gear integration: at ff_hot the trapezoidal rule stopped with a timestep too small at the
-* clock node.
-.option method=gear
 .save v(clk) v(vinp0) v(vinm0) v(vinp3) v(vinm3) v(vinp6) v(vinm6) v(d0) v(d3) v(d6) v(check)
 
 .control
+* It uses the default integration: with gear the run at tt stopped with a timestep too small at
+* the clock node.
 * The run starts from zero, as at power-up. It ends half a cycle after the edge that reads the
 * last checked decision, edge first + 14.
 tran 20p 404n 0 100p uic

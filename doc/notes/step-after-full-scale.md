@@ -11,3 +11,5 @@ With the preamplifier rebuilt for speed (about 99 MHz at ss_cold with A1 and A2 
 ## Timestep at the clock node
 
 The first run of the bench with the new channel at tt stopped with "timestep too small" at the clock node, 206 ns into calibration. The channel benches drive the clock buffer's input through 50 Ω with nothing else on it, so the node's time constant was under a picosecond, far stiffer than anything else in the deck. The shared calibration include now puts capacitance on that node for the route to a clock pin. 20 fF served the step bench, but the hold bench at ff_hot still stopped there 202 ns into its run, with gear and with the default integration, and 60 fF let it run through. The include has 60 fF.
+
+With 60 fF the step bench at tt then stopped at the clock node with gear, at 238 ns, with or without a higher iteration limit a time point (itl4 of 40). With the default integration it runs at every corner with no wrong decision (`signoff sim signoff/culflash.toml step --corner C`, schematic), so the bench no longer sets gear.
