@@ -33,27 +33,27 @@ The IP is sg13_lv devices only, runs from 1.08 to 1.32 V over -40 to 85 °C, and
 | d0 to d6 | digital out | thermometer code; d[k] is high when vinp - vinm exceeds 50(k - 3) mV |
 | ready | digital out | high while the code is valid |
 
-The cells are in `cells/`, one subcircuit a file, with the reason for each size beside the device. The sequencer is `rtl/seq.sv`, and it runs inside the ngspice decks through d_cosim and Icarus. The benches are plain ngspice decks in `benches/`, and the measurements that they need are the Python package `culflash/`. Design failures met along the way are in `doc/notes/`, and the design review's findings with the runs that cover them are in `doc/design_review.rst`.
+The cells are in `cells/`, one subcircuit a file, with the reason for each size beside the device. The sequencer is `rtl/seq.sv`, and it runs inside the ngspice decks through d_cosim and Icarus. The benches are plain ngspice decks in `benches/`. The channel benches take the start sequence from `benches/calibration.inc`, whose counts a test holds equal to the sequencer's, and the measurements that the benches need are the Python package `culflash/`. Design failures met along the way are in `doc/notes/`, and the design review's findings with the runs that cover them are in `doc/design_review.rst`.
 
 ## Results
 
-All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` made on 2026-12-20 on the tree of this commit, with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
+All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of this commit on 2026-12-21, with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.037933 | LSB | tt | 0.037933 | 0.037933 | met on the schematic |
-| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.077837 | LSB | ss_cold | 0.037914 | 0.077837 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.040211 | LSB | tt | 0.040211 | 0.040211 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.052482 | LSB | ss_cold | 0.039735 | 0.052482 | met on the schematic |
-| Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 2.694 | mA | tt | 2.694 | 2.694 | met on the schematic |
-| READY after EN rises | at most 400 | 341.17 | ns | ss_cold | 341.11 | 341.17 | met on the schematic |
-| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.20514 | mV | ss_cold | 0.017165 | 0.20514 | met on the schematic |
+| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.037216 | LSB | tt | 0.037216 | 0.037216 | met on the schematic |
+| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.037386 | LSB | ss_cold | 0.037208 | 0.037386 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.023098 | LSB | tt | 0.023098 | 0.023098 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.024026 | LSB | ss_cold | 0.0014219 | 0.024026 | met on the schematic |
+| Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 3.5994 | mA | tt | 3.5994 | 3.5994 | met on the schematic |
+| READY after EN rises | at most 400 | 341.18 | ns | ss_cold | 341.11 | 341.18 | met on the schematic |
+| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.56266 | mV | ss_cold | 0.018237 | 0.56266 | met on the schematic |
 | Bias reference within 10% of its design current after EN rises | at most 100 | 51.455 | ns | ss_cold | 39.048 | 51.455 | met on the schematic |
-| Phase margin of the offset loop (A1) in CAL mode | at least 55 | 63.937 | deg | ss_cold | 63.937 | 78.676 | met on the schematic |
-| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 | 68.689 | deg | ss_cold | 68.689 | 72.15 | met on the schematic |
-| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 |  | mV |  |  |  | not measured |
-| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 |  | mV |  |  |  | not measured |
-| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 0.50001 | mV | ff_hot | 0.50001 | 0.50001 | met on the schematic |
+| Phase margin of the offset loop (A1) in CAL mode | at least 55 | 56.122 | deg | ff_hot | 56.122 | 63.923 | met on the schematic |
+| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 | 63.181 | deg | ss_cold | 63.181 | 78.888 | met on the schematic |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 1.1352 | mV | ss_cold, sigma of 30 samples | 1.1352 | 1.1352 | met on the schematic |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.1366 | mV | ss_cold, sigma of 30 samples | 1.1366 | 1.1366 | met on the schematic |
+| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 3.9236e-05 | mV | ff_hot | 3.9236e-05 | 3.9236e-05 | met on the schematic |
 | Largest gap between model and transistor transition levels | at most 3 |  | mV |  |  |  | not measured |
 | SNDR from a long sine record, model | at least 17.5 |  | dB |  |  |  | not measured (stretch) |
 | Largest transition error at 500 MS/s, typical | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
@@ -62,26 +62,55 @@ All figures below come from the schematic: no layout is drawn yet, so nothing he
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 | 2.0765 | mV | ss_cold, sigma of 30 samples | 2.0765 | 2.0765 | met on the schematic |
+| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 | 64.302 | dB | ff_hot | 64.302 | 66.917 | met on the schematic |
+| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 70.473 | deg | ff_hot | 70.473 | 85.686 | met on the schematic |
+| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 | 84.692 | deg | ff_hot | 84.692 | 108.52 | met on the schematic |
+| Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 77.544 | deg | ff_hot | 77.544 | 78.864 | met on the schematic |
+| Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 | 99.297 | deg | ff_hot | 99.297 | 101.78 | met on the schematic |
+| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 1.4364 | mV | ss_cold sample 13 | 0.036546 | 1.4364 | missed on the schematic |
+| Time between the early and late trips of the hold bench | at least 2.04 | 2.168 | us | ff_hot | 2.168 | 2.168 | met on the schematic |
 
-The trip rows were not measured because 2 of the 30 samples tripped outside the bench's ±8 mV ramp. The other 28 give a sigma of 3.61 mV at +150 mV and 3.11 mV at -150 mV, over the limit of 2.5 mV (four attempts in `doc/notes/trip-sigma-attempts.md`). The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
+Every transistor row of the specification that has its bench is met at all its corners on the schematic. The trip rows measure all 30 samples, with sweeps to ±20 mV that no sample left. The project's own row trip_settle misses in one sample of 30, where C_os of channel +3 still moves by 1.44 mV over the last ten cycles of calibration against 1 mV. It stands in `signoff/pending` with three recorded attempts (`doc/notes/trip-settling.md`). The ready rows run with each channel's input device shifted by 8 mV, alternately up and down, so the loops settle real offsets. The planted fault, A1's sense inputs crossed, fails the a1_gain row. The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
 
-The same run's ramp bench also gives the checks of design review R1, which are plan targets and not rows of the specification. The ±150 mV transitions sit 1.7 mV off symmetry at tt and ff_hot and 5.7 mV at ss_cold, measured with 2 mV steps, against a target of 1 mV. Each channel's vaux moves by 1.1 to 4.4 mV peak to peak over the ramp at tt, against a target of 0.5 mV. Both stand in `signoff/pending`.
+The ramp bench also gives the checks of design review R1, which are plan targets and not rows of the specification. The ±150 mV transitions sit 1.7 mV off symmetry at tt and ff_hot and 0.2 mV at ss_cold, measured with 2 mV steps, against a target of 1 mV. Each channel's vaux moves by 26 to 43 mV peak to peak over the ramp, counted from the first valid sample, against a target of 0.5 mV. It moved by 1.6 to 17 mV before A1 took the loop gate's control, so the switching of A1's output load and its keeper on vaux when the loop opens is the first suspect. Both stand in `signoff/pending`.
 
-Block benches, run with `make blocks` and `make loops` on 2026-12-20 (schematic):
+Each bench's resolution:
+
+| Bench | Resolution |
+|---|---|
+| ramp | 2 mV a sample from 9 mV below each threshold to 9 mV above, so a transition is placed to ±1 mV (0.02 LSB) |
+| sine | 64 samples of half a 190 mV sine at 250/128 MHz after one granted refresh; each sample's distance from its code's interval is exact |
+| ready | settle_mv between the clock edges ten cycles and one cycle before cal_loop falls, with each channel's M1 shifted by 8 mV |
+| trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
+| hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
+| step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold |
+
+Block benches, run with `make blocks` on 2026-12-21 on the tree of this commit (schematic):
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| preamp | gain at the ±150 mV thresholds | 9.97 | 9.18 | 9.44 |
-| preamp | differential output pole (MHz) | 51 | 29 | 67 |
-| preamp | common-mode output pole (MHz) | 5.0 | 3.8 | 7.7 |
-| gates | loop gate, largest on-resistance from 0.3 to 0.9 V (kΩ) | 6.7 | 16.9 | 4.5 |
+| preamp | gain at the ±150 mV thresholds | 7.88 | 8.07 | 6.17 |
+| preamp | differential output pole in conversion, A1 and A2 following (MHz) | 142 | 99 | 206 |
+| preamp | differential output pole in calibration, A1 and A2 sensing (MHz) | 68 | 50 | 95 |
+| preamp | common-mode output pole (MHz) | 25.2 | 19.7 | 33.5 |
+| preamp | gain from C_os to op - om | 0.85 | 0.99 | 0.66 |
+| preamp | correction range at the input (mV) | ±14.6 | ±14.3 | ±15.1 |
+| gates | loop gates and every selector of A1 and A2, largest on-resistance from 0.3 to 0.9 V (kΩ) | 6.7 | 16.9 | 4.5 |
 | gates | input gate, largest on-resistance from 0.65 to 0.95 V (kΩ) | 0.66 | 1.74 | 0.43 |
 | latch | resolution of 10 mV after the clock edge (ps) | 529 | 866 | 401 |
 | latch | supply current at 250 MHz (µA) | 14.0 | 11.5 | 17.9 |
 | ctrlbuf | smallest break-before-make gap (ps) | 446 | 618 | 361 |
 | seq_cosim | en to ready through d_cosim (ns) | 343.6 | 343.6 | 343.6 |
 
-The CPU time of one run of each bench at ss_cold is in `doc/bench_times.md`, made by `make timing`. The whole `.ci/run` on a clean clone took 34 minutes and 220 CPU minutes on 8 cores, over the aim of 30 minutes and 170 CPU minutes. On a 2-core machine that is about 110 minutes of simulation, close to CI's limit of 120 minutes.
+The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays listed in `signoff/pending`. The step row, which the pole serves, makes no wrong decision at any corner.
+
+`make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-21 is in `doc/crossings.md` (schematic). Three blocks miss there and stand in `signoff/pending`. The offset loop has 49.6° and the common-mode loop 54.8° with ss devices and bcs passives, against 55°, and the preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V. The step bench makes no wrong decision at any crossing.
+
+The hold row's shift, 0.00004 mV, lies far below the hold bench's 0.5 mV steps: both sweeps of each channel trip at the same step.
+
+The whole `.ci/run` on a clean clone of commit dd3c413 with an empty HOME took 20 minutes 12 seconds and 117 CPU minutes on 8 cores. That commit differs from this one only in the pending list and the documents, and gave the same table. The aim is 20 minutes and 120 CPU minutes. signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the 12 seconds over. The CPU minutes would fit a 2-core machine's 120 minutes only just, and `ci-time` stays in `signoff/pending`. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
@@ -92,7 +121,7 @@ make demo    # the whole converter at typical from enable: its transitions and d
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row of the specification uses (preamp, gates, latch, ctrlbuf, seq_cosim), and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
+`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
 
 ## Tools
 

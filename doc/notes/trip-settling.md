@@ -10,4 +10,4 @@ The trip bench carries the shipped calibration on channels +3 and -3 with the ki
 
 In attempt 1 each failing sample entered the sense phase with C_os 40 to 60 mV short of vaux, because the follower had not finished the preset, and C_os then slewed at about 0.6 mV/ns. Attempt 2 finishes the preset (see the note on A1 as a follower and the preset).
 
-The one sample left in attempt 2 (sample 13) holds C_os of channel +3 64 mV below vaux. Its C_os slews down at about 0.6 mV/ns from 146 to 250 ns, overshoots by 19 mV and is still moving by 1.4 mV in the last ten cycles. C_cm of both channels is preset to the bias line, 70 to 200 mV from its calibrated value, and is still slewing at 1.7 mV/ns until about 220 ns, so the offset loop works on a preamplifier whose output common mode is still moving. Attempt 3 doubled A2's tails for a faster preset of C_cm, but the common-mode loop then had 48.3° at ss_cold (loops bench, `--corner ss_cold`), under the specification's 55°, so it was dropped before the trip run. The row stays open with the figure of attempt 2. The next step is a preset value of C_cm nearer its calibrated one, or a higher tail for A2 while it follows only.
+The one sample left in attempt 2 (sample 13) holds C_os of channel +3 64 mV below vaux. Its C_os slews down at about 0.6 mV/ns from 146 to 250 ns, overshoots by 19 mV and is still moving by 1.4 mV in the last ten cycles. C_cm of both channels is preset to the bias line, 70 to 200 mV from its calibrated value, and is still slewing at 1.7 mV/ns until about 220 ns, so the offset loop works on a preamplifier whose output common mode is still moving. Attempt 3 doubled A2's tails for a faster preset of C_cm, but the common-mode loop then had 48.3° at ss_cold (loops bench, `--corner ss_cold`), under the specification's 55°, so it was dropped before the trip run. The row stays open with the figure of attempt 2, 1.44 mV in the full sign-off run after the clock pin of the channel benches got 60 fF. The next step is a preset value of C_cm nearer its calibrated one, or a higher tail for A2 while it follows only.
