@@ -37,7 +37,7 @@ The cells are in `cells/`, one subcircuit a file, with the reason for each size 
 
 ## Results
 
-All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of this commit on 2026-12-21, with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
+All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit f53f81f on 2026-12-21 (this commit changes only the README and the pending list), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays list
 
 The hold row's shift, 0.00004 mV, lies far below the hold bench's 0.5 mV steps: both sweeps of each channel trip at the same step.
 
-The whole `.ci/run` on a clean clone of commit dd3c413 with an empty HOME took 20 minutes 12 seconds and 117 CPU minutes on 8 cores. That commit differs from this one only in the pending list and the documents, and gave the same table. The aim is 20 minutes and 120 CPU minutes. signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the 12 seconds over. The CPU minutes would fit a 2-core machine's 120 minutes only just, and `ci-time` stays in `signoff/pending`. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
+The whole `.ci/run` on a clean clone of commit f53f81f with an empty HOME ran green on 2026-12-21 in 18 minutes 37 seconds and 119 CPU minutes on 8 cores, against the aim of 20 minutes and 120 CPU minutes, and gave this table. The run before it, of commit dd3c413, whose benches were the same, took 20 minutes 12 seconds and 117 CPU minutes. signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the wall time. Both figures sit within about 2% of their aims, and `ci-time` stays in `signoff/pending` as a watch item. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
