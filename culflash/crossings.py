@@ -1,9 +1,10 @@
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from culflash import timing
 
 USAGE = "usage: python3 -m culflash.crossings CONFIG OUTPUT"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -40,22 +41,10 @@ def figures(log_text):
 
 def run_all(config, jobs, out, workers):
     """Runs every (bench, corner) side by side, each in its own folder under out."""
-    waiting = list(jobs)
-    running = {}
-    status = {}
-    while waiting or running:
-        while waiting and len(running) < workers:
-            bench, corner = waiting.pop(0)
-            folder = out / f"{bench}-{corner}"
-            process = subprocess.Popen(
-                ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)],
-                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-            running[process.pid] = (bench, corner, process)
-        pid, code = os.wait()
-        if pid in running:
-            bench, corner, _ = running.pop(pid)
-            status[bench, corner] = os.waitstatus_to_exitcode(code)
-    return status
+    commands = [((bench, corner), ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+                                   "--out", str(out / f"{bench}-{corner}")])
+                for bench, corner in jobs]
+    return {key: code for key, (code, _, _) in timing.run_side_by_side(commands, workers).items()}
 
 
 def table(bench, corners, results):

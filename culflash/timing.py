@@ -30,24 +30,31 @@ def simulated_ns(deck):
     return float(value) * 1e9
 
 
-def run_all(config, names, corner, workers):
-    """Runs the benches side by side and takes each one's CPU time from its own resource usage."""
-    waiting = list(names)
+def run_side_by_side(jobs, workers):
+    """Runs (key, command) jobs, at most workers at once, and gives each key its exit code and
+    its own CPU and wall seconds, from the process's resource usage."""
+    waiting = list(jobs)
     running = {}
     results = {}
     while waiting or running:
         while waiting and len(running) < workers:
-            name = waiting.pop(0)
-            process = subprocess.Popen(["signoff", "sim", config, name, "--corner", corner, "--samples", "0"],
-                                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-            running[process.pid] = (name, time.monotonic())
+            key, command = waiting.pop(0)
+            process = subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+            running[process.pid] = (key, time.monotonic())
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        name, start = running.pop(pid)
-        code = os.waitstatus_to_exitcode(status)
-        results[name] = (usage.ru_utime + usage.ru_stime, time.monotonic() - start,
-                         "ran" if code == 0 else f"failed ({code})")
+        key, start = running.pop(pid)
+        results[key] = (os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime,
+                        time.monotonic() - start)
+    return results
+
+
+def run_all(config, names, corner, workers):
+    jobs = [(name, ["signoff", "sim", config, name, "--corner", corner, "--samples", "0"]) for name in names]
+    results = {}
+    for name, (code, cpu, wall) in run_side_by_side(jobs, workers).items():
+        results[name] = (cpu, wall, "ran" if code == 0 else f"failed ({code})")
     return results
 
 

@@ -41,3 +41,20 @@ def test_bench_list_from_the_configuration():
     names = [name for name, _ in timing.benches(ROOT / "signoff" / "culflash.toml")]
     assert names[:3] == ["ramp", "sine", "ready"]
     assert "trip" in names and "hold" in names
+
+
+def test_side_by_side_gives_each_job_its_own_code():
+    python = sys.executable
+    jobs = [("busy", [python, "-c", "sum(range(3_000_000))"]),
+            ("failing", [python, "-c", "raise SystemExit(3)"]),
+            ("quiet", [python, "-c", "pass"])]
+    results = timing.run_side_by_side(jobs, workers=2)
+    assert set(results) == {"busy", "failing", "quiet"}
+    assert results["busy"][0] == 0 and results["quiet"][0] == 0
+    assert results["failing"][0] == 3
+    assert results["busy"][1] > results["quiet"][1]
+
+
+def test_side_by_side_missing_command_fails():
+    with pytest.raises(OSError):
+        timing.run_side_by_side([("absent", ["/nonexistent/command"])], workers=1)
