@@ -51,8 +51,9 @@ cwire in vss 10f
 
 .control
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge. It ends half a cycle after edge 180, which reads the last sample.
-tran 20p 724n 0 400p uic
+* does not converge. It ends half a cycle after edge 180, which reads the last sample. With a
+* 400 ps maximum step the run at ff_hot stopped in the preset with a timestep too small.
+tran 20p 724n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)

@@ -12,8 +12,8 @@ xfm_n inm follow fb vss sg13_lv_nmos w=1u l=0.5u
 xfm_p inm followb fb vdd sg13_lv_pmos w=2u l=0.5u
 
 * INPUT PAIR
-xi1 d1 inp s1 vss sg13_lv_nmos w=10u l=1u ng=2           ; weak inversion, 1.2 mV threshold sigma each
-xi2 d2 inm s2 vss sg13_lv_nmos w=10u l=1u ng=2
+xi1 d1 inp s1 vss sg13_lv_nmos w=6u l=1u ng=2            ; weak inversion, 1.5 mV threshold sigma each
+xi2 d2 inm s2 vss sg13_lv_nmos w=6u l=1u ng=2
 xic1 f1 vbic d1 vss sg13_lv_nmos w=8u l=0.5u             ; cascode, the input drains alone would cap the gain near 60 dB
 xic2 f2 vbic d2 vss sg13_lv_nmos w=8u l=0.5u
 
@@ -41,8 +41,12 @@ xdegsw s1 loop sm vss sg13_lv_nmos w=2u l=0.13u          ; under a tenth of the 
 xp1 f1 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2           ; 4 uA at tt, wide enough to stay saturated at ff_hot
 xp2 f2 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 * The follow sources copy the follow tails, so the cascodes keep their current in either mode.
-xpf1 f1 vbpf vdd vdd sg13_lv_pmos w=20u l=1u ng=2        ; wide, for headroom at the follow current
-xpf2 f2 vbpf vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+* They are switched at their drains and their gate bias stays on, because a gate parked at vdd
+* took some 40 ns to come down, starving the folding nodes each time A1 began to follow.
+xpf1 pf1 vbpf vdd vdd sg13_lv_pmos w=20u l=1u ng=2       ; wide, for headroom at the follow current
+xpf2 pf2 vbpf vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xspf1 f1 followb pf1 vdd sg13_lv_pmos w=2u l=0.13u       ; 20 mV at 10 uA
+xspf2 f2 followb pf2 vdd sg13_lv_pmos w=2u l=0.13u
 
 * CASCODES AND MIRROR
 xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=2u l=1u               ; small, for the folding pole
@@ -67,9 +71,8 @@ xwout out vss cparasitic c=3f
 xbp vbp vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2          ; replica of the folding sources
 xbpn vbp vbn vss vss sg13_lv_nmos w=0.85u l=2u
 xbpf vbpf vbpf vdd vdd sg13_lv_pmos w=10u l=1u           ; half of a follow source
-xbpfn vbpf vbn sbf vss sg13_lv_nmos w=1.1u l=2u          ; half of a follow tail
-xsbf sbf follow vss vss sg13_lv_nmos w=1u l=0.13u
-xpu vbpf follow vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; parks the follow sources in calibration
+xbpfn vbpf vbn sbf vss sg13_lv_nmos w=1.1u l=2u          ; half of a follow tail, on in every mode
+xsbf sbf vdd vss vss sg13_lv_nmos w=1u l=0.13u           ; replica of the tail switch
 * The input cascodes sit a resistor's drop below vdd, which tracks the input common mode at
 * 0.6 vdd closely enough to keep both the pair and its cascodes saturated at every corner.
 xrbi vdd vbic vss rhigh w=0.5u l=27u                     ; 0.18 V at ss_cold to 0.26 V at ff_hot

@@ -17,3 +17,9 @@ The first sizing reached only 58 to 62 dB. Three things limited it.
 - With the bias block's current at ff_hot the folding sources carry 7 µA and were at the edge of triode. They are now twice as wide.
 
 The mirror's input cascode still runs near the edge of saturation at ff_hot, because a long NMOS has only about 0.13 V of threshold there and the wide-swing mirror needs the threshold to exceed the cascode's saturation voltage. The gain is 66.0 dB at tt, 66.9 dB at ss_cold and 64.3 dB at ff_hot (a1_offset bench, schematic), with the inputs at vcm_ref and the output at vaux. Over 30 mismatch samples at ff_hot it stays between 63.3 and 65.1 dB.
+
+## Smaller input pair
+
+At the crossings the offset loop had 49.6° with ss devices at -40 °C and 1.08 V and bcs passives, where the bias current and the crossover are highest, against 55° (loops bench in `make crossings`). A1's input devices load op and om through the sense selectors in calibration, so they set part of the preamplifier's pole in that loop. We cut them from 10 by 1 µm to 6 by 1 µm. With the follow sources switched at their drains as well (see the note on A1's start in follow mode), the loops bench at that crossing gives 57.1° for the offset loop and 55.4° for the common-mode loop, whose pole the same load lowers (`signoff sim signoff/crossings/crossings.toml loops --corner slow_fast_passives`, scratch copy, schematic).
+
+The offset rose as the area fell: the a1_offset bench gives 3.03 mV sigma over 30 samples at ss_cold, against 2.08 mV with the larger pair and the 5 mV row. Referred to the converter's input through the preamplifier's gain of about 8 that is 0.38 mV. The gain is 65.2 dB at tt, 66.1 dB at ss_cold and 63.4 dB at ff_hot. All three figures come from the full `signoff run signoff/culflash.toml` on a scratch copy of the tree with this pair (schematic).

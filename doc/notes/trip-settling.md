@@ -7,7 +7,10 @@ The trip bench carries the shipped calibration on channels +3 and -3 with the ki
 | 1 | A1 as first redesigned, 0.2 pF load on its output in every mode | 5 of 30 | 6.81 mV |
 | 2 | A1 with the loop gate's control, load off and half its degeneration shorted in the preset | 1 of 30 | 1.43 mV |
 | 3 | attempt 2 with A2's tails doubled, so that C_cm's preset slews faster | not run | |
+| 4 | attempt 2 with A1's follow sources switched at their drains, their gate line biased in every mode, and A1's input pair 6 by 1 µm | 0 of 30 | 0.25 mV |
 
 In attempt 1 each failing sample entered the sense phase with C_os 40 to 60 mV short of vaux, because the follower had not finished the preset, and C_os then slewed at about 0.6 mV/ns. Attempt 2 finishes the preset (see the note on A1 as a follower and the preset).
 
-The one sample left in attempt 2 (sample 13) holds C_os of channel +3 64 mV below vaux. Its C_os slews down at about 0.6 mV/ns from 146 to 250 ns, overshoots by 19 mV and is still moving by 1.4 mV in the last ten cycles. C_cm of both channels is preset to the bias line, 70 to 200 mV from its calibrated value, and is still slewing at 1.7 mV/ns until about 220 ns, so the offset loop works on a preamplifier whose output common mode is still moving. Attempt 3 doubled A2's tails for a faster preset of C_cm, but the common-mode loop then had 48.3° at ss_cold (loops bench, `--corner ss_cold`), under the specification's 55°, so it was dropped before the trip run. The row stays open with the figure of attempt 2, 1.44 mV in the full sign-off run after the clock pin of the channel benches got 60 fF. The next step is a preset value of C_cm nearer its calibrated one, or a higher tail for A2 while it follows only.
+The one sample left in attempt 2 (sample 13) holds C_os of channel +3 64 mV below vaux. Its C_os slews down at about 0.6 mV/ns from 146 to 250 ns, overshoots by 19 mV and is still moving by 1.4 mV in the last ten cycles. C_cm of both channels is preset to the bias line, 70 to 200 mV from its calibrated value, and is still slewing at 1.7 mV/ns until about 220 ns, so the offset loop works on a preamplifier whose output common mode is still moving. Attempt 3 doubled A2's tails for a faster preset of C_cm, but the common-mode loop then had 48.3° at ss_cold (loops bench, `--corner ss_cold`), under the specification's 55°, so it was dropped before the trip run. Attempt 2's figure was 1.44 mV in the full sign-off run after the clock pin of the channel benches got 60 fF.
+
+Attempt 4 came from the ramp bench's vaux, whose cause was A1's start in follow mode (see that note). With A1's follow sources switched at their drains, the folding nodes carry less capacitance in calibration. Traced with vaux, C_cm and the outputs saved (14 samples, scratch copy), sample 13's C_os moves at 0.9 mV/ns instead of 0.65 mV/ns early in the sense phase and comes to rest 36 ns sooner, with the preset of C_os and C_cm almost unchanged. With the smaller input pair as well, sample 13 settles to 0.25 mV and the worst of the 30 samples is that one, in the full `signoff run signoff/culflash.toml` on a scratch copy of the tree with attempt 4 (schematic). The smaller input pair came with it for the offset loop's margin at the crossings (see the note on A1's offset and gain). The row is met.
