@@ -51,3 +51,5 @@ To reach 110 MHz at gain 8 the tails at ss_cold need about 35% more current. At 
 ## Pole in conversion
 
 The preamp bench measures the pole above with A1 and A2 sensing, their calibration load. During conversion both amplifiers follow, so their inputs sit behind open selectors and only the selectors' junctions load op and om. The bench now also prints that pole (pole_run). With A1 redesigned, whose input pair is larger, the calibration pole at ss_cold is 50 MHz, and the conversion pole is 99 MHz (`signoff sim signoff/culflash.toml preamp --corner ss_cold`, schematic). The conversion pole is the one a step between samples sees, and the step bench makes no wrong decision at any corner. It is still short of the plan's 110 MHz, which stays listed as a plan target.
+
+A1's input pair is now 6 by 1 µm (see the note on A1's offset and gain), and the calibration pole at ss_cold rose to 56 MHz, 75 MHz at tt and 106 MHz at ff_hot. The conversion pole did not move (`make blocks`, schematic).
