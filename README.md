@@ -37,23 +37,23 @@ The cells are in `cells/`, one subcircuit a file, with the reason for each size 
 
 ## Results
 
-All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit f53f81f on 2026-12-21 (this commit changes only the README and the pending list), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
+All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 2bc312c on 2026-12-21 (this commit changes only the README, the pending list and a note on bench time), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.037216 | LSB | tt | 0.037216 | 0.037216 | met on the schematic |
-| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.037386 | LSB | ss_cold | 0.037208 | 0.037386 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.023098 | LSB | tt | 0.023098 | 0.023098 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.024026 | LSB | ss_cold | 0.0014219 | 0.024026 | met on the schematic |
-| Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 3.5994 | mA | tt | 3.5994 | 3.5994 | met on the schematic |
+| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.037219 | LSB | tt | 0.037219 | 0.037219 | met on the schematic |
+| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.037388 | LSB | ss_cold | 0.037217 | 0.037388 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.023071 | LSB | tt | 0.023071 | 0.023071 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.023993 | LSB | ss_cold | 0.001407 | 0.023993 | met on the schematic |
+| Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 3.6078 | mA | tt | 3.6078 | 3.6078 | met on the schematic |
 | READY after EN rises | at most 400 | 341.18 | ns | ss_cold | 341.11 | 341.18 | met on the schematic |
-| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.56266 | mV | ss_cold | 0.018237 | 0.56266 | met on the schematic |
+| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.58992 | mV | ss_cold | 0.017762 | 0.58992 | met on the schematic |
 | Bias reference within 10% of its design current after EN rises | at most 100 | 51.455 | ns | ss_cold | 39.048 | 51.455 | met on the schematic |
-| Phase margin of the offset loop (A1) in CAL mode | at least 55 | 56.122 | deg | ff_hot | 56.122 | 63.923 | met on the schematic |
-| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 | 63.181 | deg | ss_cold | 63.181 | 78.888 | met on the schematic |
-| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 1.1352 | mV | ss_cold, sigma of 30 samples | 1.1352 | 1.1352 | met on the schematic |
-| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.1366 | mV | ss_cold, sigma of 30 samples | 1.1366 | 1.1366 | met on the schematic |
-| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 3.9236e-05 | mV | ff_hot | 3.9236e-05 | 3.9236e-05 | met on the schematic |
+| Phase margin of the offset loop (A1) in CAL mode | at least 55 | 62.445 | deg | ff_hot | 62.445 | 68.922 | met on the schematic |
+| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 | 63.749 | deg | ss_cold | 63.749 | 79.322 | met on the schematic |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 0.88474 | mV | ss_cold, sigma of 30 samples | 0.88474 | 0.88474 | met on the schematic |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.3583 | mV | ss_cold, sigma of 30 samples | 1.3583 | 1.3583 | met on the schematic |
+| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 3.1158e-05 | mV | ff_hot | 3.1158e-05 | 3.1158e-05 | met on the schematic |
 | Largest gap between model and transistor transition levels | at most 3 |  | mV |  |  |  | not measured |
 | SNDR from a long sine record, model | at least 17.5 |  | dB |  |  |  | not measured (stretch) |
 | Largest transition error at 500 MS/s, typical | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
@@ -62,14 +62,14 @@ All figures below come from the schematic: no layout is drawn yet, so nothing he
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 | 2.0765 | mV | ss_cold, sigma of 30 samples | 2.0765 | 2.0765 | met on the schematic |
-| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 | 64.302 | dB | ff_hot | 64.302 | 66.917 | met on the schematic |
-| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 70.473 | deg | ff_hot | 70.473 | 85.686 | met on the schematic |
-| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 | 84.692 | deg | ff_hot | 84.692 | 108.52 | met on the schematic |
+| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 | 3.0334 | mV | ss_cold, sigma of 30 samples | 3.0334 | 3.0334 | met on the schematic |
+| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 | 63.39 | dB | ff_hot | 63.39 | 66.104 | met on the schematic |
+| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 71.794 | deg | ff_hot | 71.794 | 87.678 | met on the schematic |
+| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 | 85.71 | deg | ff_hot | 85.71 | 111.8 | met on the schematic |
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 77.544 | deg | ff_hot | 77.544 | 78.864 | met on the schematic |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 | 99.297 | deg | ff_hot | 99.297 | 101.78 | met on the schematic |
 | Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 1.4364 | mV | ss_cold sample 13 | 0.036546 | 1.4364 | missed on the schematic |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 0.25354 | mV | ss_cold sample 13 | 0.037325 | 0.25354 | met on the schematic |
 | Time between the early and late trips of the hold bench | at least 2.04 | 2.168 | us | ff_hot | 2.168 | 2.168 | met on the schematic |
 
 Every transistor row of the specification that has its bench is met at all its corners on the schematic, and so is every project row. The trip rows measure all 30 samples, with sweeps to ±20 mV that no sample left. The trip bench's settling row, which missed in one sample of 30 at 1.44 mV, is met at 0.25 mV since A1's follow sources are switched at their drains (`doc/notes/trip-settling.md`, attempt 4). The ready rows run with each channel's input device shifted by 8 mV, alternately up and down, so the loops settle real offsets. The planted fault, A1's sense inputs crossed, fails the a1_gain row. The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
@@ -113,7 +113,7 @@ The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays list
 
 The hold row's shift, 0.00004 mV, lies far below the hold bench's 0.5 mV steps: both sweeps of each channel trip at the same step.
 
-The whole `.ci/run` on a clean clone of commit f53f81f with an empty HOME ran green on 2026-12-21 in 18 minutes 37 seconds and 119 CPU minutes on 8 cores, against the aim of 20 minutes and 120 CPU minutes, and gave this table. The run before it, of commit dd3c413, whose benches were the same, took 20 minutes 12 seconds and 117 CPU minutes. signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the wall time. Both figures sit within about 2% of their aims, and `ci-time` stays in `signoff/pending` as a watch item. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
+The whole `.ci/run` on a clean clone of commit 2bc312c with an empty HOME ran green on 2026-12-21 in 26 minutes 28 seconds and 162 CPU minutes on 8 cores, and gave this table. That misses the aim of 20 minutes and 120 CPU minutes, which the run of f53f81f met with 18 minutes 37 seconds and 119 CPU minutes a few hours earlier, so `ci-time` stands in `signoff/pending`. Most of the difference is the machine. A trip sample of this tree takes as many solver iterations as one of f53f81f (39,605 and 40,626 against 39,589 and 40,556 for samples 1 and 2 at ss_cold, ngspice's rusage), yet eight samples of f53f81f ran in 77 to 88 s each at one time of the day and two ran in 158 and 163 s at another. The sine bench now runs at a 100 ps maximum step, which adds work of its own (`doc/notes/bench-cpu-time.md`). signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the wall time. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 

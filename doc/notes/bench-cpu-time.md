@@ -31,3 +31,5 @@ From the runs above at every corner that the rows need, on the same shared machi
 With the final channel (A1 with the loop gate's control, the faster preamplifier) the whole `.ci/run` stopped in two benches with a timestep too small. The ramp at tt and ff_hot stopped in the preset at a 400 ps maximum step, and runs to 160 ns passed with 100 ps (trapezoidal) and with gear at 400 ps, so the ramp is back at 100 ps. The hold bench at ff_hot stopped at the clock buffer's input with 20 fF on that node, with gear and with the default integration, and at the control buffer's input with gear and 60 fF. It ran through with the default integration and 60 fF, which it now uses. Each was checked with `signoff sim` at the corner where it had stopped (schematic).
 
 After A1's follow sources were switched at their drains, the sine bench at ff_hot stopped in the preset with a timestep too small at a 400 ps maximum step, and at 200 ps. It ran through at 100 ps (777 s) and with gear at 400 ps (920 s), with the same code error within 0.0001 LSB, so the sine bench is now at 100 ps like the ramp (`signoff sim signoff/culflash.toml sine --corner ff_hot`, scratch copies, four runs side by side, schematic). Other runs on the machine slow each run. The ramp at tt of the tree before the change took 529 s alone and 681 s with three other runs beside it, where the changed tree's took 687 s, so the change itself costs no time.
+
+The clean-clone run of 2bc312c took 162 CPU minutes against 119 for f53f81f a few hours earlier. ngspice's rusage gives 39,605 and 40,626 solver iterations for trip samples 1 and 2 at ss_cold on 2bc312c, and 39,589 and 40,556 on f53f81f, so the channel costs the same. What moved is the machine: eight trip samples of f53f81f ran in 77 to 88 s each at one time, and two of them in 158 and 163 s some ten minutes later with fewer runs beside them.
