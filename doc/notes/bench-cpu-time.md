@@ -33,3 +33,5 @@ With the final channel (A1 with the loop gate's control, the faster preamplifier
 After A1's follow sources were switched at their drains, the sine bench at ff_hot stopped in the preset with a timestep too small at a 400 ps maximum step, and at 200 ps. It ran through at 100 ps (777 s) and with gear at 400 ps (920 s), with the same code error within 0.0001 LSB, so the sine bench is now at 100 ps like the ramp (`signoff sim signoff/culflash.toml sine --corner ff_hot`, scratch copies, four runs side by side, schematic). Other runs on the machine slow each run. The ramp at tt of the tree before the change took 529 s alone and 681 s with three other runs beside it, where the changed tree's took 687 s, so the change itself costs no time.
 
 The clean-clone run of 2bc312c took 162 CPU minutes against 119 for f53f81f a few hours earlier. ngspice's rusage gives 39,605 and 40,626 solver iterations for trip samples 1 and 2 at ss_cold on 2bc312c, and 39,589 and 40,556 on f53f81f, so the channel costs the same. What moved is the machine: eight trip samples of f53f81f ran in 77 to 88 s each at one time, and two of them in 158 and 163 s some ten minutes later with fewer runs beside them.
+
+One lever is left untried in CI. The trip bench with the default trapezoidal integration instead of gear ran all 30 samples at ss_cold on this channel with 33,831 solver iterations a sample on average, against about 40,000 with gear, and gave trip sigmas of 0.87 and 1.41 mV and a largest settle_mv of 0.25 mV, against 0.88, 1.36 and 0.25 with gear (scratch copy of 2bc312c, `signoff sim signoff/culflash.toml trip --corner ss_cold --samples 30`, schematic). Gear went in when some samples of an earlier channel stopped with a timestep too small under the trapezoidal rule.
