@@ -27,6 +27,7 @@ PSD = (14, 0)
 # PITCHES IN NM
 BUS_WIDTH = 300
 BUS_PITCH = 700
+OUTPUT_PITCH = 1000
 TRACK_WIDTH = 300
 TRACK_PITCH = 700
 VIA_SIZE = 190
@@ -38,8 +39,8 @@ TAP_SIZE = 1000
 PIN_LENGTH = 1000
 
 # NETS
-LEFT_TRACKS = ["inp", "inm", "refp", "refm", "vbn"]
-RIGHT_TRACKS = ["op", "om", "ns", "nr", "na6", "na7", "ccm", "ds", "dr", "vdd", "vss"]
+LEFT_TRACKS = ["inp", "inm", "refp", "refm", "vbn", "na6", "na7", "ccm", "ds", "dr", "vdd"]
+RIGHT_TRACKS = ["vss"]
 LEFT_PINS = ["inp", "inm", "refp", "refm", "vbn", "vbp"]
 RIGHT_PINS = ["op", "om", "cos", "vaux", "ccm"]
 
@@ -51,7 +52,8 @@ class Drawing:
         self.library = db.Library.library_by_name("SG13_dev")
         self.layers = {}
         self.variants = {}
-        self.buses = []
+        self.landings = {}
+        self.zone = 0
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -89,8 +91,10 @@ class Drawing:
         h = VIA_SIZE // 2
         self.box(VIA2, x - h, y - h, x + h, y + h)
 
-    def bus(self, net, y, x1, x2):
-        self.buses.append({"net": net, "y": y, "left": x1, "right": x2})
+    def land(self, net, x, y):
+        # a via from a Metal1 stub onto the zone's bus of this net, drawn later
+        self.via1(x, y)
+        self.landings.setdefault((self.zone, net, y), []).append(x)
 
     def stub(self, x, y1, y2):
         self.box(METAL1, x - STUB_WIDTH // 2, y1, x + STUB_WIDTH // 2, y2)
@@ -120,21 +124,35 @@ def finger_width(u):
 # A row is a line of separate PCell units. Source and drain strips go down on Metal1
 # to Metal2 buses below the row, and each unit's gates are strapped in poly and go up
 # to buses above it. With side -1 the row is mirrored top to bottom.
-def row_extent(units, sd_nets, gate_nets):
+def row_extent(units, sd_nets, gate_nets, sd_pitch):
     top = max(finger_width(u) for u in units)
-    below = 1000 + (len(sd_nets) - 1) * BUS_PITCH + BUS_WIDTH // 2
+    below = 1000 + (len(sd_nets) - 1) * sd_pitch + BUS_WIDTH // 2
     above = top + 1400 + (len(gate_nets) - 1) * BUS_PITCH + BUS_WIDTH // 2
     return top, below, above
 
 
-def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap):
-    top, below, above = row_extent(units, sd_nets, gate_nets)
+def unit_width(d, u):
+    params = {"model": "sg13_lv_" + u["kind"], "w": u["w"], "l": u["l"], "ng": u["ng"]}
+    return max(b.right for b in boxes(d.layout, d.variant(u["kind"], params), ACTIV))
+
+
+def centre_offset(d, units, first, last):
+    # distance from a row's start to the middle of units first to last
+    starts = [0]
+    for u in units:
+        starts.append(starts[-1] + unit_width(d, u) + UNIT_GAP)
+    return (starts[first] + starts[last + 1] - UNIT_GAP) // 2
+
+
+def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH):
+    d.zone += 1
+    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch)
     y0 = cursor - above if side > 0 else cursor - below
 
     def gy(local):
         return y0 + side * local
 
-    sd_y = {net: gy(-1000 - k * BUS_PITCH) for k, net in enumerate(sd_nets)}
+    sd_y = {net: gy(-1000 - k * sd_pitch) for k, net in enumerate(sd_nets)}
     gate_y = {net: gy(top + 1400 + k * BUS_PITCH) for k, net in enumerate(gate_nets)}
     orientation = db.Trans.R0 if side > 0 else db.Trans.M0
 
@@ -151,7 +169,7 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap):
         # source and drain strips
         for net, cx in zip(u["strips"], strips):
             d.stub(x + cx, gy(0), sd_y[net] - side * 200)
-            d.via1(x + cx, sd_y[net])
+            d.land(net, x + cx, sd_y[net])
 
         # gate strap
         height = active.top
@@ -169,7 +187,7 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap):
         d.box(METAL1, left, gy(low), right, gy(high))
         centre = (left + right) // 2
         d.stub(centre, gy(high - 100), gate_y[u["gate"]] + side * 200)
-        d.via1(centre, gate_y[u["gate"]])
+        d.land(u["gate"], centre, gate_y[u["gate"]])
 
         x += active.right + UNIT_GAP
     x_end = x - UNIT_GAP
@@ -181,18 +199,16 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap):
         ty = gy(0) if side > 0 else gy(TAP_SIZE)
         d.place(kind, {"w": "1u", "l": "1u"}, db.Trans(tx, ty))
         d.stub(tx + TAP_SIZE // 2, gy(TAP_SIZE // 2), sd_y[net] - side * 200)
-        d.via1(tx + TAP_SIZE // 2, sd_y[net])
+        d.land(net, tx + TAP_SIZE // 2, sd_y[net])
         span += [tx, tx + TAP_SIZE]
-
-    for net, y in list(sd_y.items()) + list(gate_y.items()):
-        d.bus(net, y, min(span), max(span))
 
     # The kit's deck grows a buried layer from wide NWell, 1 um inside its edge. The
     # well reaches 1.5 um past the ties so that this layer covers theirs without a notch.
     if kind == "ntap1":
         d.box(NWELL, min(span) - 1500, gy(-1500), max(span) + 1500, gy(height + 1500))
         d.box(PSD, x0 - 180, gy(-300), x_end + 180, gy(height + 300))
-    return {"right": max(span), "bottom": cursor - above - below, "y0": y0}
+    return {"left": min(span), "right": max(span), "bottom": cursor - above - below,
+            "sd": sd_y, "gate": gate_y}
 
 
 # RESISTORS
@@ -201,39 +217,49 @@ def rppd(d, x, y, length, rotate=False):
     d.place("rppd", {"w": "0.5u", "l": length, "b": 0}, trans)
 
 
-def load_resistors(d, x0, cursor):
-    # Two chains of ten 23.3 um segments side by side, mirrored about the middle
-    length = 23300
+def load_resistors(d, x0, top, bus_y, targets):
+    # Two chains of twenty 11.65 um segments side by side, mirrored about the middle,
+    # with all four ends at the bottom. An output end steps sideways to a drain of its
+    # own net in the load row, so its drop shares that drain's strip.
+    length = 11650
     pitch = 1400
-    sd_nets = ["op", "om", "vdd"]
-    yr = cursor - length - 610
-    bus_y = {net: yr - 1600 - k * BUS_PITCH for k, net in enumerate(sd_nets)}
-    xs = [x0 + 200 + k * pitch for k in range(20)]
+    count = 20
+    yr = top - 610 - length
+    xs = [x0 + 200 + k * pitch for k in range(2 * count)]
     for x in xs:
-        rppd(d, x, yr, "23.3u")
+        rppd(d, x, yr, "11.65u")
 
     def jumper(i, j, at_top):
         y1, y2 = (yr + length + 130, yr + length + 430) if at_top else (yr - 430, yr - 130)
         d.box(METAL1, xs[i] + 20, y1, xs[j] + 480, y2)
 
-    for k in range(0, 10, 2):
+    for k in range(0, count, 2):
         jumper(k, k + 1, True)
-        jumper(10 + k, 11 + k, True)
-    for k in range(1, 9, 2):
+        jumper(count + k, count + k + 1, True)
+    for k in range(1, count - 1, 2):
         jumper(k, k + 1, False)
-        jumper(10 + k, 11 + k, False)
-    for index, net in ((9, "op"), (10, "om"), (0, "vdd"), (19, "vdd")):
+        jumper(count + k, count + k + 1, False)
+
+    jog = yr - 1000
+    steps = []
+    for index, net in ((0, "vdd"), (count - 1, "op"), (count, "om"), (2 * count - 1, "vdd")):
         cx = xs[index] + 250
-        d.stub(cx, yr - 280, bus_y[net] - 200)
-        d.via1(cx, bus_y[net])
-    right = xs[-1] + 700
-    for net, y in bus_y.items():
-        d.bus(net, y, x0, right)
-    return {"right": right, "bottom": bus_y[sd_nets[-1]] - BUS_WIDTH // 2}
+        tx = min(targets[net], key=lambda x: abs(x - cx)) if net in targets else cx
+        d.stub(cx, yr - 280, jog - STUB_WIDTH // 2)
+        d.box(METAL1, min(cx, tx) - STUB_WIDTH // 2, jog - STUB_WIDTH // 2,
+              max(cx, tx) + STUB_WIDTH // 2, jog + STUB_WIDTH // 2)
+        d.stub(tx, jog + STUB_WIDTH // 2, bus_y[net] - 200)
+        d.land(net, tx, bus_y[net])
+        steps.append((min(cx, tx), max(cx, tx)))
+    steps.sort()
+    for (_, right), (left, _) in zip(steps, steps[1:]):
+        assert left - right >= STUB_WIDTH + 180, "output ends of the load resistors collide"
+    return {"right": xs[-1] + 700, "bottom": jog - STUB_WIDTH // 2}
 
 
 def horizontal_resistors(d, x0, cursor, items, sd_nets):
     # Each item is (length, left net, right net), drawn lying down in a line
+    d.zone += 1
     yr = cursor - 680
     bus_y = {net: yr - 180 - 1000 - k * BUS_PITCH for k, net in enumerate(sd_nets)}
     x = x0
@@ -243,12 +269,9 @@ def horizontal_resistors(d, x0, cursor, items, sd_nets):
         rppd(d, px, yr, length, rotate=True)
         for cx, net in ((px - nm - 280, left_net), (px + 280, right_net)):
             d.stub(cx, yr + 250, bus_y[net] - 200)
-            d.via1(cx, bus_y[net])
+            d.land(net, cx, bus_y[net])
         x = px + 610 + 1500
-    right = x - 1500
-    for net, y in bus_y.items():
-        d.bus(net, y, x0, right)
-    return {"right": right, "bottom": bus_y[sd_nets[-1]] - BUS_WIDTH // 2}
+    return {"right": x - 1500, "bottom": bus_y[sd_nets[-1]] - BUS_WIDTH // 2}
 
 
 def draw(layout):
@@ -261,50 +284,69 @@ def draw(layout):
     def nmos(w, l, ng, gate, strips):
         return unit("nmos", w, l, ng, gate, strips)
 
-    def advance(zone):
+    def advance(zone, gap=ZONE_GAP):
         nonlocal cursor
         zones.append(zone)
-        cursor = zone["bottom"] - ZONE_GAP
+        cursor = zone["bottom"] - gap
 
-    # LOADS
-    # M3 and M4 interdigitated as A B B A A B B A, two fingers a unit
+    # ROWS ON THE OUTPUT COLUMN
+    # The loads, both input rows and the auxiliary pair are centred on one column, where
+    # op and om rise on Metal3, so that their buses stay short.
     m3 = unit("pmos", "6.8u", "1u", 2, "vbp", ["vdd", "op", "vdd"])
     m4 = unit("pmos", "6.8u", "1u", 2, "vbp", ["vdd", "om", "vdd"])
     dummy = unit("pmos", "6.8u", "1u", 2, "vdd", ["vdd", "vdd", "vdd"])
-    units = [dummy, m3, m4, m4, m3, m3, m4, m4, m3, dummy]
-    advance(mos_row(d, x0, cursor, 1, units, ["op", "om", "vdd"], ["vbp", "vdd"],
-                    ("ntap1", "vdd")))
+    loads = [dummy, m3, m4, m4, m3, m3, m4, m4, m3, dummy]
 
-    advance(load_resistors(d, x0 + 2000, cursor))
-
-    # INPUT PAIRS
-    # Two rows of two-finger units, M1 M2 M1r M2r over M2r M1r M2 M1, so both pairs
-    # and both outputs share one centroid. The op and om buses swap order between
-    # the rows, which evens out their drain wiring.
-    def inp(gate, drain, source):
+    def pair(gate, drain, source):
         return nmos("7u", "2u", 2, gate, [source, drain, source])
 
-    m1, m2 = inp("inp", "om", "ns"), inp("inm", "op", "ns")
-    m1r, m2r = inp("refp", "op", "nr"), inp("refm", "om", "nr")
+    m1, m2 = pair("inp", "om", "ns"), pair("inm", "op", "ns")
+    m1r, m2r = pair("refp", "op", "nr"), pair("refm", "om", "nr")
     dummy = nmos("7u", "2u", 2, "vss", ["vss", "vss", "vss"])
-    gates = ["inp", "inm", "refp", "refm", "vss"]
-    advance(mos_row(d, x0, cursor, 1, [dummy, m1, m2, m1r, m2r, dummy],
-                    ["om", "op", "ns", "nr", "vss"], gates, ("ptap1", "vss")))
-    cursor += ZONE_GAP - 600
-    advance(mos_row(d, x0, cursor, -1, [dummy, m2r, m1r, m2, m1, dummy],
-                    ["op", "om", "nr", "ns", "vss"], gates, ("ptap1", "vss")))
+    upper = [dummy, m1, m2, m2r, m1r, dummy]
+    lower = [dummy, m1r, m2r, m2, m1, dummy]
 
-    # AUXILIARY PAIR
-    # M6 and M7 as A B B A, one 2.5 um finger a unit, then the tails xma6 and xma7
     m6 = nmos("2.5u", "2u", 1, "cos", ["na6", "om"])
     m7 = nmos("2.5u", "2u", 1, "vaux", ["na7", "op"])
     dummy_pair = nmos("2.5u", "2u", 1, "vss", ["vss", "vss"])
     ma6 = nmos("1.25u", "1u", 1, "vbn", ["vss", "na6"])
     ma7 = nmos("1.25u", "1u", 1, "vbn", ["vss", "na7"])
     dummy_tail = nmos("1.25u", "1u", 1, "vss", ["vss", "vss"])
-    units = [dummy_pair, m6, m7, m7, m6, dummy_pair, dummy_tail, ma6, ma7, dummy_tail]
-    advance(mos_row(d, x0, cursor, -1, units, ["op", "om", "na6", "na7", "vss"],
-                    ["cos", "vaux", "vbn", "vss"], ("ptap1", "vss")))
+    auxiliary = [dummy_tail, ma6, ma7, dummy_tail, dummy_pair, m6, m7, m7, m6, dummy_pair]
+
+    offsets = {"loads": centre_offset(d, loads, 0, 9),
+               "inputs": centre_offset(d, upper, 0, 5),
+               "auxiliary": centre_offset(d, auxiliary, 4, 9)}
+    column = x0 + max(offsets.values())
+    start = {name: column - offset for name, offset in offsets.items()}
+
+    # LOAD RESISTORS AND LOADS
+    # M3 and M4 interdigitated as A B B A A B B A, two fingers a unit, under the load
+    # resistors, whose ends drop to the row's buses
+    resistor_top = cursor
+    cursor -= 610 + 11650 + 610 + 1600
+    load = mos_row(d, start["loads"], cursor, -1, loads, ["op", "vdd", "om"], ["vbp", "vdd"],
+                   ("ntap1", "vdd"), OUTPUT_PITCH)
+    advance(load)
+    targets = {net: xs for (zone, net, y), xs in d.landings.items()
+               if zone == d.zone and y == load["sd"].get(net)}
+    targets.pop("vdd")
+    resistors = load_resistors(d, column - 20 * 1400 - 200, resistor_top, load["sd"], targets)
+
+    # INPUT PAIRS
+    # Two rows of two-finger units, M1 M2 M2r M1r over M1r M2r M2 M1, so both pairs and
+    # both outputs share one centroid and op and om alternate along each row
+    gates = ["inp", "inm", "refp", "refm", "vss"]
+    advance(mos_row(d, start["inputs"], cursor, -1, upper, ["om", "ns", "op", "nr", "vss"],
+                    gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
+    advance(mos_row(d, start["inputs"], cursor, 1, lower, ["op", "nr", "om", "ns", "vss"],
+                    gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
+
+    # AUXILIARY PAIR
+    # M6 and M7 as A B B A, one 2.5 um finger a unit, beside the tails xma6 and xma7
+    advance(mos_row(d, start["auxiliary"], cursor, -1, auxiliary,
+                    ["op", "na6", "om", "na7", "vss"], ["cos", "vss", "vaux", "vbn"],
+                    ("ptap1", "vss"), OUTPUT_PITCH))
     advance(horizontal_resistors(d, x0, cursor, [("19u", "na6", "na7")], ["na6", "na7"]))
 
     # TAILS
@@ -313,8 +355,7 @@ def draw(layout):
     mr = nmos("8u", "1u", 4, "vbn", ["vss", "nr", "vss", "nr", "vss"])
     dummy = nmos("4u", "1u", 2, "vss", ["vss", "vss", "vss"])
     advance(mos_row(d, x0, cursor, 1, [dummy, ms, mr, mr, ms, dummy],
-                    ["ns", "nr", "vss"], ["vbn", "vss"], ("ptap1", "vss")))
-    cursor += ZONE_GAP - 600
+                    ["ns", "nr", "vss"], ["vbn", "vss"], ("ptap1", "vss")), 600)
     advance(mos_row(d, x0, cursor, -1, [dummy, mr, ms, ms, mr, dummy],
                     ["nr", "ns", "vss"], ["vbn", "vss"], ("ptap1", "vss")))
 
@@ -323,20 +364,21 @@ def draw(layout):
     mts = nmos("4u", "2u", 2, "ccm", ["ds", "ns", "ds"])
     mtr = nmos("4u", "2u", 2, "ccm", ["dr", "nr", "dr"])
     dummy = nmos("4u", "2u", 2, "vss", ["vss", "vss", "vss"])
-    sd_nets = ["ns", "nr", "ds", "dr", "vss"]
     advance(mos_row(d, x0, cursor, 1, [dummy, mts, mtr, mtr, mts, mts, mtr, dummy],
-                    sd_nets, ["ccm", "vss"], ("ptap1", "vss")))
-    cursor += ZONE_GAP - 600
+                    ["ns", "nr", "ds", "dr", "vss"], ["ccm", "vss"], ("ptap1", "vss")), 600)
     advance(mos_row(d, x0, cursor, -1, [dummy, mtr, mts, mts, mtr, mtr, mts, dummy],
                     ["nr", "ns", "dr", "ds", "vss"], ["ccm", "vss"], ("ptap1", "vss")))
     advance(horizontal_resistors(d, x0, cursor, [("5.6u", "vss", "ds"), ("5.6u", "dr", "vss")],
                                  ["ds", "dr", "vss"]))
-
     bottom = cursor + ZONE_GAP - 1000 - RAIL_HEIGHT
+
+    # TRACKS
     spine = max(z["right"] for z in zones) + 1500
-    edge = spine + len(RIGHT_TRACKS) * TRACK_PITCH + 1000
-    track_x = {net: 1000 + k * TRACK_PITCH for k, net in enumerate(LEFT_TRACKS)}
-    track_x.update({net: spine + k * TRACK_PITCH for k, net in enumerate(RIGHT_TRACKS)})
+    tracks = [(net, 1000 + k * TRACK_PITCH) for k, net in enumerate(LEFT_TRACKS)]
+    tracks += [(net, spine + k * TRACK_PITCH) for k, net in enumerate(RIGHT_TRACKS)]
+    tracks += [("om", column - 1000), ("op", column + 1000),
+               ("ns", column - 2400), ("nr", column + 2400)]
+    edge = max(spine + len(RIGHT_TRACKS) * TRACK_PITCH, resistors["right"]) + 1000
 
     # SUPPLY RAILS
     d.box(METAL1, 0, -RAIL_HEIGHT, edge, 0)
@@ -346,41 +388,51 @@ def draw(layout):
     for tx in range(1500, edge - 1500, 4000):
         d.place("ptap1", {"w": "1u", "l": "1u"},
                 db.Trans(tx, bottom + RAIL_HEIGHT // 2 - TAP_SIZE // 2))
-    rail_y = {"vdd": -RAIL_HEIGHT // 2, "vss": bottom + RAIL_HEIGHT // 2}
+    rails = {"vdd": -RAIL_HEIGHT // 2, "vss": bottom + RAIL_HEIGHT // 2}
 
-    # BUSES, TRACKS AND PINS
-    # Each pin sits on the middle one of its net's buses
-    pinned = {}
-    for net in LEFT_PINS + RIGHT_PINS:
-        choices = sorted((b for b in d.buses if b["net"] == net), key=lambda b: b["y"])
-        pinned[net] = id(choices[len(choices) // 2])
+    # BUSES
+    # A bus runs over its landings, on to its net's nearest track and to its pin. In a
+    # zone, op and om are given the same extent so that both carry equal wire.
+    buses = []
+    for (zone, net, y), xs in d.landings.items():
+        buses.append({"zone": zone, "net": net, "y": y,
+                      "left": min(xs) - 200, "right": max(xs) + 200})
     reach = {}
-    for b in d.buses:
-        net = b["net"]
-        left, right = b["left"], b["right"]
-        if net in track_x:
-            tx = track_x[net]
-            left, right = min(left, tx - 200), max(right, tx + 200)
+    for b in buses:
+        own = [x for net, x in tracks if net == b["net"]]
+        if own:
+            tx = min(own, key=lambda x: abs(x - (b["left"] + b["right"]) // 2))
+            b["left"], b["right"] = min(b["left"], tx - 200), max(b["right"], tx + 200)
             d.via2(tx, b["y"])
-            reach.setdefault(net, []).append(b["y"])
-        if net in LEFT_PINS and pinned[net] == id(b):
-            left = 0
-            d.pin(net, METAL2_PIN, METAL2_TEXT, 0, b["y"] - BUS_WIDTH // 2,
-                  PIN_LENGTH, b["y"] + BUS_WIDTH // 2)
-        if net in RIGHT_PINS and pinned[net] == id(b):
-            right = edge
-            d.pin(net, METAL2_PIN, METAL2_TEXT, edge - PIN_LENGTH, b["y"] - BUS_WIDTH // 2,
-                  edge, b["y"] + BUS_WIDTH // 2)
-        d.box(METAL2, left, b["y"] - BUS_WIDTH // 2, right, b["y"] + BUS_WIDTH // 2)
+            reach.setdefault(tx, []).append(b["y"])
+    for net in LEFT_PINS + RIGHT_PINS:
+        b = max((b for b in buses if b["net"] == net), key=lambda b: b["y"])
+        y1, y2 = b["y"] - BUS_WIDTH // 2, b["y"] + BUS_WIDTH // 2
+        if net in LEFT_PINS:
+            b["left"] = 0
+            d.pin(net, METAL2_PIN, METAL2_TEXT, 0, y1, PIN_LENGTH, y2)
+        else:
+            b["right"] = edge
+            d.pin(net, METAL2_PIN, METAL2_TEXT, edge - PIN_LENGTH, y1, edge, y2)
+    for zone in {b["zone"] for b in buses}:
+        pair = [b for b in buses if b["zone"] == zone and b["net"] in ("op", "om")]
+        if len(pair) == 2:
+            left = min(b["left"] for b in pair)
+            right = max(b["right"] for b in pair)
+            for b in pair:
+                b["left"], b["right"] = left, right
+    for b in buses:
+        d.box(METAL2, b["left"], b["y"] - BUS_WIDTH // 2, b["right"], b["y"] + BUS_WIDTH // 2)
+
+    # TRACKS
     for net in ("vdd", "vss"):
-        tx, ty = track_x[net], rail_y[net]
+        tx, ty = next(x for n, x in tracks if n == net), rails[net]
         d.via2(tx, ty)
         d.via1(tx, ty)
         d.box(METAL2, tx - 200, ty - 200, tx + 200, ty + 200)
-        reach[net].append(ty)
-    for net, ys in reach.items():
+        reach[tx].append(ty)
+    for tx, ys in reach.items():
         if len(ys) > 1:
-            tx = track_x[net]
             d.box(METAL3, tx - TRACK_WIDTH // 2, min(ys) - 200, tx + TRACK_WIDTH // 2,
                   max(ys) + 200)
 
