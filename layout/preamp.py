@@ -229,6 +229,11 @@ def load_resistors(d, x0, top, bus_y, targets):
     for x in xs:
         rppd(d, x, yr, "11.65u")
 
+    # dummy segments at both ends, shorted and tied to the vdd rail above
+    for x in (xs[0] - pitch, xs[-1] + pitch):
+        rppd(d, x, yr, "11.65u")
+        d.box(METAL1, x + 20, yr - 430, x + 480, top + ZONE_GAP + 100)
+
     def jumper(i, j, at_top):
         y1, y2 = (yr + length + 130, yr + length + 430) if at_top else (yr - 430, yr - 130)
         d.box(METAL1, xs[i] + 20, y1, xs[j] + 480, y2)
@@ -254,7 +259,7 @@ def load_resistors(d, x0, top, bus_y, targets):
     steps.sort()
     for (_, right), (left, _) in zip(steps, steps[1:]):
         assert left - right >= STUB_WIDTH + 180, "output ends of the load resistors collide"
-    return {"right": xs[-1] + 700, "bottom": jog - STUB_WIDTH // 2}
+    return {"right": xs[-1] + pitch + 700, "bottom": jog - STUB_WIDTH // 2}
 
 
 def horizontal_resistors(d, x0, cursor, items, sd_nets):
