@@ -330,7 +330,7 @@ def draw(layout):
     # resistors, whose ends drop to the row's buses
     resistor_top = cursor
     cursor -= 610 + 11650 + 610 + 1600
-    load = mos_row(d, start["loads"], cursor, -1, loads, ["op", "vdd", "om"], ["vbp", "vdd"],
+    load = mos_row(d, start["loads"], cursor, -1, loads, ["om", "vdd", "op"], ["vbp", "vdd"],
                    ("ntap1", "vdd"), OUTPUT_PITCH)
     advance(load)
     targets = {net: xs for (zone, net, y), xs in d.landings.items()
