@@ -25,10 +25,12 @@ NWELL = (31, 0)
 PSD = (14, 0)
 
 # PITCHES IN NM
-BUS_WIDTH = 300
+BUS_WIDTH = 200
+WIDE_BUS = {"vdd": 500, "vss": 500, "ns": 300, "nr": 300}
 BUS_PITCH = 700
 OUTPUT_PITCH = 1000
-TRACK_WIDTH = 300
+TRACK_WIDTH = 200
+SUPPLY_TRACK_WIDTH = 1000
 TRACK_PITCH = 700
 VIA_SIZE = 190
 STUB_WIDTH = 300
@@ -39,8 +41,7 @@ TAP_SIZE = 1000
 PIN_LENGTH = 1000
 
 # NETS
-LEFT_TRACKS = ["inp", "inm", "refp", "refm", "vbn", "na6", "na7", "ccm", "ds", "dr", "vdd"]
-RIGHT_TRACKS = ["vss"]
+LEFT_TRACKS = ["inp", "inm", "refp", "refm", "vbn", "na6", "na7", "ccm", "ds", "dr"]
 LEFT_PINS = ["inp", "inm", "refp", "refm", "vbn", "vbp"]
 RIGHT_PINS = ["op", "om", "cos", "vaux", "ccm"]
 
@@ -126,8 +127,8 @@ def finger_width(u):
 # to buses above it. With side -1 the row is mirrored top to bottom.
 def row_extent(units, sd_nets, gate_nets, sd_pitch):
     top = max(finger_width(u) for u in units)
-    below = 1000 + (len(sd_nets) - 1) * sd_pitch + BUS_WIDTH // 2
-    above = top + 1400 + (len(gate_nets) - 1) * BUS_PITCH + BUS_WIDTH // 2
+    below = 1000 + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
+    above = top + 1400 + (len(gate_nets) - 1) * BUS_PITCH + WIDE_BUS["vss"] // 2
     return top, below, above
 
 
@@ -276,13 +277,13 @@ def horizontal_resistors(d, x0, cursor, items, sd_nets):
             d.stub(cx, yr + 250, bus_y[net] - 200)
             d.land(net, cx, bus_y[net])
         x = px + 610 + 1500
-    return {"right": x - 1500, "bottom": bus_y[sd_nets[-1]] - BUS_WIDTH // 2}
+    return {"right": x - 1500, "bottom": bus_y[sd_nets[-1]] - WIDE_BUS["vss"] // 2}
 
 
 def draw(layout):
     cell = layout.create_cell("preamp")
     d = Drawing(layout, cell)
-    x0 = 1000 + len(LEFT_TRACKS) * TRACK_PITCH + 2600
+    x0 = 2000 + len(LEFT_TRACKS) * TRACK_PITCH + 2600
     zones = []
     cursor = -RAIL_HEIGHT - ZONE_GAP
 
@@ -379,11 +380,11 @@ def draw(layout):
 
     # TRACKS
     spine = max(z["right"] for z in zones) + 1500
-    tracks = [(net, 1000 + k * TRACK_PITCH) for k, net in enumerate(LEFT_TRACKS)]
-    tracks += [(net, spine + k * TRACK_PITCH) for k, net in enumerate(RIGHT_TRACKS)]
+    tracks = [(net, 2000 + k * TRACK_PITCH) for k, net in enumerate(LEFT_TRACKS)]
+    tracks += [("vdd", 900), ("vss", spine + 500)]
     tracks += [("om", column - 1000), ("op", column + 1000),
                ("ns", column - 2400), ("nr", column + 2400)]
-    edge = max(spine + len(RIGHT_TRACKS) * TRACK_PITCH, resistors["right"]) + 1000
+    edge = max(spine + 1000, resistors["right"]) + 1000
 
     # SUPPLY RAILS
     d.box(METAL1, 0, -RAIL_HEIGHT, edge, 0)
@@ -402,17 +403,27 @@ def draw(layout):
     for (zone, net, y), xs in d.landings.items():
         buses.append({"zone": zone, "net": net, "y": y,
                       "left": min(xs) - 200, "right": max(xs) + 200})
+    # Supply buses and tracks are wide and joined by two vias, since they carry the
+    # cell's whole current.
+    def vias(draw, net, x, y):
+        offsets = (-250, 250) if net in ("vdd", "vss") else (0,)
+        for dx in offsets:
+            draw(x + dx, y)
+
+    def width(net):
+        return WIDE_BUS.get(net, BUS_WIDTH)
+
     reach = {}
     for b in buses:
         own = [x for net, x in tracks if net == b["net"]]
         if own:
             tx = min(own, key=lambda x: abs(x - (b["left"] + b["right"]) // 2))
-            b["left"], b["right"] = min(b["left"], tx - 200), max(b["right"], tx + 200)
-            d.via2(tx, b["y"])
-            reach.setdefault(tx, []).append(b["y"])
+            b["left"], b["right"] = min(b["left"], tx - 500), max(b["right"], tx + 500)
+            vias(d.via2, b["net"], tx, b["y"])
+            reach.setdefault((b["net"], tx), []).append(b["y"])
     for net in LEFT_PINS + RIGHT_PINS:
         b = max((b for b in buses if b["net"] == net), key=lambda b: b["y"])
-        y1, y2 = b["y"] - BUS_WIDTH // 2, b["y"] + BUS_WIDTH // 2
+        y1, y2 = b["y"] - width(net) // 2, b["y"] + width(net) // 2
         if net in LEFT_PINS:
             b["left"] = 0
             d.pin(net, METAL2_PIN, METAL2_TEXT, 0, y1, PIN_LENGTH, y2)
@@ -427,19 +438,20 @@ def draw(layout):
             for b in pair:
                 b["left"], b["right"] = left, right
     for b in buses:
-        d.box(METAL2, b["left"], b["y"] - BUS_WIDTH // 2, b["right"], b["y"] + BUS_WIDTH // 2)
+        half = width(b["net"]) // 2
+        d.box(METAL2, b["left"], b["y"] - half, b["right"], b["y"] + half)
 
     # TRACKS
     for net in ("vdd", "vss"):
         tx, ty = next(x for n, x in tracks if n == net), rails[net]
-        d.via2(tx, ty)
-        d.via1(tx, ty)
-        d.box(METAL2, tx - 200, ty - 200, tx + 200, ty + 200)
-        reach[tx].append(ty)
-    for tx, ys in reach.items():
+        vias(d.via2, net, tx, ty)
+        vias(d.via1, net, tx, ty)
+        d.box(METAL2, tx - 500, ty - 300, tx + 500, ty + 300)
+        reach[(net, tx)].append(ty)
+    for (net, tx), ys in reach.items():
         if len(ys) > 1:
-            d.box(METAL3, tx - TRACK_WIDTH // 2, min(ys) - 200, tx + TRACK_WIDTH // 2,
-                  max(ys) + 200)
+            half = (SUPPLY_TRACK_WIDTH if net in ("vdd", "vss") else TRACK_WIDTH) // 2
+            d.box(METAL3, tx - half, min(ys) - 300, tx + half, max(ys) + 300)
 
     cell.transform(db.Trans(0, -bottom))
     return cell
