@@ -31,4 +31,13 @@ We made four changes:
 - The output rows are centred on one column, so the op and om tracks are short and stand 2 µm apart.
 - The load resistors moved above the load row. Each output end steps sideways to a drain of its own net and drops along that drain's strip.
 
-The extraction of the layout alone now gives 21.1 fF on op and 21.8 fF on om, 2.2 fF of it between them (pex, commit "Load row buses in the order om, vdd, op, which evens the wiring on the outputs", extracted layout). This is still well above the 8 fF that the schematic estimates on each output. The drain areas are equal, 12.19 µm² on each output.
+The extraction of the layout alone now gives 20.5 fF on op and 21.1 fF on om, 2.0 fF of it between them (pex, commit "Narrow signal buses, wide supply buses and tracks with paired vias", extracted layout). The drain areas are equal, 12.19 µm² on each output. This is still well above the 8 fF that the schematic estimates on each output, and the preamp bench shows what it costs at ss_cold.
+
+| Figure at ss_cold | Schematic | Preamplifier extracted |
+|---|---|---|
+| Gain at ±150 mV | 8.07 | 8.10 |
+| Differential pole in conversion, channels -3 and +3 | 99.4 and 99.5 MHz | 82.6 and 84.5 MHz |
+| Differential pole with A1 and A2 sensing | 55.4 and 55.7 MHz | 49.9 and 50.8 MHz |
+| Common-mode pole | 20.3 MHz | 19.4 MHz |
+
+Both columns are `signoff sim` of the preamp bench at ss_cold. The left column is the schematic. The right column takes the preamplifier from the extraction of its layout at the commit above and every other cell from its schematic, so its preamplifier carries no estimated wires. The 2 MHz between the two channels in the extracted column is new. The schematic's channels agree within 0.3 MHz.
