@@ -1,0 +1,442 @@
+import os
+import sys
+
+import klayout.db as db
+
+root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(root, "python"))
+sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LIBRARY = db.Library.library_by_name("SG13_dev")
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "prBoundary": (189, 4),
+}
+
+RAIL = 1.6
+WIRE = 0.2
+
+
+# DRAWING HELPERS
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, name, x, y, rotation=0, **params):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        transform = db.DCplxTrans(1, rotation, False, x, y)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), transform))
+        return device.dbbox().transformed(transform)
+
+    def via(self, bottom, top, x, y, columns=1, rows=1, **more):
+        self.place("via_stack", x, y, b_layer=bottom, t_layer=top,
+                   vn_columns=columns, vn_rows=rows, **more)
+
+    def hline(self, layer, x1, x2, y, width=WIRE):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width=WIRE):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def pin(self, net, x1, y1, x2, y2, layer="Metal2"):
+        self.box(layer, x1, y1, x2, y2)
+        self.box(layer + ".pin", x1, y1, x2, y2)
+        index = self.layout.layer(*LAYERS[layer + ".text"])
+        self.cell.shapes(index).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def mos(canvas, kind, x, y, w, l, gate_side):
+    """Place a one-finger transistor with its active's lower left at (x, y) and its gate contact on one side."""
+    canvas.place(kind, x, y, w=f"{w}u", l=f"{l}u", ng="1")
+    gate = x + 0.34 + l / 2
+    if gate_side == "top":
+        edge, step = y + w, 1
+    else:
+        edge, step = y, -1
+    canvas.box("GatPoly", gate - l / 2, edge, gate + l / 2, edge + 0.3 * step)
+    bar = edge + 0.37 * step
+    canvas.via("GatPoly", "Metal1", gate, bar)
+    canvas.hline("Metal1", gate - 0.25, gate + 0.25, bar, 0.21)
+    far = y + (w - min(0.25, w / 2) if gate_side == "bottom" else min(0.25, w / 2))
+    return {"strips": [x + 0.15, x + l + 0.53], "gate": gate, "bar": bar, "far": far,
+            "width": l + 0.68}
+
+
+class Wiring:
+    """Metal2 drops into horizontal Metal3 tracks in channels between the rows, Metal4 between channels.
+
+    A slot may hold several nets whose spans do not overlap. Every wire is kept with its net, and
+    check() lists any two nets closer than the metal space, before DRC and LVS are run.
+    """
+
+    def __init__(self, canvas, height):
+        self.canvas = canvas
+        self.height = height
+        self.tracks = {}
+        self.slots = {}
+        self.spans = {}
+        self.wires = []
+        self.sides = {}
+        self.landings = {}
+
+    def wire(self, layer, x1, y1, x2, y2, net):
+        self.wires.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
+
+    def channel(self, name, top, slots):
+        for k, slot in enumerate(slots):
+            for net in slot.split():
+                self.tracks[name, net] = top - 0.25 - 0.5 * k
+                self.slots[name, net] = k
+        return top - 0.5 * len(slots)
+
+    def reach(self, channel, net, x):
+        low, high = self.spans.get((channel, net), (x, x))
+        self.spans[channel, net] = (min(low, x), max(high, x))
+
+    def via(self, bottom, top, x, y, net):
+        self.canvas.via(bottom, top, x, y)
+        order = ["Metal1", "Metal2", "Metal3", "Metal4"]
+        for layer in order[order.index(bottom):order.index(top) + 1]:
+            if layer != "Metal1":
+                self.wire(layer, x - 0.145, y - 0.1, x + 0.145, y + 0.1, net)
+
+    def vline(self, layer, x, y1, y2, net):
+        self.canvas.vline(layer, x, y1, y2)
+        self.wire(layer, x - 0.1, y1, x + 0.1, y2, net)
+
+    def drop(self, x, y, channel, net):
+        self.via("Metal1", "Metal2", x, y, net)
+        if (channel, net) not in self.tracks and net in ("vdd", "vss"):
+            rail = RAIL / 2 if net == "vss" else self.height - RAIL / 2
+            self.vline("Metal2", x, y, rail, net)
+            self.via("Metal1", "Metal2", x, rail, net)
+            return
+        track = self.tracks[channel, net]
+        self.sides.setdefault((channel, net), set()).add("above" if y > track else "below")
+        self.vline("Metal2", x, y, track, net)
+        self.reach(channel, net, x)
+        landed = self.landings.setdefault((channel, net), [])
+        for other in landed:
+            if abs(other - x) < 0.45:
+                self.canvas.hline("Metal2", min(x, other) - 0.145, max(x, other) + 0.145, track)
+                return
+        landed.append(x)
+        self.via("Metal2", "Metal3", x, track, net)
+
+    def join(self, net, x, channels, reach_y=None):
+        ys = [self.tracks[channel, net] for channel in channels]
+        if reach_y is not None:
+            ys.append(reach_y)
+        for rail_net, rail in (("vss", RAIL / 2), ("vdd", self.height - RAIL / 2)):
+            if net == rail_net:
+                ys.append(rail)
+                self.via("Metal1", "Metal4", x, rail, net)
+                self.canvas.vline("Metal3", x, rail - 0.3, rail + 0.3, 0.29)
+        self.vline("Metal4", x, min(ys), max(ys), net)
+        for channel in channels:
+            self.via("Metal3", "Metal4", x, self.tracks[channel, net], net)
+            self.reach(channel, net, x)
+
+    def left_pin(self, channel, net):
+        y = self.tracks[channel, net]
+        self.via("Metal2", "Metal3", 0.35, y, net)
+        self.canvas.pin(net, 0, y - 0.1, 0.8, y + 0.1)
+        self.wire("Metal2", 0, y - 0.1, 0.8, y + 0.1, net)
+        self.reach(channel, net, 0.35)
+
+    def right_pin(self, channel, net, width):
+        y = self.tracks[channel, net]
+        self.via("Metal2", "Metal3", width - 0.35, y, net)
+        self.canvas.pin(net, width - 0.8, y - 0.1, width, y + 0.1)
+        self.wire("Metal2", width - 0.8, y - 0.1, width, y + 0.1, net)
+        self.reach(channel, net, width - 0.35)
+
+    def top_pin(self, channels, net, x):
+        top = self.height - 0.6
+        self.join(net, x, channels, top)
+        self.via("Metal2", "Metal4", x, top, net)
+        self.canvas.vline("Metal3", x, top - 0.25, top + 0.25, 0.29)
+        self.canvas.pin(net, x - 0.1, self.height - 1.0, x + 0.1, self.height)
+        self.wire("Metal2", x - 0.1, self.height - 1.0, x + 0.1, self.height, net)
+
+    def finish(self):
+        for (channel, net), (low, high) in self.spans.items():
+            low, high = min(low - 0.145, (low + high) / 2 - 0.36), max(high + 0.145, (low + high) / 2 + 0.36)
+            self.canvas.hline("Metal3", low, high, self.tracks[channel, net])
+            self.wire("Metal3", low, self.tracks[channel, net] - 0.1, high, self.tracks[channel, net] + 0.1, net)
+
+    def check(self):
+        clashes = []
+        for layer in ("Metal2", "Metal3", "Metal4"):
+            wires = sorted((w for w in self.wires if w[0] == layer), key=lambda w: w[1])
+            for i, first in enumerate(wires):
+                for second in wires[i + 1:]:
+                    if second[1] >= first[3] + 0.21:
+                        break
+                    if first[5] == second[5]:
+                        continue
+                    if second[2] < first[4] + 0.21 and first[2] < second[4] + 0.21:
+                        clashes.append((layer, first[5], [round(v, 2) for v in first[1:5]],
+                                        second[5], [round(v, 2) for v in second[1:5]]))
+        return clashes
+
+
+def row(canvas, wiring, kind, x, y, devices, gate_side, sd_channel, gate_channel):
+    """Place (drain, gate, source, w, l) devices left to right; a dummy has one net on all three."""
+    for drain, gate, source, w, l in devices:
+        device = mos(canvas, kind, x, y, w, l, gate_side)
+        if drain == gate == source:
+            strip_low, strip_high = sorted((y + w / 2, device["bar"]))
+            for strip in device["strips"]:
+                canvas.vline("Metal1", strip, strip_low, strip_high, 0.16)
+            canvas.hline("Metal1", device["strips"][0] - 0.08, device["strips"][1] + 0.08,
+                         device["bar"], 0.21)
+        else:
+            wiring.drop(device["gate"], device["bar"], gate_channel, gate)
+        for strip, net in zip(device["strips"], (drain, source)):
+            wiring.drop(strip, device["far"], sd_channel, net)
+        x += device["width"] + GAP
+    return x
+
+
+def resistor(canvas, wiring, kind, x, y, length, ends, channel):
+    """A horizontal segment whose body runs from x to x + length, its top edge at y."""
+    canvas.place(kind, x, y, 270, w="0.5u", l=f"{length}u")
+    heads = [(x - 0.28, y - 0.25), (x + length + 0.28, y - 0.25)]
+    for (head_x, head_y), net in zip(heads, ends):
+        if net:
+            wiring.drop(head_x, head_y, channel, net)
+    return heads
+
+
+def rails(canvas, width, height, ties):
+    canvas.pin("vss", 0, 0, width, RAIL, "Metal1")
+    canvas.pin("vdd", 0, height - RAIL, width, height, "Metal1")
+    for x in ties["ptap1"]:
+        canvas.place("ptap1", x, RAIL / 2 - 0.39)
+    for x in ties["ntap1"]:
+        canvas.place("ntap1", x, height - RAIL / 2 - 0.39, w="1u", l="0.78u")
+    canvas.box("prBoundary", 0, 0, width, height)
+
+
+# THE CELL
+GAP = 0.42
+CAP = 11.5
+
+N_LOW = [
+    ("vss", "vss", "vss", 1.0, 2.0),
+    ("x1", "vbnc", "y1", 1.0, 2.0),
+    ("out", "vbnc", "y2", 1.0, 2.0),
+    ("out", "vbnc", "y2", 1.0, 2.0),
+    ("x1", "vbnc", "y1", 1.0, 2.0),
+    ("vss", "vss", "vss", 1.0, 2.0),
+    ("y1", "x1", "vss", 0.5, 2.0),
+    ("y2", "x1", "vss", 0.5, 2.0),
+    ("y2", "x1", "vss", 0.5, 2.0),
+    ("y1", "x1", "vss", 0.5, 2.0),
+    ("vss", "vss", "vss", 0.5, 2.0),
+    ("vbp", "vbn", "vss", 0.85, 2.0),
+    ("vbpf", "vbn", "sbf", 1.1, 2.0),
+    ("sbf", "vdd", "vss", 1.0, 0.13),
+    ("vbic", "vbn", "vss", 0.5, 2.0),
+    ("vbpc", "vbn", "vss", 0.5, 2.0),
+    ("vbpc", "vbn", "sbc", 0.5, 2.0),
+    ("sbc", "follow", "vss", 1.0, 0.13),
+    ("vbnc", "vbnc", "rn", 2.0, 2.0),
+    ("rn", "vbnc", "rm", 1.0, 2.5),
+]
+N_HIGH = [
+    ("inp", "sense", "om", 1.0, 0.5),
+    ("inm", "sense", "op", 1.0, 0.5),
+    ("inp", "follow", "vaux", 1.0, 0.5),
+    ("inm", "follow", "fb", 1.0, 0.5),
+    ("out", "loopb", "load", 1.0, 0.5),
+    ("load", "loop", "vaux", 1.0, 0.5),
+    ("vss", "vss", "vss", 3.0, 1.0),
+    ("d1", "inp", "s1", 3.0, 1.0),
+    ("d2", "inm", "s2", 3.0, 1.0),
+    ("d2", "inm", "s2", 3.0, 1.0),
+    ("d1", "inp", "s1", 3.0, 1.0),
+    ("vss", "vss", "vss", 3.0, 1.0),
+    ("vss", "vss", "vss", 4.0, 0.5),
+    ("f1", "vbic", "d1", 4.0, 0.5),
+    ("f2", "vbic", "d2", 4.0, 0.5),
+    ("f2", "vbic", "d2", 4.0, 0.5),
+    ("f1", "vbic", "d1", 4.0, 0.5),
+    ("vss", "vss", "vss", 4.0, 0.5),
+    ("s1", "sense", "t", 2.0, 0.13),
+    ("s2", "sense", "t", 2.0, 0.13),
+    ("s1", "loop", "sm", 2.0, 0.13),
+    ("t", "vbn", "vss", 1.1, 2.0),
+    ("s1", "vbn", "tf1", 2.2, 2.0),
+    ("s2", "vbn", "tf2", 2.2, 2.0),
+    ("tf1", "follow", "vss", 1.0, 0.13),
+    ("tf2", "follow", "vss", 1.0, 0.13),
+]
+P_LOW = [
+    ("inp", "senseb", "om", 2.0, 0.5),
+    ("inm", "senseb", "op", 2.0, 0.5),
+    ("inp", "followb", "vaux", 2.0, 0.5),
+    ("inm", "followb", "fb", 2.0, 0.5),
+    ("out", "loop", "load", 2.0, 0.5),
+    ("load", "loopb", "vaux", 2.0, 0.5),
+    ("vdd", "vdd", "vdd", 5.0, 1.0),
+    ("pf1", "vbpf", "vdd", 5.0, 1.0),
+    ("pf2", "vbpf", "vdd", 5.0, 1.0),
+    ("pf2", "vbpf", "vdd", 5.0, 1.0),
+    ("pf1", "vbpf", "vdd", 5.0, 1.0),
+    ("pf1", "vbpf", "vdd", 5.0, 1.0),
+    ("pf2", "vbpf", "vdd", 5.0, 1.0),
+    ("pf2", "vbpf", "vdd", 5.0, 1.0),
+    ("pf1", "vbpf", "vdd", 5.0, 1.0),
+    ("vdd", "vdd", "vdd", 5.0, 1.0),
+    ("vbpf", "vbpf", "vdd", 5.0, 1.0),
+    ("vbpf", "vbpf", "vdd", 5.0, 1.0),
+    ("f1", "followb", "pf1", 2.0, 0.13),
+    ("f2", "followb", "pf2", 2.0, 0.13),
+    ("vdd", "vdd", "vdd", 1.0, 1.0),
+    ("x1", "vbpc", "f1", 1.0, 1.0),
+    ("out", "vbpc", "f2", 1.0, 1.0),
+    ("out", "vbpc", "f2", 1.0, 1.0),
+    ("x1", "vbpc", "f1", 1.0, 1.0),
+    ("vdd", "vdd", "vdd", 1.0, 1.0),
+    ("vbpc", "vbpc", "rc", 2.0, 1.0),
+    ("rc", "vbpc", "rt", 1.0, 1.5),
+]
+P_HIGH = [
+    ("vbnc", "vbp", "vdd", 7.0, 4.0),
+    ("vbnc", "vbp", "vdd", 7.0, 4.0),
+    ("vbp", "vbp", "vdd", 8.0, 4.0),
+    ("vbp", "vbp", "vdd", 8.0, 4.0),
+    ("vdd", "vdd", "vdd", 8.0, 4.0),
+    ("f1", "vbp", "vdd", 8.0, 4.0),
+    ("f2", "vbp", "vdd", 8.0, 4.0),
+    ("f2", "vbp", "vdd", 8.0, 4.0),
+    ("f1", "vbp", "vdd", 8.0, 4.0),
+    ("vdd", "vdd", "vdd", 8.0, 4.0),
+]
+
+BAND = RAIL + 4.0
+RDEG_X = 4.6
+RBI_X = 11.5
+TIE_DROP_X = 13.74
+JOIN_X = {
+    "inp": 4.55, "inm": 6.15, "om": 2.23, "op": 3.83, "vaux": 5.43, "fb": 7.03, "out": 10.65,
+    "load": 8.95, "f1": 29.95, "f2": 32.0, "vbp": 35.45, "vbpf": 34.7, "vbpc": 49.08, "vbnc": 53.41,
+    "x1": 21.14, "vbic": 30.39, "vdd": 41.43, "vss": 48.36, "s1": 14.43, "s2": 43.04, "sm": 36.12,
+    "rt": 55.19,
+}
+TOP_PIN_X = {"sense": 12.4, "follow": 27.5, "loop": 9.79, "loopb": 8.19, "senseb": 3.0, "followb": 24.0}
+
+CHANNELS = {
+    "c0": ["x1 vbpf sbf vbpc sbc vbnc rn", "y1 vbp", "out", "y2", "vbic rm", "s1 sm vdd s2", "rt"],
+    "c1": ["sense", "inp vbic", "inm", "loopb loop", "follow", "vbn", "vbnc", "x1 vdd"],
+    "c2": ["senseb followb vbpc", "loop vbpf", "loopb", "om inm out d1 t tf1", "op load vss", "fb s1 tf2",
+           "vaux d2 sm", "inp s2", "f1", "f2"],
+    "c3": ["vbp", "inp vaux vdd rc rt", "om inm fb out vbpc", "op load pf1", "pf2", "x1", "f1", "vbpf", "f2"],
+    "c4": ["out", "vbnc", "vbp", "f1", "f2"],
+}
+JOINS = {
+    "inp": ["c1", "c2", "c3"], "inm": ["c1", "c2", "c3"],
+    "om": ["c2", "c3"], "op": ["c2", "c3"], "vaux": ["c2", "c3"], "fb": ["c2", "c3"],
+    "out": ["c0", "c2", "c3", "c4"], "load": ["c2", "c3"],
+    "f1": ["c2", "c3", "c4"], "f2": ["c2", "c3", "c4"],
+    "vbp": ["c0", "c3", "c4"], "vbpf": ["c0", "c2", "c3"], "vbpc": ["c0", "c2", "c3"],
+    "vbnc": ["c0", "c1", "c4"], "x1": ["c0", "c1", "c3"], "vbic": ["c0", "c1"],
+    "vdd": ["c0", "c1", "c3"], "vss": ["c2"],
+    "s1": ["c0", "c2"], "s2": ["c0", "c2"], "sm": ["c0", "c2"], "rt": ["c0", "c3"],
+}
+TOP_PINS = {"sense": ["c1"], "follow": ["c1"], "loop": ["c1", "c2"], "loopb": ["c1", "c2"],
+            "senseb": ["c2"], "followb": ["c2"]}
+
+
+def draw(layout):
+    canvas = Canvas(layout, "ota_a1")
+
+    # FLOOR PLAN
+    tops, bottoms = {}, {}
+    tops["c0"] = BAND + 0.5 * len(CHANNELS["c0"])
+    bottoms["n_low"] = tops["c0"] + 0.35
+    tops["c1"] = bottoms["n_low"] + 2.0 + 0.8 + 0.5 * len(CHANNELS["c1"])
+    bottoms["n_high"] = tops["c1"] + 0.75
+    tops["c2"] = bottoms["n_high"] + 4.0 + 0.35 + 0.5 * len(CHANNELS["c2"])
+    bottoms["p_low"] = tops["c2"] + 0.75
+    tops["c3"] = bottoms["p_low"] + 5.0 + 1.9 + 0.5 * len(CHANNELS["c3"])
+    bottoms["p_high"] = tops["c3"] + 0.75
+    tops["c4"] = bottoms["p_high"] + 8.0 + 0.35 + 0.5 * len(CHANNELS["c4"])
+    height = tops["c4"] + 0.3 + RAIL
+    wiring = Wiring(canvas, height)
+    for name, slots in CHANNELS.items():
+        wiring.channel(name, tops[name], slots)
+
+    # DEVICES
+    ends = [row(canvas, wiring, "nmos", 1.2, bottoms["n_low"], N_LOW, "top", "c0", "c1"),
+            row(canvas, wiring, "nmos", 1.2, bottoms["n_high"], N_HIGH, "bottom", "c2", "c1"),
+            row(canvas, wiring, "pmos", 1.2, bottoms["p_low"], P_LOW, "bottom", "c3", "c2"),
+            row(canvas, wiring, "pmos", 1.2, bottoms["p_high"], P_HIGH, "bottom", "c4", "c3")]
+    width = max(ends) + 0.6
+    canvas.box("NWell", 0.9, bottoms["p_low"] - 0.6, max(ends[2:]) - 0.1, height - 0.15)
+
+    # A line of well ties over the lower PMOS row, which lies more than 20 um from the rail's
+    tie_y = bottoms["p_low"] + 5.0 + 0.75
+    for x in range(3, int(ends[2]) - 3, 3):
+        canvas.place("ntap1", x, tie_y, w="1u", l="0.78u")
+    canvas.hline("Metal1", 3.08, int(ends[2]) - 3.08, tie_y + 0.39, 0.6)
+    wiring.drop(TIE_DROP_X, tie_y + 0.39, "c3", "vdd")
+    for name, tall in (("p_low", 5.0), ("p_high", 8.0)):
+        canvas.box("pSD", 1.0, bottoms[name] - 0.3, max(ends[2:]) - 0.3, bottoms[name] + tall + 0.3)
+
+    # RESISTORS
+    # The degeneration is two rppd segments with sm between them, the bias resistors one rhigh line.
+    heads = resistor(canvas, wiring, "rppd", RDEG_X, RAIL + 1.4, 25.0, ("s1", None), "c0")
+    resistor(canvas, wiring, "rppd", RDEG_X + 26.6, RAIL + 1.4, 25.0, ("sm", "s2"), "c0")
+    canvas.hline("Metal1", heads[1][0] - 0.23, RDEG_X + 26.6 - 0.05, heads[1][1], 0.26)
+    resistor(canvas, wiring, "rhigh", RBI_X, RAIL + 3.0, 27.0, ("vbic", "vdd"), "c0")
+    resistor(canvas, wiring, "rhigh", RBI_X + 28.6, RAIL + 3.0, 6.0, ("vdd", "rt"), "c0")
+    resistor(canvas, wiring, "rhigh", RBI_X + 36.2, RAIL + 3.0, 6.0, ("rm", "vss"), "c0")
+
+    # LOAD CAPACITOR
+    # It lies over the lower rows, its grounded plate between them and the upper metals.
+    cap_x, cap_y = 1.6, RAIL + 0.8
+    canvas.place("cmim", cap_x, cap_y, w=f"{CAP}u", l=f"{CAP}u")
+    canvas.box("Metal5", cap_x - 0.6, 0.2, cap_x + CAP + 0.6, cap_y)
+    canvas.via("Metal1", "Metal5", 9.0, RAIL / 2, columns=6, rows=2)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        wiring.wire(layer, 7.7, 0.4, 10.3, 1.2, "vss")
+    contact_y = cap_y + CAP + 0.6 + 0.62
+    canvas.via("Metal4", "TopMetal1", JOIN_X["load"], contact_y, columns=2, rows=2)
+    canvas.vline("TopMetal1", JOIN_X["load"], cap_y + CAP - 1.0, contact_y, 1.64)
+
+    # JOINS AND PINS
+    for net, x in JOIN_X.items():
+        wiring.join(net, x, JOINS[net], contact_y if net == "load" else None)
+    for net, x in TOP_PIN_X.items():
+        wiring.top_pin(TOP_PINS[net], net, x)
+    for net in ("om", "op", "vaux", "fb"):
+        wiring.left_pin("c2", net)
+    wiring.left_pin("c1", "vbn")
+    wiring.right_pin("c4", "out", width)
+    wiring.finish()
+
+    rails(canvas, width, height, {"ptap1": [0.5 + 3.0 * k for k in range(int(width / 3))],
+                                  "ntap1": [2.5 + 3.0 * k for k in range(int((max(ends[2:]) - 4.0) / 3))]})
+    return canvas.cell, wiring
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, wiring = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write(f"build/gds/{cell.name}.gds")
+    for clash in wiring.check():
+        print("clash", *clash)
