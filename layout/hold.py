@@ -14,7 +14,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "prBoundary": (189, 4),
+    "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "prBoundary": (189, 4),
 }
 
 RAIL = 1.6
@@ -40,6 +40,14 @@ class Canvas:
     def via(self, bottom, top, x, y, columns=1, rows=1, **more):
         self.place("via_stack", x, y, b_layer=bottom, t_layer=top,
                    vn_columns=columns, vn_rows=rows, **more)
+
+    def stack(self, bottom, top, x, y, columns=1):
+        """A via stack whose inner metals are padded to their minimum area."""
+        self.via(bottom, top, x, y, columns=columns)
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+        half = 0.145 + 0.205 * (columns - 1)
+        for layer in order[order.index(bottom) + 1:order.index(top)]:
+            self.box(layer, x - half, y - 0.3, x + half, y + 0.3)
 
     def hline(self, layer, x1, x2, y, width=WIRE):
         self.box(layer, x1, y - width / 2, x2, y + width / 2)
@@ -79,67 +87,68 @@ def rails(canvas, width, height, ties):
 
 
 # THE CELL
-HEIGHT = 24.0
-WIDTH = 49.5
+HEIGHT = 52.0
+WIDTH = 27.4
 CAP = 18.2
+CAP_X = 8.0
+
+
+def gate_pair(canvas, y, loop_x, loopb_x):
+    """Loop gates with their strips joined, a well tie over the PMOS and its line to vdd."""
+    n = mos(canvas, "nmos", 2.0, y, 1.0, 0.5)
+    p = mos(canvas, "pmos", 2.0, y + 3.2, 2.0, 0.5)
+    for x in n["strips"]:
+        canvas.via("Metal1", "Metal2", x, y + 0.5)
+        canvas.via("Metal1", "Metal2", x, y + 4.2)
+        canvas.vline("Metal2", x, y + 0.5, y + 4.2)
+    for device, x in ((n, loop_x), (p, loopb_x)):
+        canvas.hline("Metal1", device["gates"][0], x + 0.145, device["bar"], 0.21)
+        canvas.via("Metal1", "Metal2", x, device["bar"])
+    canvas.place("ntap1", 2.0, y + 6.1, w="1u", l="0.78u")
+    canvas.box("NWell", 0.5, y + 2.6, 5.2, y + 8.5)
+    canvas.stack("Metal1", "Metal4", 2.5, y + 6.49)
+    canvas.vline("Metal4", 2.5, y + 6.49, HEIGHT - RAIL / 2)
+    return n["strips"]
 
 
 def draw(layout):
     canvas = Canvas(layout, "hold")
-    n_y = 3.0
-    p_y = HEIGHT - 6.0
-
-    # LOOP GATES
-    gates = {}
-    for name, x in (("os", 1.0), ("cm", 3.0)):
-        gates[name + "_n"] = mos(canvas, "nmos", x, n_y, 1.0, 0.5)
-        gates[name + "_p"] = mos(canvas, "pmos", x, p_y, 2.0, 0.5)
-    canvas.box("NWell", 0.5, p_y - 0.6, 5.2, HEIGHT - 0.15)
-    for name in ("os", "cm"):
-        for strip in range(2):
-            x = gates[name + "_n"]["strips"][strip]
-            canvas.via("Metal1", "Metal2", x, n_y + 0.5)
-            canvas.via("Metal1", "Metal2", x, p_y + 1.0)
-            canvas.vline("Metal2", x, n_y + 0.5, p_y + 1.0)
-
-    # GATE LINES TO THE TOP EDGE
-    for bar_y, net, x in ((gates["os_n"]["bar"], "loop", 5.6), (gates["os_p"]["bar"], "loopb", 6.2)):
-        canvas.hline("Metal1", gates["os_n"]["gates"][0], x + 0.145, bar_y, 0.21)
-        canvas.via("Metal1", "Metal2", x, bar_y)
-        canvas.vline("Metal2", x, bar_y, HEIGHT - 1.0)
-        canvas.pin(net, x - 0.15, HEIGHT - 1.0, x + 0.15, HEIGHT)
-
-    # INPUTS
-    middle = HEIGHT / 2
-    a1out = gates["os_n"]["strips"][0]
-    canvas.hline("Metal2", 0.5, a1out, middle - 1.0)
-    canvas.pin("a1out", 0, middle - 1.15, 0.5, middle - 0.85)
-    a2out = gates["cm_n"]["strips"][0]
-    canvas.via("Metal2", "Metal3", a2out, middle - 2.0)
-    canvas.hline("Metal3", 0.3, a2out, middle - 2.0)
-    canvas.via("Metal2", "Metal3", 0.3, middle - 2.0)
-    canvas.pin("a2out", 0, middle - 2.15, 0.5, middle - 1.85)
+    loop_x, loopb_x = 5.0, 5.6
 
     # HOLD CAPACITORS
-    # The bottom plates are vss and lie under each top plate, so the lines to cos and ccm run
-    # under the other capacitor on Metal3 with grounded Metal5 above them.
-    cap_y = (HEIGHT - CAP) / 2
-    lines = {"cos": middle + 1.5, "ccm": middle - 3.5}
-    for net, strip, cap_x in (("cos", gates["os_n"]["strips"][1], 8.0),
-                              ("ccm", gates["cm_n"]["strips"][1], 29.8)):
-        canvas.place("cmim", cap_x, cap_y, w=f"{CAP}u", l=f"{CAP}u")
-        canvas.box("Metal5", cap_x - 0.6, 0.2, cap_x + CAP + 0.6, cap_y)
-        canvas.via("Metal1", "Metal5", cap_x + CAP / 2, 0.8, columns=20, rows=2)
-        contact = cap_x - 1.26
-        y = lines[net]
-        canvas.via("Metal2", "TopMetal1", contact, y, columns=2, rows=2)
-        canvas.hline("TopMetal1", contact, cap_x + 1.0, y, 1.64)
-        canvas.via("Metal2", "Metal3", strip, y)
-        canvas.hline("Metal3", strip, WIDTH - 0.3, y)
-        canvas.via("Metal2", "Metal3", WIDTH - 0.3, y)
-        canvas.pin(net, WIDTH - 0.5, y - 0.15, WIDTH, y + 0.15)
+    # Both bottom plates are one vss plate, tied to the rail below.
+    caps = {"ccm": 4.0, "cos": 26.0}
+    for y in caps.values():
+        canvas.place("cmim", CAP_X, y, w=f"{CAP}u", l=f"{CAP}u")
+    canvas.box("Metal5", CAP_X - 0.6, 0.2, CAP_X + CAP + 0.6, caps["cos"] + CAP + 0.6)
+    canvas.via("Metal1", "Metal5", CAP_X + CAP / 2, RAIL / 2, columns=20, rows=2)
 
-    rails(canvas, WIDTH, HEIGHT, {"ptap1": [1.0, 3.0, 5.0], "ntap1": [2.0]})
+    # LOOP GATES
+    # Each pair sits beside its own capacitor. The upper NMOS lies too far from the rail's
+    # substrate ties, so it has its own, tied up to the vss plate.
+    for net, source, y in (("ccm", "a2out", 9.0), ("cos", "a1out", 31.0)):
+        outer, inner = gate_pair(canvas, y, loop_x, loopb_x)
+        canvas.hline("Metal2", 0.5, outer, y + 2.1)
+        canvas.pin(source, 0, y + 2.0, 0.8, y + 2.2)
+        line = y + 2.0
+        contact = CAP_X - 1.26
+        canvas.via("Metal2", "TopMetal1", contact, line, columns=2, rows=2)
+        canvas.hline("TopMetal1", contact, CAP_X + 1.0, line, 1.64)
+        canvas.via("Metal2", "Metal3", inner, line)
+        canvas.hline("Metal3", inner, WIDTH - 0.35, line)
+        canvas.via("Metal2", "Metal3", WIDTH - 0.35, line)
+        canvas.pin(net, WIDTH - 0.8, line - 0.1, WIDTH, line + 0.1)
+    canvas.place("ptap1", 4.2, 31.0)
+    canvas.hline("Metal1", 4.3, CAP_X + 0.5, 31.39, 0.5)
+    canvas.stack("Metal1", "Metal5", CAP_X + 0.3, 31.39, columns=2)
+
+    # CONTROLS
+    for x, net in ((loop_x, "loop"), (loopb_x, "loopb")):
+        canvas.vline("Metal2", x, 10.37, HEIGHT)
+        canvas.pin(net, x - 0.1, HEIGHT - 1.0, x + 0.1, HEIGHT)
+
+    rails(canvas, WIDTH, HEIGHT, {"ptap1": [1.0 + 3.0 * k for k in range(9)], "ntap1": []})
+    canvas.stack("Metal1", "Metal4", 2.5, HEIGHT - RAIL / 2)
     return canvas.cell
 
 
