@@ -72,70 +72,122 @@ def mos(canvas, kind, x, y, w, l, gate_side):
 
 
 class Wiring:
-    """Metal2 drops into horizontal Metal3 tracks, one track a net in each channel."""
+    """Metal2 drops into horizontal Metal3 tracks in channels between the rows, Metal4 between channels.
+
+    A slot may hold several nets whose spans do not overlap. Every wire is kept with its net, and
+    check() lists any two nets closer than the metal space, before DRC and LVS are run.
+    """
 
     def __init__(self, canvas, height):
         self.canvas = canvas
         self.height = height
         self.tracks = {}
+        self.slots = {}
         self.spans = {}
+        self.wires = []
+        self.sides = {}
+        self.landings = {}
 
-    def channel(self, name, top, nets):
-        for k, net in enumerate(nets):
-            self.tracks[name, net] = top - 0.25 - 0.5 * k
+    def wire(self, layer, x1, y1, x2, y2, net):
+        self.wires.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
+
+    def channel(self, name, top, slots):
+        for k, slot in enumerate(slots):
+            for net in slot.split():
+                self.tracks[name, net] = top - 0.25 - 0.5 * k
+                self.slots[name, net] = k
+        return top - 0.5 * len(slots)
 
     def reach(self, channel, net, x):
         low, high = self.spans.get((channel, net), (x, x))
         self.spans[channel, net] = (min(low, x), max(high, x))
 
+    def via(self, bottom, top, x, y, net):
+        self.canvas.via(bottom, top, x, y)
+        order = ["Metal1", "Metal2", "Metal3", "Metal4"]
+        for layer in order[order.index(bottom):order.index(top) + 1]:
+            if layer != "Metal1":
+                self.wire(layer, x - 0.145, y - 0.1, x + 0.145, y + 0.1, net)
+
+    def vline(self, layer, x, y1, y2, net):
+        self.canvas.vline(layer, x, y1, y2)
+        self.wire(layer, x - 0.1, y1, x + 0.1, y2, net)
+
     def drop(self, x, y, channel, net):
-        canvas = self.canvas
-        canvas.via("Metal1", "Metal2", x, y)
-        if net == "vss":
-            canvas.vline("Metal2", x, RAIL / 2, y)
-            canvas.via("Metal1", "Metal2", x, RAIL / 2)
-            return
-        if net == "vdd":
-            canvas.vline("Metal2", x, y, self.height - RAIL / 2)
-            canvas.via("Metal1", "Metal2", x, self.height - RAIL / 2)
+        self.via("Metal1", "Metal2", x, y, net)
+        if (channel, net) not in self.tracks and net in ("vdd", "vss"):
+            rail = RAIL / 2 if net == "vss" else self.height - RAIL / 2
+            self.vline("Metal2", x, y, rail, net)
+            self.via("Metal1", "Metal2", x, rail, net)
             return
         track = self.tracks[channel, net]
-        canvas.vline("Metal2", x, y, track)
-        canvas.via("Metal2", "Metal3", x, track)
+        self.sides.setdefault((channel, net), set()).add("above" if y > track else "below")
+        self.vline("Metal2", x, y, track, net)
         self.reach(channel, net, x)
+        landed = self.landings.setdefault((channel, net), [])
+        for other in landed:
+            if abs(other - x) < 0.45:
+                self.canvas.hline("Metal2", min(x, other) - 0.145, max(x, other) + 0.145, track)
+                return
+        landed.append(x)
+        self.via("Metal2", "Metal3", x, track, net)
 
-    def join(self, net, x, channels):
+    def join(self, net, x, channels, reach_y=None):
         ys = [self.tracks[channel, net] for channel in channels]
-        self.canvas.vline("Metal4", x, min(ys), max(ys))
+        if reach_y is not None:
+            ys.append(reach_y)
+        for rail_net, rail in (("vss", RAIL / 2), ("vdd", self.height - RAIL / 2)):
+            if net == rail_net:
+                ys.append(rail)
+                self.via("Metal1", "Metal4", x, rail, net)
+                self.canvas.vline("Metal3", x, rail - 0.3, rail + 0.3, 0.29)
+        self.vline("Metal4", x, min(ys), max(ys), net)
         for channel in channels:
-            self.canvas.via("Metal3", "Metal4", x, self.tracks[channel, net])
+            self.via("Metal3", "Metal4", x, self.tracks[channel, net], net)
             self.reach(channel, net, x)
 
     def left_pin(self, channel, net):
         y = self.tracks[channel, net]
-        self.canvas.via("Metal2", "Metal3", 0.35, y)
+        self.via("Metal2", "Metal3", 0.35, y, net)
         self.canvas.pin(net, 0, y - 0.1, 0.8, y + 0.1)
+        self.wire("Metal2", 0, y - 0.1, 0.8, y + 0.1, net)
         self.reach(channel, net, 0.35)
 
     def right_pin(self, channel, net, width):
         y = self.tracks[channel, net]
-        self.canvas.via("Metal2", "Metal3", width - 0.35, y)
+        self.via("Metal2", "Metal3", width - 0.35, y, net)
         self.canvas.pin(net, width - 0.8, y - 0.1, width, y + 0.1)
+        self.wire("Metal2", width - 0.8, y - 0.1, width, y + 0.1, net)
         self.reach(channel, net, width - 0.35)
 
-    def top_pin(self, channel, net, x):
-        y = self.tracks[channel, net]
-        self.canvas.via("Metal3", "Metal4", x, y)
-        self.canvas.vline("Metal4", x, y, self.height - 0.6)
-        self.canvas.via("Metal2", "Metal4", x, self.height - 0.6)
-        self.canvas.vline("Metal3", x, self.height - 0.85, self.height - 0.35, 0.29)
+    def top_pin(self, channels, net, x):
+        top = self.height - 0.6
+        self.join(net, x, channels, top)
+        self.via("Metal2", "Metal4", x, top, net)
+        self.canvas.vline("Metal3", x, top - 0.25, top + 0.25, 0.29)
         self.canvas.pin(net, x - 0.1, self.height - 1.0, x + 0.1, self.height)
-        self.reach(channel, net, x)
+        self.wire("Metal2", x - 0.1, self.height - 1.0, x + 0.1, self.height, net)
 
     def finish(self):
         for (channel, net), (low, high) in self.spans.items():
-            if high > low:
-                self.canvas.hline("Metal3", low - 0.145, high + 0.145, self.tracks[channel, net])
+            low, high = min(low - 0.145, (low + high) / 2 - 0.36), max(high + 0.145, (low + high) / 2 + 0.36)
+            self.canvas.hline("Metal3", low, high, self.tracks[channel, net])
+            self.wire("Metal3", low, self.tracks[channel, net] - 0.1, high, self.tracks[channel, net] + 0.1, net)
+
+    def check(self):
+        clashes = []
+        for layer in ("Metal2", "Metal3", "Metal4"):
+            wires = sorted((w for w in self.wires if w[0] == layer), key=lambda w: w[1])
+            for i, first in enumerate(wires):
+                for second in wires[i + 1:]:
+                    if second[1] >= first[3] + 0.21:
+                        break
+                    if first[5] == second[5]:
+                        continue
+                    if second[2] < first[4] + 0.21 and first[2] < second[4] + 0.21:
+                        clashes.append((layer, first[5], [round(v, 2) for v in first[1:5]],
+                                        second[5], [round(v, 2) for v in second[1:5]]))
+        return clashes
 
 
 def row(canvas, wiring, kind, x, y, devices, gate_side, sd_channel, gate_channel):
@@ -143,18 +195,27 @@ def row(canvas, wiring, kind, x, y, devices, gate_side, sd_channel, gate_channel
     for drain, gate, source, w, l in devices:
         device = mos(canvas, kind, x, y, w, l, gate_side)
         if drain == gate == source:
-            strip_low, strip_high = sorted((y, device["bar"]))
+            strip_low, strip_high = sorted((y + w / 2, device["bar"]))
             for strip in device["strips"]:
                 canvas.vline("Metal1", strip, strip_low, strip_high, 0.16)
             canvas.hline("Metal1", device["strips"][0] - 0.08, device["strips"][1] + 0.08,
                          device["bar"], 0.21)
         else:
-            canvas.via("Metal1", "Metal2", device["gate"], device["bar"])
             wiring.drop(device["gate"], device["bar"], gate_channel, gate)
         for strip, net in zip(device["strips"], (drain, source)):
             wiring.drop(strip, device["far"], sd_channel, net)
         x += device["width"] + GAP
     return x
+
+
+def resistor(canvas, wiring, kind, x, y, length, ends, channel):
+    """A horizontal segment whose body runs from x to x + length, its top edge at y."""
+    canvas.place(kind, x, y, 270, w="0.5u", l=f"{length}u")
+    heads = [(x - 0.28, y - 0.25), (x + length + 0.28, y - 0.25)]
+    for (head_x, head_y), net in zip(heads, ends):
+        if net:
+            wiring.drop(head_x, head_y, channel, net)
+    return heads
 
 
 def rails(canvas, width, height, ties):
@@ -168,11 +229,20 @@ def rails(canvas, width, height, ties):
 
 
 # THE CELL
-HEIGHT = 25.0
+HEIGHT = 52.0
 GAP = 0.42
-SEGMENT = 24.0
+SEGMENT = 12.0
 
-N_ROW = [
+N_LOW = [
+    ("vss", "vss", "vss", 0.5, 2.0),
+    ("s1", "vbn", "vss", 0.5, 2.0),
+    ("s2", "vbn", "vss", 0.5, 2.0),
+    ("s2", "vbn", "vss", 0.5, 2.0),
+    ("s1", "vbn", "vss", 0.5, 2.0),
+    ("vss", "vss", "vss", 0.5, 2.0),
+    ("s1", "follow", "s2", 1.0, 0.13),
+]
+N_HIGH = [
     ("inp", "sense", "op", 1.0, 0.5),
     ("inm", "sense", "vcm", 1.0, 0.5),
     ("inp", "follow", "vbias", 1.0, 0.5),
@@ -183,19 +253,14 @@ N_ROW = [
     ("out", "inm", "s2", 0.5, 1.0),
     ("x1", "inp", "s1", 0.5, 1.0),
     ("vss", "vss", "vss", 0.5, 1.0),
-    ("vss", "vss", "vss", 0.5, 2.0),
-    ("s1", "vbn", "vss", 0.5, 2.0),
-    ("s2", "vbn", "vss", 0.5, 2.0),
-    ("s2", "vbn", "vss", 0.5, 2.0),
-    ("s1", "vbn", "vss", 0.5, 2.0),
-    ("vss", "vss", "vss", 0.5, 2.0),
-    ("s1", "follow", "s2", 1.0, 0.13),
 ]
-P_ROW = [
+P_LOW = [
     ("inp", "senseb", "op", 2.0, 0.5),
     ("inm", "senseb", "vcm", 2.0, 0.5),
     ("inp", "followb", "vbias", 2.0, 0.5),
     ("inm", "followb", "fb", 2.0, 0.5),
+]
+P_HIGH = [
     ("vdd", "vdd", "vdd", 1.0, 2.0),
     ("x1", "x1", "vdd", 1.0, 2.0),
     ("out", "x1", "vdd", 1.0, 2.0),
@@ -204,55 +269,97 @@ P_ROW = [
     ("vdd", "vdd", "vdd", 1.0, 2.0),
 ]
 
+CHANNELS = {
+    "c0": ["s1", "s2"],
+    "c1": ["sense", "inp", "inm", "follow", "vbn"],
+    "c2": ["senseb", "followb", "op inm vss", "vcm x1", "vbias s1", "fb out", "inp s2"],
+    "c3": ["x1", "inp vbias fb", "op inm", "vcm"],
+    "c4": ["x1", "out"],
+}
+JOINS = {
+    "inp": ["c1", "c2", "c3"], "inm": ["c1", "c2", "c3"],
+    "op": ["c2", "c3"], "vcm": ["c2", "c3"], "vbias": ["c2", "c3"], "fb": ["c2", "c3"],
+    "x1": ["c2", "c3", "c4"], "out": ["c2", "c4"], "s1": ["c0", "c2"], "s2": ["c0", "c2"], "vss": ["c2"],
+}
+JOIN_X = {
+    "inp": 4.55, "inm": 6.15, "op": 2.23, "vcm": 3.83, "vbias": 5.43, "fb": 7.03, "x1": 9.8,
+    "out": 11.93, "s1": 17.5, "s2": 15.4, "vss": 19.23,
+}
+TOP_PINS = {"sense": ["c1"], "follow": ["c1"], "senseb": ["c2"], "followb": ["c2"]}
+TOP_PIN_X = {"sense": 11.3, "follow": 8.6, "senseb": 14.3, "followb": 8.0}
+ROWS = {"n_low": 1.0, "n_high": 1.0, "p_low": 2.0, "p_high": 1.0}
+
+
+def floor_plan(spare):
+    tops, bottoms = {}, {}
+    tops["c0"] = RAIL + 7.0 + 0.5 * len(CHANNELS["c0"])
+    bottoms["n_low"] = tops["c0"] + 0.35
+    tops["c1"] = bottoms["n_low"] + ROWS["n_low"] + 0.8 + 0.5 * len(CHANNELS["c1"])
+    bottoms["n_high"] = tops["c1"] + 0.75
+    tops["c2"] = bottoms["n_high"] + ROWS["n_high"] + 0.35 + 0.5 * len(CHANNELS["c2"])
+    bottoms["p_low"] = tops["c2"] + 0.75 + spare
+    tops["c3"] = bottoms["p_low"] + ROWS["p_low"] + 0.35 + 0.5 * len(CHANNELS["c3"])
+    bottoms["p_high"] = tops["c3"] + 0.75
+    tops["c4"] = bottoms["p_high"] + ROWS["p_high"] + 0.35 + 0.5 * len(CHANNELS["c4"])
+    return tops, bottoms, tops["c4"] + 0.3 + RAIL
+
 
 def draw(layout):
     canvas = Canvas(layout, "ota_a2")
-    wiring = Wiring(canvas, HEIGHT)
 
-    # CHANNELS
-    wiring.channel("low", 9.6, ["op", "vcm", "vbias", "fb", "inp", "inm", "x1", "out", "s2", "s1"])
-    wiring.channel("gates", 15.95, ["senseb", "followb", "x1", "sense", "follow", "inp", "inm", "vbn"])
-    wiring.channel("high", 23.05, ["op", "vcm", "vbias", "fb", "inp", "inm", "x1", "out"])
+    # FLOOR PLAN
+    # The height left over A2's own needs separates the NMOS rows from the PMOS rows, so that
+    # A2 stands as high as A1 and the hold block. Only the PMOS selectors' gate lines and the
+    # Metal4 joins cross the gap.
+    tops, bottoms, height = floor_plan(0.0)
+    tops, bottoms, height = floor_plan(HEIGHT - height)
+    wiring = Wiring(canvas, height)
+    for name, slots in CHANNELS.items():
+        wiring.channel(name, tops[name], slots)
 
     # DEVICES
-    n_end = row(canvas, wiring, "nmos", 1.2, 10.1, N_ROW, "top", "low", "gates")
-    p_end = row(canvas, wiring, "pmos", 1.2, 16.6, P_ROW, "bottom", "high", "gates")
-    width = max(n_end, p_end, 1.2 + SEGMENT + 1.8) + 0.8
-    canvas.box("NWell", 0.9, 16.0, p_end, HEIGHT - 0.15)
-    canvas.box("pSD", 1.0, 16.3, p_end - 0.2, 18.9)
+    ends = [row(canvas, wiring, "nmos", 1.2, bottoms["n_low"], N_LOW, "top", "c0", "c1"),
+            row(canvas, wiring, "nmos", 1.2, bottoms["n_high"], N_HIGH, "bottom", "c2", "c1"),
+            row(canvas, wiring, "pmos", 1.2, bottoms["p_low"], P_LOW, "bottom", "c3", "c2"),
+            row(canvas, wiring, "pmos", 1.2, bottoms["p_high"], P_HIGH, "bottom", "c4", "c3")]
+    width = max(max(ends), 1.2 + SEGMENT + 2.0) + 0.6
+    canvas.box("NWell", 0.9, bottoms["p_low"] - 0.6, max(ends[2:]) - 0.1, height - 0.15)
+    for name in ("p_low", "p_high"):
+        canvas.box("pSD", 1.0, bottoms[name] - 0.3, max(ends[2:]) - 0.3, bottoms[name] + ROWS[name] + 0.3)
 
     # DEGENERATION
-    # Two equal rhigh segments in series, folded at their right ends.
-    ends = {}
-    for net, x, y in (("s1", 2.2, 2.8), ("s2", 1.2, 4.4)):
-        canvas.place("rhigh", x, y, 270, w="0.5u", l=f"{SEGMENT}u")
-        ends[net] = (x - 0.28, y - 0.25)
-        ends[net + "_fold"] = (x + SEGMENT + 0.28, y - 0.25)
-    (x1, y1), (x2, y2) = ends["s1_fold"], ends["s2_fold"]
-    canvas.vline("Metal1", x1, y1 - 0.13, y2 + 0.13, 0.46)
-    canvas.hline("Metal1", x2 - 0.23, x1, y2, 0.26)
-    for net in ("s1", "s2"):
-        wiring.drop(*ends[net], "low", net)
+    # Four equal rhigh segments in series, folded at alternate ends.
+    terminals = [("s1", None), (None, None), (None, None), ("s2", None)]
+    heads = []
+    for k in range(4):
+        x = 2.5 + 0.6 * (k % 2)
+        heads.append(resistor(canvas, wiring, "rhigh", x, RAIL + 1.2 + 1.6 * k, SEGMENT, terminals[k], "c0"))
+    for k in range(3):
+        end = 1 if k % 2 == 0 else 0
+        (x1, y1), (x2, y2) = heads[k][end], heads[k + 1][end]
+        canvas.box("Metal1", min(x1, x2) - 0.23, y1 - 0.13, max(x1, x2) + 0.23, y2 + 0.13)
 
     # JOINS AND PINS
-    for k, net in enumerate(["op", "vcm", "vbias", "fb", "out", "inp", "inm", "x1"]):
-        wiring.join(net, 1.0 + 0.55 * k, ["low", "gates", "high"] if k > 4 else ["low", "high"])
+    for net, x in JOIN_X.items():
+        wiring.join(net, x, JOINS[net])
+    for net, x in TOP_PIN_X.items():
+        wiring.top_pin(TOP_PINS[net], net, x)
     for net in ("op", "vcm", "vbias", "fb"):
-        wiring.left_pin("low", net)
-    wiring.left_pin("gates", "vbn")
-    wiring.right_pin("high", "out", width)
-    for k, net in enumerate(["sense", "senseb", "follow", "followb"]):
-        wiring.top_pin("gates", net, 5.4 + 0.55 * k)
+        wiring.left_pin("c2", net)
+    wiring.left_pin("c1", "vbn")
+    wiring.right_pin("c4", "out", width)
     wiring.finish()
 
-    rails(canvas, width, HEIGHT, {"ptap1": [0.5 + 3.0 * k for k in range(int(width / 3))],
-                                  "ntap1": [2.5 + 3.0 * k for k in range(int((p_end - 4.0) / 3))]})
-    return canvas.cell
+    rails(canvas, width, height, {"ptap1": [0.5 + 3.0 * k for k in range(int(width / 3))],
+                                  "ntap1": [2.5 + 3.0 * k for k in range(int((max(ends[2:]) - 4.0) / 3))]})
+    return canvas.cell, wiring
 
 
 if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = draw(layout)
+    cell, wiring = draw(layout)
     os.makedirs("build/gds", exist_ok=True)
     layout.write(f"build/gds/{cell.name}.gds")
+    for clash in wiring.check():
+        print("clash", *clash)
