@@ -14,7 +14,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "prBoundary": (189, 4),
+    "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "prBoundary": (189, 4),
 }
 
 RAIL = 1.6
@@ -88,7 +88,7 @@ def rails(canvas, width, height, ties):
 
 # THE CELL
 HEIGHT = 52.0
-WIDTH = 27.4
+WIDTH = 30.4
 CAP = 18.2
 CAP_X = 8.0
 
@@ -120,8 +120,16 @@ def draw(layout):
     caps = {"ccm": 4.0, "cos": 26.0}
     for y in caps.values():
         canvas.place("cmim", CAP_X, y, w=f"{CAP}u", l=f"{CAP}u")
-    canvas.box("Metal5", CAP_X - 0.6, 0.2, CAP_X + CAP + 0.6, caps["cos"] + CAP + 0.6)
+    plate_top = caps["cos"] + CAP + 0.6
+    canvas.box("Metal5", CAP_X - 0.6, 0.2, WIDTH - 0.6, plate_top)
     canvas.via("Metal1", "Metal5", CAP_X + CAP / 2, RAIL / 2, columns=20, rows=2)
+
+    # SHIELD
+    # A grounded TopMetal2 plate covers both top plates, so no line drawn over the block above
+    # can couple into C_os or C_cm. It is tied to the vss plate beside the capacitors.
+    canvas.box("TopMetal2", CAP_X - 0.6, 0.2, WIDTH - 0.6, plate_top)
+    for y in (6.0, 13.0, 20.0, 28.0, 35.0, 42.0):
+        canvas.via("Metal5", "TopMetal2", WIDTH - 1.8, y)
 
     # LOOP GATES
     # Each pair sits beside its own capacitor. The upper NMOS lies too far from the rail's
