@@ -87,7 +87,7 @@ def rails(canvas, width, height, ties):
 
 
 # THE CELL
-HEIGHT = 52.0
+HEIGHT = 50.5
 WIDTH = 30.4
 CAP = 18.2
 CAP_X = 8.0

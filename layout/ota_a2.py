@@ -229,7 +229,7 @@ def rails(canvas, width, height, ties):
 
 
 # THE CELL
-HEIGHT = 52.0
+HEIGHT = 50.5
 GAP = 0.42
 SEGMENT = 12.0
 
