@@ -6,9 +6,8 @@ import klayout.db as db
 root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(root, "python"))
 sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-LIBRARY = db.Library.library_by_name("SG13_dev")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),

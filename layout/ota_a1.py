@@ -6,9 +6,8 @@ import klayout.db as db
 root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(root, "python"))
 sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-LIBRARY = db.Library.library_by_name("SG13_dev")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
@@ -386,7 +385,8 @@ def draw(layout):
     width = max(ends) + 0.6
     canvas.box("NWell", 0.9, bottoms["p_low"] - 0.6, max(ends[2:]) - 0.1, height - 0.15)
 
-    # A line of well ties over the lower PMOS row, which lies more than 20 um from the rail's
+    # WELL TIES
+    # The lower PMOS row lies more than 20 um from the rail's ties, so a line of its own runs over it.
     tie_y = bottoms["p_low"] + 5.0 + 0.75
     for x in range(3, int(ends[2]) - 3, 3):
         canvas.place("ntap1", x, tie_y, w="1u", l="0.78u")
@@ -426,17 +426,18 @@ def draw(layout):
     wiring.left_pin("c1", "vbn")
     wiring.right_pin("c4", "out", width)
     wiring.finish()
+    clashes = wiring.check()
+    if clashes:
+        raise ValueError("wires of different nets too close: " + "; ".join(str(c) for c in clashes))
 
     rails(canvas, width, height, {"ptap1": [0.5 + 3.0 * k for k in range(int(width / 3))],
                                   "ntap1": [2.5 + 3.0 * k for k in range(int((max(ends[2:]) - 4.0) / 3))]})
-    return canvas.cell, wiring
+    return canvas.cell
 
 
 if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, wiring = draw(layout)
+    cell = draw(layout)
     os.makedirs("build/gds", exist_ok=True)
     layout.write(f"build/gds/{cell.name}.gds")
-    for clash in wiring.check():
-        print("clash", *clash)

@@ -6,9 +6,8 @@ import klayout.db as db
 root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(root, "python"))
 sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-LIBRARY = db.Library.library_by_name("SG13_dev")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
@@ -349,17 +348,18 @@ def draw(layout):
     wiring.left_pin("c1", "vbn")
     wiring.right_pin("c4", "out", width)
     wiring.finish()
+    clashes = wiring.check()
+    if clashes:
+        raise ValueError("wires of different nets too close: " + "; ".join(str(c) for c in clashes))
 
     rails(canvas, width, height, {"ptap1": [0.5 + 3.0 * k for k in range(int(width / 3))],
                                   "ntap1": [2.5 + 3.0 * k for k in range(int((max(ends[2:]) - 4.0) / 3))]})
-    return canvas.cell, wiring
+    return canvas.cell
 
 
 if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, wiring = draw(layout)
+    cell = draw(layout)
     os.makedirs("build/gds", exist_ok=True)
     layout.write(f"build/gds/{cell.name}.gds")
-    for clash in wiring.check():
-        print("clash", *clash)
