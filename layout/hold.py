@@ -1,0 +1,167 @@
+import os
+import sys
+
+import klayout.db as db
+
+root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(root, "python"))
+sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "prBoundary": (189, 4),
+}
+
+RAIL = 1.6
+WIRE = 0.2
+
+
+# DRAWING HELPERS
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, name, x, y, rotation=0, **params):
+        device = self.layout.create_cell(name, "SG13_dev", params)
+        transform = db.DCplxTrans(1, rotation, False, x, y)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), transform))
+        return device.dbbox().transformed(transform)
+
+    def via(self, bottom, top, x, y, columns=1, rows=1, **more):
+        self.place("via_stack", x, y, b_layer=bottom, t_layer=top,
+                   vn_columns=columns, vn_rows=rows, **more)
+
+    def stack(self, bottom, top, x, y, columns=1):
+        """A via stack whose inner metals are padded to their minimum area."""
+        self.via(bottom, top, x, y, columns=columns)
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+        half = 0.145 + 0.205 * (columns - 1)
+        for layer in order[order.index(bottom) + 1:order.index(top)]:
+            self.box(layer, x - half, y - 0.3, x + half, y + 0.3)
+
+    def hline(self, layer, x1, x2, y, width=WIRE):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width=WIRE):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def pin(self, net, x1, y1, x2, y2, layer="Metal2"):
+        self.box(layer, x1, y1, x2, y2)
+        self.box(layer + ".pin", x1, y1, x2, y2)
+        index = self.layout.layer(*LAYERS[layer + ".text"])
+        self.cell.shapes(index).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def mos(canvas, kind, x, y, w, l, ng=1):
+    """Place a transistor with its active's lower left at (x, y), its gates joined by a bar above."""
+    canvas.place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    pitch = l + 0.38
+    top = y + w / ng
+    gates = [x + 0.34 + l / 2 + k * pitch for k in range(ng)]
+    for gate in gates:
+        canvas.box("GatPoly", gate - l / 2, top, gate + l / 2, top + 0.3)
+        canvas.via("GatPoly", "Metal1", gate, top + 0.37)
+    canvas.hline("Metal1", gates[0] - 0.145, gates[-1] + 0.145, top + 0.37, 0.21)
+    strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
+    return {"strips": strips, "gates": gates, "bottom": y, "top": top, "bar": top + 0.37}
+
+
+def rails(canvas, width, height, ties):
+    canvas.pin("vss", 0, 0, width, RAIL, "Metal1")
+    canvas.pin("vdd", 0, height - RAIL, width, height, "Metal1")
+    for x in ties["ptap1"]:
+        canvas.place("ptap1", x, RAIL / 2 - 0.39)
+    for x in ties["ntap1"]:
+        canvas.place("ntap1", x, height - RAIL / 2 - 0.39, w="1u", l="0.78u")
+    canvas.box("prBoundary", 0, 0, width, height)
+
+
+# THE CELL
+HEIGHT = 50.5
+WIDTH = 30.4
+CAP = 18.2
+CAP_X = 8.0
+
+
+def gate_pair(canvas, y, loop_x, loopb_x):
+    """Loop gates with their strips joined, a well tie over the PMOS and its line to vdd."""
+    n = mos(canvas, "nmos", 2.0, y, 1.0, 0.5)
+    p = mos(canvas, "pmos", 2.0, y + 3.2, 2.0, 0.5)
+    for x in n["strips"]:
+        canvas.via("Metal1", "Metal2", x, y + 0.5)
+        canvas.via("Metal1", "Metal2", x, y + 4.2)
+        canvas.vline("Metal2", x, y + 0.5, y + 4.2)
+    for device, x in ((n, loop_x), (p, loopb_x)):
+        canvas.hline("Metal1", device["gates"][0], x + 0.145, device["bar"], 0.21)
+        canvas.via("Metal1", "Metal2", x, device["bar"])
+    canvas.place("ntap1", 2.0, y + 6.1, w="1u", l="0.78u")
+    canvas.box("NWell", 0.5, y + 2.6, 5.2, y + 8.5)
+    canvas.stack("Metal1", "Metal4", 2.5, y + 6.49)
+    canvas.vline("Metal4", 2.5, y + 6.49, HEIGHT - RAIL / 2)
+    return n["strips"]
+
+
+def draw(layout):
+    canvas = Canvas(layout, "hold")
+    loop_x, loopb_x = 5.0, 5.6
+
+    # HOLD CAPACITORS
+    # Both bottom plates are one vss plate, tied to the rail below.
+    caps = {"ccm": 4.0, "cos": 26.0}
+    for y in caps.values():
+        canvas.place("cmim", CAP_X, y, w=f"{CAP}u", l=f"{CAP}u")
+    plate_top = caps["cos"] + CAP + 0.6
+    canvas.box("Metal5", CAP_X - 0.6, 0.2, WIDTH - 0.6, plate_top)
+    canvas.via("Metal1", "Metal5", CAP_X + CAP / 2, RAIL / 2, columns=20, rows=2)
+
+    # SHIELD
+    # A grounded TopMetal2 plate covers both top plates, so no line drawn over the block above
+    # can couple into C_os or C_cm. It is tied to the vss plate beside the capacitors.
+    canvas.box("TopMetal2", CAP_X - 0.6, 0.2, WIDTH - 0.6, plate_top)
+    for y in (6.0, 13.0, 20.0, 28.0, 35.0, 42.0):
+        canvas.via("Metal5", "TopMetal2", WIDTH - 1.8, y)
+
+    # LOOP GATES
+    # Each pair sits beside its own capacitor. The upper NMOS lies too far from the rail's
+    # substrate ties, so it has its own, tied up to the vss plate.
+    for net, source, y in (("ccm", "a2out", 9.0), ("cos", "a1out", 31.0)):
+        outer, inner = gate_pair(canvas, y, loop_x, loopb_x)
+        canvas.hline("Metal2", 0.5, outer, y + 2.1)
+        canvas.pin(source, 0, y + 2.0, 0.8, y + 2.2)
+        line = y + 2.0
+        contact = CAP_X - 1.26
+        canvas.via("Metal2", "TopMetal1", contact, line, columns=2, rows=2)
+        canvas.hline("TopMetal1", contact, CAP_X + 1.0, line, 1.64)
+        canvas.via("Metal2", "Metal3", inner, line)
+        canvas.hline("Metal3", inner, WIDTH - 0.35, line)
+        canvas.via("Metal2", "Metal3", WIDTH - 0.35, line)
+        canvas.pin(net, WIDTH - 0.8, line - 0.1, WIDTH, line + 0.1)
+    canvas.place("ptap1", 4.2, 31.0)
+    canvas.hline("Metal1", 4.3, CAP_X + 0.5, 31.39, 0.5)
+    canvas.stack("Metal1", "Metal5", CAP_X + 0.3, 31.39, columns=2)
+
+    # CONTROLS
+    for x, net in ((loop_x, "loop"), (loopb_x, "loopb")):
+        canvas.vline("Metal2", x, 10.37, HEIGHT)
+        canvas.pin(net, x - 0.1, HEIGHT - 1.0, x + 0.1, HEIGHT)
+
+    rails(canvas, WIDTH, HEIGHT, {"ptap1": [1.0 + 3.0 * k for k in range(9)], "ntap1": []})
+    canvas.stack("Metal1", "Metal4", 2.5, HEIGHT - RAIL / 2)
+    return canvas.cell
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write(f"build/gds/{cell.name}.gds")
