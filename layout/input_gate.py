@@ -27,6 +27,10 @@ GAP = 0.62          # active to active, with the gate contact between
 PITCH = 0.5         # metal3 tracks
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 class Cell:
     def __init__(self, layout, name, width, height):
         self.layout = layout
@@ -37,6 +41,7 @@ class Cell:
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
         self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def via(self, level, x, y):
@@ -44,6 +49,7 @@ class Cell:
 
     def pcell(self, name, x, y, **parameters):
         variant = self.layout.create_cell(name, "SG13_dev", parameters)
+        x, y = snap(x), snap(y)
         self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
         return variant
 
@@ -70,6 +76,7 @@ class Cell:
     def mos(self, kind, x, source, gate, drain, w, l, ng=1):
         """Place one PCell with its active's left edge at x; stripes alternate source and drain."""
         nmos = kind == "nmos"
+        x = snap(x)
         y = N_BOTTOM if nmos else self.height - P_TOP - w / ng
         variant = self.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
         finger = w / ng
@@ -91,8 +98,12 @@ class Cell:
                 continue
             end = top if nmos else bottom
             inward = -1 if nmos else 1
-            self.box(METAL[1], centre - 0.105, end, centre + 0.105, end + inward * 0.29)
+            self.box(METAL[1], centre - 0.105, end, centre + 0.105, end + inward * 0.45)
             self.column(net, centre, end + inward * 0.145, nmos)
+
+        # implant across the gap to the next device
+        if not nmos:
+            self.box(PSD, x - 0.18, bottom - 0.3, right + GAP + 0.18, top + 0.3)
 
         # gate strap and contact
         side = 1 if nmos else -1
@@ -137,13 +148,13 @@ class Cell:
         for net, side, where in pins:
             track = heights[net]
             if side == "left":
-                self.via(2, 0.3, track)
-                self.pin(2, net, 0, track - 0.2, 0.6, track + 0.2)
-                spans[net].append(0.3)
+                self.via(2, 0.4, track)
+                self.pin(2, net, 0, track - 0.12, 0.8, track + 0.12)
+                spans[net].append(0.4)
             elif side == "right":
-                self.via(2, self.width - 0.3, track)
-                self.pin(2, net, self.width - 0.6, track - 0.2, self.width, track + 0.2)
-                spans[net].append(self.width - 0.3)
+                self.via(2, self.width - 0.4, track)
+                self.pin(2, net, self.width - 0.8, track - 0.12, self.width, track + 0.12)
+                spans[net].append(self.width - 0.4)
             else:
                 self.via(2, where, track)
                 self.box(METAL[2], where - 0.1, track - 0.145, where + 0.1, self.height)
@@ -179,7 +190,7 @@ def draw(layout):
 
     # WIRING
     heights = {"a": 5.0, "on": 4.5, "b": 5.5, "onb": 7.0}
-    gate.tracks(heights, [("a", "left", 0), ("b", "right", 0), ("on", "top", 1.0), ("onb", "top", 7.6)])
+    gate.tracks(heights, [("a", "left", 0), ("b", "right", 0), ("on", "top", 1.15), ("onb", "top", 7.6)])
     gate.wells(0.3, width - 0.3, 5.9)
     gate.rails()
     return gate.cell

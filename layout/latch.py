@@ -1,0 +1,98 @@
+import os
+
+import klayout.db as db
+
+from input_gate import Cell
+
+# Fingers of the matched pairs, in order along each row; None is a dummy tied to the rail.
+INPUT_PAIR = [None, "p", "m", "m", "p", None]
+CROSS_PAIR = [None, "m", "p", "p", "m", None]
+
+
+def draw(layout):
+    width, height = 37.0, 12.0
+    latch = Cell(layout, "latch", width, height)
+
+    # INPUT PAIR
+    # Each 1.2 um device is two 0.6 um fingers in an ABBA row, so the pair shares one centroid.
+    # The pair's drains cross: inp pulls xm and inm pulls xp.
+    x = 1.6
+    for side in INPUT_PAIR:
+        if side is None:
+            x = latch.mos("nmos", x, "vss", "vss", "vss", 0.6, 0.5)
+        else:
+            drain = "xm" if side == "p" else "xp"
+            x = latch.mos("nmos", x, "tail", "in" + side, drain, 0.6, 0.5)
+
+    # TAIL
+    x = latch.mos("nmos", x, "vss", "clk", "tail", 2, 0.13, ng=2)
+
+    # REGENERATION
+    # The pmos pair sits over the nmos pair, which keeps outm and outp short.
+    cross_x = x
+    for side in CROSS_PAIR:
+        other = "p" if side == "m" else "m"
+        if side is None:
+            x = latch.mos("nmos", x, "vss", "vss", "vss", 0.5, 0.2)
+        else:
+            x = latch.mos("nmos", x, "x" + side, "out" + other, "out" + side, 0.5, 0.2)
+    pmos_x = cross_x
+    for side in CROSS_PAIR:
+        other = "p" if side == "m" else "m"
+        if side is None:
+            pmos_x = latch.mos("pmos", pmos_x, "vdd", "vdd", "vdd", 0.5, 0.2)
+        else:
+            pmos_x = latch.mos("pmos", pmos_x, "vdd", "out" + other, "out" + side, 0.5, 0.2)
+
+    # PRECHARGE
+    # The clock comes down beside the precharge devices, above the tail and away from the input tracks.
+    precharge_x = cross_x - 4 * 1.43
+    clock_x = precharge_x - 0.5
+    well_x = precharge_x - 1.0
+    for node in ("xm", "outm", "outp", "xp"):
+        precharge_x = latch.mos("pmos", precharge_x, "vdd", "clk", node, 0.5, 0.13)
+
+    # ISOLATION
+    x = max(x, pmos_x)
+    pmos_x = x
+    for output, node, n_width, p_width in (
+        ("set", "outm", 0.3, 0.6),
+        ("reset", "outp", 0.3, 0.6),
+        ("set_n", "set", 0.6, 1.2),
+        ("reset_n", "reset", 0.6, 1.2),
+    ):
+        x = latch.mos("nmos", x, "vss", node, output, n_width, 0.13)
+        pmos_x = latch.mos("pmos", pmos_x, "vdd", node, output, p_width, 0.13)
+
+    # SR LATCH
+    for output, drive, feedback, stack in (("q", "set_n", "qb", "q_stack"), ("qb", "reset_n", "q", "qb_stack")):
+        x = latch.mos("nmos", x, stack, drive, output, 0.6, 0.13)
+        x = latch.mos("nmos", x, "vss", feedback, stack, 0.6, 0.13)
+        pmos_x = latch.mos("pmos", pmos_x, "vdd", drive, output, 0.6, 0.13)
+        pmos_x = latch.mos("pmos", pmos_x, "vdd", feedback, output, 0.6, 0.13)
+
+    # OUTPUT BUFFER
+    x = latch.mos("nmos", x, "vss", "qb", "d", 1, 0.13)
+    pmos_x = latch.mos("pmos", pmos_x, "vdd", "qb", "d", 2, 0.13, ng=2)
+    print(f"nmos row ends at {x:.2f} um, pmos row at {pmos_x:.2f} um")
+
+    # WIRING
+    # The input tracks run low and the clock runs high, with the other nets between.
+    heights = {
+        "inp": 2.3, "inm": 2.8, "tail": 3.3, "xm": 3.8, "xp": 4.3,
+        "outm": 4.8, "outp": 5.3, "clk": 7.8,
+        "set": 2.3, "reset": 2.8, "set_n": 3.3, "reset_n": 3.8,
+        "q": 4.3, "qb": 4.8, "q_stack": 5.3, "qb_stack": 5.8, "d": 6.3,
+    }
+    latch.tracks(heights, [("inp", "left", 0), ("inm", "left", 0), ("d", "right", 0), ("clk", "top", clock_x)])
+    latch.wells(well_x, width - 0.3, 6.3)
+    latch.rails()
+    return latch.cell
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/latch.gds")
