@@ -1,0 +1,118 @@
+import os
+
+import klayout.db as db
+
+from input_gate import METAL, VIA, Cell
+
+METAL5 = (67, 0)
+VIA4 = (66, 0)
+TOP_VIA = (125, 0)
+TOP_METAL = (126, 0)
+
+# Fingers of the matched groups; None is a dummy tied to the rail.
+DIODE_GROUP = [None, "dn", "mp", "dn", "dn", "mp", "dn", None]
+LOAD_GROUP = [None, "dp", "pt", "pt", "dp", None]
+
+RESISTOR_X = 32.6
+RESISTOR_BOTTOM = 2.4
+
+
+def resistor(bias, x, bottom, length):
+    """One straight rhigh segment; returns the centres of its bottom and top heads."""
+    bias.pcell("rhigh", x, bottom, w="0.5u", l=f"{length}u")
+    return (x + 0.25, bottom - 0.28), (x + 0.25, bottom + length + 0.28)
+
+
+def strap(bias, first, second):
+    bias.box(METAL[1], first[0] - 0.23, first[1] - 0.13, second[0] + 0.23, second[1] + 0.13)
+
+
+def capacitor(bias, net, x, y, out):
+    """A 0.2 pF MIM with its bottom plate dropped to the vss rail and its top plate brought out above."""
+    bias.pcell("cmim", x, y, w="11.5u", l="11.5u")
+    drop = x + 5.75
+    for level in (4, 3, 2):
+        bias.box(METAL[level], drop - 0.2, y - 0.5, drop + 0.2, y - 0.1)
+    bias.box(VIA4, drop - 0.095, y - 0.395, drop + 0.095, y - 0.205)
+    for level in (3, 2, 1):
+        bias.via(level, drop, y - 0.3)
+
+    # top plate through an island of metal5
+    island = y + 12.7
+    bias.box(TOP_METAL, out - 0.82, y + 11.0, out + 0.82, island + 1.8)
+    bias.box(METAL5, out - 0.9, island, out + 0.9, island + 1.8)
+    bias.box(TOP_VIA, out - 0.21, island + 0.69, out + 0.21, island + 1.11)
+    bias.box(VIA4, out - 0.095, island + 0.205, out + 0.095, island + 0.395)
+    bias.box(METAL[4], out - 0.2, island + 0.1, out + 0.2, island + 0.5)
+    bias.columns.append((net, out, island + 0.3, 4))
+
+
+def draw(layout):
+    width, height = 41.6, 16.0
+    bias = Cell(layout, "channel_bias", width, height)
+
+    # DIODE AND MIRROR
+    # xdn's four fingers and xmp's two share one centroid.
+    x = 1.6
+    for finger in DIODE_GROUP:
+        if finger is None:
+            x = bias.mos("nmos", x, "vss", "vss", "vss", 2, 2)
+        elif finger == "dn":
+            x = bias.mos("nmos", x, "vss", "ibias", "ibias", 2, 2)
+        else:
+            x = bias.mos("nmos", x, "vss", "ibias", "vbp", 2, 2)
+
+    # TAIL REPLICA
+    x = bias.mos("nmos", x, "vss", "vbt", "vbt", 4, 1, ng=2)
+
+    # LOAD REPLICA
+    # xdp and xpt are each two 1.6 um fingers, centred over the diode group.
+    pmos_x = 7.6
+    well_x = pmos_x - 1.0
+    for finger in LOAD_GROUP:
+        if finger is None:
+            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vdd", "vdd", 1.6, 1)
+        elif finger == "dp":
+            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbp", 1.6, 1)
+        else:
+            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbt", 1.6, 1)
+
+    # DIVIDER
+    # xr1 and xr3 are each two equal segments in series; xr2 is one.
+    step = 1.5
+    r1a = resistor(bias, RESISTOR_X, RESISTOR_BOTTOM, 8)
+    r1b = resistor(bias, RESISTOR_X + step, RESISTOR_BOTTOM, 8)
+    r2 = resistor(bias, RESISTOR_X + 2 * step, RESISTOR_BOTTOM + 6, 2)
+    r3a = resistor(bias, RESISTOR_X + 3 * step, RESISTOR_BOTTOM, 11)
+    r3b = resistor(bias, RESISTOR_X + 4 * step, RESISTOR_BOTTOM, 11)
+    top_head = r1a[1]
+    bias.box(METAL[1], top_head[0] - 0.23, top_head[1], top_head[0] + 0.23, height - 1.59)
+    strap(bias, r1a[0], r1b[0])
+    strap(bias, r1b[1], r2[1])
+    bias.column("vcm", *r1b[1], True)
+    bias.column("vaux", *r2[0], True)
+    bias.column("vaux", *r3a[0], True)
+    strap(bias, r3a[1], r3b[1])
+    bottom_head = r3b[0]
+    bias.box(METAL[1], bottom_head[0] - 0.23, 1.59, bottom_head[0] + 0.23, bottom_head[1])
+
+    # CAPACITORS
+    # Each top plate leaves beside the load group, where metal4 is free.
+    capacitor(bias, "vcm", 1.6, 1.0, 2.6)
+    capacitor(bias, "vaux", 14.9, 1.0, 25.4)
+
+    # WIRING
+    heights = {"ibias": 5.0, "vbp": 5.5, "vbt": 6.0, "vcm": 6.5, "vaux": 7.0}
+    pins = [("ibias", "left", 0), ("vbp", "right", 0), ("vbt", "right", 0), ("vcm", "right", 0), ("vaux", "right", 0)]
+    bias.tracks(heights, pins)
+    bias.wells(well_x, pmos_x + 0.4, 10.0)
+    bias.rails()
+    return bias.cell
+
+
+if __name__ == "__main__":
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/channel_bias.gds")
