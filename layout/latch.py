@@ -2,15 +2,27 @@ import os
 
 import klayout.db as db
 
-from input_gate import Cell
+from input_gate import METAL, Cell
 
 # Fingers of the matched pairs, in order along each row; None is a dummy tied to the rail.
 INPUT_PAIR = [None, "p", "m", "m", "p", None]
 CROSS_PAIR = [None, "m", "p", "p", "m", None]
 
 
+def shield(latch, heights, nets):
+    """Metal3 tracks tied to the vss rail beside the named nets' tracks."""
+    x = 1.2
+    end = max(column[1] for column in latch.columns if column[0] in nets) + 0.3
+    latch.box(METAL[1], x - 0.105, 0.855, x + 0.105, 1.145)
+    latch.via(1, x, 1.0)
+    latch.box(METAL[2], x - 0.1, 0.855, x + 0.1, max(heights) + 0.145)
+    for height in heights:
+        latch.via(2, x, height)
+        latch.box(METAL[3], x - 0.15, height - 0.12, end, height + 0.12)
+
+
 def draw(layout):
-    width, height = 37.0, 12.0
+    width, height = 37.0, 10.6
     latch = Cell(layout, "latch", width, height)
 
     # INPUT PAIR
@@ -28,21 +40,22 @@ def draw(layout):
     x = latch.mos("nmos", x, "vss", "clk", "tail", 2, 0.13, ng=2)
 
     # REGENERATION
-    # The pmos pair sits over the nmos pair, which keeps outm and outp short.
+    # The pmos pair sits over the nmos pair, which keeps outm and outp short. Each finger has its
+    # drain on the left, so its gate column lies beside its source rather than beside its drain.
     cross_x = x
     for side in CROSS_PAIR:
         other = "p" if side == "m" else "m"
         if side is None:
             x = latch.mos("nmos", x, "vss", "vss", "vss", 0.5, 0.2)
         else:
-            x = latch.mos("nmos", x, "x" + side, "out" + other, "out" + side, 0.5, 0.2)
+            x = latch.mos("nmos", x, "out" + side, "out" + other, "x" + side, 0.5, 0.2)
     pmos_x = cross_x
     for side in CROSS_PAIR:
         other = "p" if side == "m" else "m"
         if side is None:
             pmos_x = latch.mos("pmos", pmos_x, "vdd", "vdd", "vdd", 0.5, 0.2)
         else:
-            pmos_x = latch.mos("pmos", pmos_x, "vdd", "out" + other, "out" + side, 0.5, 0.2)
+            pmos_x = latch.mos("pmos", pmos_x, "out" + side, "out" + other, "vdd", 0.5, 0.2)
 
     # PRECHARGE
     # The clock comes down beside the precharge devices, above the tail and away from the input tracks.
@@ -77,15 +90,17 @@ def draw(layout):
     print(f"nmos row ends at {x:.2f} um, pmos row at {pmos_x:.2f} um")
 
     # WIRING
-    # The input tracks run low and the clock runs high, with the other nets between.
+    # The input tracks run low between two vss shields and the clock runs high. outm and outp
+    # each have one of the pair's drains beside them.
     heights = {
-        "inp": 2.3, "inm": 2.8, "tail": 3.3, "xm": 3.8, "xp": 4.3,
-        "outm": 4.8, "outp": 5.3, "clk": 7.8,
+        "inp": 2.8, "inm": 3.3, "tail": 4.3, "outm": 4.8, "xm": 5.3, "xp": 5.8,
+        "outp": 6.3, "clk": 6.8,
         "set": 2.3, "reset": 2.8, "set_n": 3.3, "reset_n": 3.8,
         "q": 4.3, "qb": 4.8, "q_stack": 5.3, "qb_stack": 5.8, "d": 6.3,
     }
     latch.tracks(heights, [("inp", "left", 0), ("inm", "left", 0), ("d", "right", 0), ("clk", "top", clock_x)])
-    latch.wells(well_x, width - 0.3, 6.3)
+    shield(latch, [heights["inp"] - 0.5, heights["inm"] + 0.5], ("inp", "inm"))
+    latch.wells(well_x, width - 0.3, 6.0)
     latch.rails()
     return latch.cell
 
