@@ -13,18 +13,15 @@ TOP_METAL = (126, 0)
 DIODE_GROUP = [None, "dn", "mp", "dn", "dn", "mp", "dn", None]
 LOAD_GROUP = [None, "dp", "pt", "pt", "dp", None]
 
-RESISTOR_X = 32.6
-RESISTOR_BOTTOM = 2.4
+def resistor(bias, x, y, length):
+    """One straight rhigh segment lying along x; returns the centres of its left and right heads."""
+    variant = bias.layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": f"{length}u"})
+    bias.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(1, False, x + length, y)))
+    return (x - 0.28, y + 0.25), (x + length + 0.28, y + 0.25)
 
 
-def resistor(bias, x, bottom, length):
-    """One straight rhigh segment; returns the centres of its bottom and top heads."""
-    bias.pcell("rhigh", x, bottom, w="0.5u", l=f"{length}u")
-    return (x + 0.25, bottom - 0.28), (x + 0.25, bottom + length + 0.28)
-
-
-def strap(bias, first, second):
-    bias.box(METAL[1], first[0] - 0.23, first[1] - 0.13, second[0] + 0.23, second[1] + 0.13)
+def strap(bias, left, right):
+    bias.box(METAL[1], left[0] - 0.13, left[1] - 0.23, right[0] + 0.13, right[1] + 0.23)
 
 
 def capacitor(bias, net, x, y, out):
@@ -48,7 +45,7 @@ def capacitor(bias, net, x, y, out):
 
 
 def draw(layout):
-    width, height = 41.6, 16.0
+    width, height = 33.0, 16.0
     bias = Cell(layout, "channel_bias", width, height)
 
     # DIODE AND MIRROR
@@ -78,23 +75,21 @@ def draw(layout):
             pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbt", 1.6, 1)
 
     # DIVIDER
-    # xr1 and xr3 are each two equal segments in series; xr2 is one.
-    step = 1.5
-    r1a = resistor(bias, RESISTOR_X, RESISTOR_BOTTOM, 8)
-    r1b = resistor(bias, RESISTOR_X + step, RESISTOR_BOTTOM, 8)
-    r2 = resistor(bias, RESISTOR_X + 2 * step, RESISTOR_BOTTOM + 6, 2)
-    r3a = resistor(bias, RESISTOR_X + 3 * step, RESISTOR_BOTTOM, 11)
-    r3b = resistor(bias, RESISTOR_X + 4 * step, RESISTOR_BOTTOM, 11)
-    top_head = r1a[1]
-    bias.box(METAL[1], top_head[0] - 0.23, top_head[1], top_head[0] + 0.23, height - 1.59)
-    strap(bias, r1a[0], r1b[0])
-    strap(bias, r1b[1], r2[1])
+    # Two rows under the capacitors. xr1 and xr3 are each two equal segments in series; xr2 is one.
+    r3b = resistor(bias, 1.3, 8.0, 11)
+    r3a = resistor(bias, 13.9, 8.0, 11)
+    r1a = resistor(bias, 1.3, 9.5, 8)
+    r1b = resistor(bias, 10.9, 9.5, 8)
+    r2 = resistor(bias, 20.5, 9.5, 2)
+    ground, supply = r3b[0], r1a[0]
+    bias.box(METAL[1], ground[0] - 0.13, 1.59, ground[0] + 0.13, ground[1] + 0.23)
+    bias.box(METAL[1], supply[0] - 0.13, supply[1] - 0.23, supply[0] + 0.13, height - 1.59)
+    strap(bias, r3b[1], r3a[0])
+    strap(bias, r1a[1], r1b[0])
+    strap(bias, r1b[1], r2[0])
     bias.column("vcm", *r1b[1], True)
-    bias.column("vaux", *r2[0], True)
-    bias.column("vaux", *r3a[0], True)
-    strap(bias, r3a[1], r3b[1])
-    bottom_head = r3b[0]
-    bias.box(METAL[1], bottom_head[0] - 0.23, 1.59, bottom_head[0] + 0.23, bottom_head[1])
+    bias.column("vaux", *r2[1], True)
+    bias.column("vaux", *r3a[1], True)
 
     # CAPACITORS
     # Each top plate leaves beside the load group, where metal4 is free.
@@ -105,7 +100,7 @@ def draw(layout):
     heights = {"ibias": 5.0, "vbp": 5.5, "vbt": 6.0, "vcm": 6.5, "vaux": 7.0}
     pins = [("ibias", "left", 0), ("vbp", "right", 0), ("vbt", "right", 0), ("vcm", "right", 0), ("vaux", "right", 0)]
     bias.tracks(heights, pins)
-    bias.wells(well_x, pmos_x + 0.4, 10.0)
+    bias.wells(well_x, pmos_x + 0.4, 11.0)
     bias.rails()
     return bias.cell
 
@@ -114,5 +109,6 @@ if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
     draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/channel_bias.gds")
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, "channel_bias.gds"))

@@ -38,6 +38,7 @@ class Cell:
         self.width = width
         self.height = height
         self.columns = []
+        self.verticals = []
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
@@ -128,7 +129,7 @@ class Cell:
         self.via(1, x, y)
         if not nmos:
             for level in (2, 3):
-                self.box(METAL[level], x - 0.1, y - 0.145, x + 0.1, y + 0.60)
+                self.vertical(net, level, x, y - 0.145, y + 0.60)
                 self.via(level, x, y)
         self.columns.append((net, x, y, 2 if nmos else 4))
 
@@ -142,7 +143,7 @@ class Cell:
             if high - low < 0.75:
                 middle = (low + high) / 2
                 low, high = middle - 0.375, middle + 0.375
-            self.box(METAL[level], x - 0.1, low, x + 0.1, high)
+            self.vertical(net, level, x, low, high)
             self.via(level if level == 2 else 3, x, track)
             spans.setdefault(net, []).append(x)
         for net, side, where in pins:
@@ -157,7 +158,7 @@ class Cell:
                 spans[net].append(self.width - 0.4)
             else:
                 self.via(2, where, track)
-                self.box(METAL[2], where - 0.1, track - 0.145, where + 0.1, self.height)
+                self.vertical(net, 2, where, track - 0.145, self.height)
                 self.pin(2, net, where - 0.1, self.height - 0.4, where + 0.1, self.height)
                 spans[net].append(where)
         drawn = []
@@ -169,6 +170,15 @@ class Cell:
                     raise ValueError(f"tracks of {net} and {other} overlap")
             drawn.append((net, track, left, right))
             self.box(METAL[3], left, track - 0.12, right, track + 0.12)
+
+    def vertical(self, net, level, x, low, high):
+        """A 0.2 um wide wire along y; one that comes too close to another net's is refused."""
+        for other, other_level, other_x, other_low, other_high in self.verticals:
+            if other != net and other_level == level and abs(x - other_x) < 0.41:
+                if low < other_high + 0.21 and other_low < high + 0.21:
+                    raise ValueError(f"metal{level} of {net} and {other} collide at x = {x:.3f} um")
+        self.verticals.append((net, level, x, low, high))
+        self.box(METAL[level], x - 0.1, low, x + 0.1, high)
 
     def wells(self, left, right, bottom):
         """The kit derives a buried layer 1 um inside a wide well, so the ties keep clear of its corners."""
@@ -200,5 +210,6 @@ if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
     draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/input_gate.gds")
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, "input_gate.gds"))

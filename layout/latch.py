@@ -109,5 +109,6 @@ if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
     draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/latch.gds")
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, "latch.gds"))
