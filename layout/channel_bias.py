@@ -9,12 +9,12 @@ VIA4 = (66, 0)
 TOP_VIA = (125, 0)
 TOP_METAL = (126, 0)
 
-# Fingers of the matched groups; None is a dummy tied to the rail.
+# Fingers of the matched groups in order along the row. None is a dummy tied to the rail.
 DIODE_GROUP = [None, "dn", "mp", "dn", "dn", "mp", "dn", None]
 LOAD_GROUP = [None, "dp", "pt", "pt", "dp", None]
 
 def resistor(bias, x, y, length):
-    """One straight rhigh segment lying along x; returns the centres of its left and right heads."""
+    """One straight rhigh segment along x, returning the centres of its left and right heads."""
     variant = bias.layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": f"{length}u"})
     bias.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(1, False, x + length, y)))
     return (x - 0.28, y + 0.25), (x + length + 0.28, y + 0.25)
@@ -62,7 +62,7 @@ def draw(layout):
     # TAIL REPLICA
     x = bias.mos("nmos", x, "vss", "vbt", "vbt", 4, 1, ng=2)
 
-    # LOAD REPLICA
+    # LOAD REPLICA AND ITS MIRROR
     # xdp and xpt are each two 1.6 um fingers, centred over the diode group.
     pmos_x = 7.6
     well_x = pmos_x - 1.0
@@ -75,7 +75,7 @@ def draw(layout):
             pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbt", 1.6, 1)
 
     # DIVIDER
-    # Two rows under the capacitors. xr1 and xr3 are each two equal segments in series; xr2 is one.
+    # Two rows under the capacitors. xr1 and xr3 are each two equal segments in series.
     r3b = resistor(bias, 1.3, 8.0, 11)
     r3a = resistor(bias, 13.9, 8.0, 11)
     r1a = resistor(bias, 1.3, 9.5, 8)

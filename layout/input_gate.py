@@ -8,8 +8,6 @@ sys.path.append(os.path.join(root, "python"))
 sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-LIBRARY = db.Library.library_by_name("SG13_dev")
-
 # LAYERS
 ACTIV = (1, 0)
 POLY = (5, 0)
@@ -22,7 +20,7 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 # ROW GEOMETRY
 RAIL = 1.6
 N_BOTTOM = 2.0      # nmos active bottom
-P_TOP = 2.1         # pmos active top, below the vdd rail; keeps it 0.5 um from the ntap's buried layer
+P_TOP = 2.1         # pmos active top below the cell top, 0.5 um clear of the ntap's buried layer
 GAP = 0.62          # active to active, with the gate contact between
 PITCH = 0.5         # metal3 tracks
 
@@ -75,7 +73,7 @@ class Cell:
 
     # TRANSISTORS
     def mos(self, kind, x, source, gate, drain, w, l, ng=1):
-        """Place one PCell with its active's left edge at x; stripes alternate source and drain."""
+        """Place one PCell with its active's left edge at x. Its stripes alternate source and drain."""
         nmos = kind == "nmos"
         x = snap(x)
         y = N_BOTTOM if nmos else self.height - P_TOP - w / ng
@@ -172,7 +170,7 @@ class Cell:
             self.box(METAL[3], left, track - 0.12, right, track + 0.12)
 
     def vertical(self, net, level, x, low, high):
-        """A 0.2 um wide wire along y; one that comes too close to another net's is refused."""
+        """A 0.2 um wide wire along y. One that comes too close to another net's is refused."""
         for other, other_level, other_x, other_low, other_high in self.verticals:
             if other != net and other_level == level and abs(x - other_x) < 0.41:
                 if low < other_high + 0.21 and other_low < high + 0.21:
@@ -190,7 +188,7 @@ class Cell:
 
 
 def draw(layout):
-    width, height = 8.4, 12.0
+    width, height = 8.4, 11.0
     gate = Cell(layout, "input_gate", width, height)
 
     # DEVICES
@@ -199,7 +197,7 @@ def draw(layout):
     gate.mos("pmos", 1.6, "a", "onb", "b", 14, 0.3, ng=7)
 
     # WIRING
-    heights = {"a": 5.0, "on": 4.5, "b": 5.5, "onb": 7.0}
+    heights = {"on": 4.5, "a": 5.0, "b": 5.5, "onb": 6.0}
     gate.tracks(heights, [("a", "left", 0), ("b", "right", 0), ("on", "top", 1.15), ("onb", "top", 7.6)])
     gate.wells(0.3, width - 0.3, 5.9)
     gate.rails()

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from input_gate import METAL, Cell
 
-# Fingers of the matched pairs, in order along each row; None is a dummy tied to the rail.
+# Fingers of the matched pairs in order along each row. None is a dummy tied to the rail.
 INPUT_PAIR = [None, "p", "m", "m", "p", None]
 CROSS_PAIR = [None, "m", "p", "p", "m", None]
 
@@ -15,7 +15,7 @@ def shield(latch, heights, nets):
     end = max(column[1] for column in latch.columns if column[0] in nets) + 0.3
     latch.box(METAL[1], x - 0.105, 0.855, x + 0.105, 1.145)
     latch.via(1, x, 1.0)
-    latch.box(METAL[2], x - 0.1, 0.855, x + 0.1, max(heights) + 0.145)
+    latch.vertical("vss", 2, x, 0.855, max(heights) + 0.145)
     for height in heights:
         latch.via(2, x, height)
         latch.box(METAL[3], x - 0.15, height - 0.12, end, height + 0.12)
@@ -27,7 +27,7 @@ def draw(layout):
 
     # INPUT PAIR
     # Each 1.2 um device is two 0.6 um fingers in an ABBA row, so the pair shares one centroid.
-    # The pair's drains cross: inp pulls xm and inm pulls xp.
+    # inp's fingers drain xm and inm's drain xp, as in the schematic.
     x = 1.6
     for side in INPUT_PAIR:
         if side is None:
@@ -87,7 +87,6 @@ def draw(layout):
     # OUTPUT BUFFER
     x = latch.mos("nmos", x, "vss", "qb", "d", 1, 0.13)
     pmos_x = latch.mos("pmos", pmos_x, "vdd", "qb", "d", 2, 0.13, ng=2)
-    print(f"nmos row ends at {x:.2f} um, pmos row at {pmos_x:.2f} um")
 
     # WIRING
     # The input tracks run low between two vss shields and the clock runs high. outm and outp
