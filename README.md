@@ -35,6 +35,8 @@ The IP is sg13_lv devices only, runs from 1.08 to 1.32 V over -40 to 85 °C, and
 
 The cells are in `cells/`, one subcircuit a file, with the reason for each size beside the device. The sequencer is `rtl/seq.sv`, and it runs inside the ngspice decks through d_cosim and Icarus. The benches are plain ngspice decks in `benches/`. The channel benches take the start sequence from `benches/calibration.inc`, whose counts a test holds equal to the sequencer's, and the measurements that the benches need are the Python package `culflash/`. Design failures met along the way are in `doc/notes/`, and the design review's findings with the runs that cover them are in `doc/design_review.rst`.
 
+The channel's cells are drawn by short KLayout scripts in `layout/`, one a cell (`$PYTHON_EXE layout/CELL.py` writes `build/gds/CELL.gds`). Each cell has zero errors in the kit's DRC deck without density rules and an LVS match, from `signoff run --only drawn` on a scratch configuration outside CI. The channel itself is not assembled yet, so CI runs none of them and every figure below is still schematic.
+
 ## Results
 
 All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 2bc312c on 2026-12-21 (the commits after it change only the README, the pending list and a note on bench time), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
