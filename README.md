@@ -39,7 +39,7 @@ The channel's cells are drawn by short KLayout scripts in `layout/`, one a cell 
 
 ## Results
 
-All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 2bc312c on 2026-12-21 (the commits after it change only the README, the pending list and a note on bench time), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
+All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 2bc312c on 2026-12-21 (the commits after it change only documents, the pending list and the layout scripts, which CI does not run), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
