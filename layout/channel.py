@@ -22,10 +22,10 @@ RAIL = 1.6
 HEIGHT = 113.09
 GATE_X = 1.5
 BIAS_X = 12.5
-PREAMP_X = 52.5
+PREAMP_X = 56.5
 HOLD_X = PREAMP_X + 61.78 + 4.0
-A1_X = HOLD_X + 30.4 + 6.0
-A2_X = A1_X + 60.56 + 6.0
+A1_X = HOLD_X + 30.4 + 7.0
+A2_X = A1_X + 60.56 + 7.0
 WIDTH = A2_X + 21.63 + 4.0
 LATCH_X = WIDTH - 37.0
 ROW_TOP = 50.5
@@ -127,8 +127,8 @@ def draw(layout):
     channel.box(metal1, 10.4, 0, 11.4, top + 1.6)
 
     # bias vdd up the gap before the preamplifier
-    channel.box(metal1, BIAS_X + 32.99, 16.0 - RAIL, 51.3, 16.0)
-    channel.box(metal1, 50.3, 16.0 - RAIL, 51.3, HEIGHT)
+    channel.box(metal1, BIAS_X + 32.99, 16.0 - RAIL, PREAMP_X - 1.7, 16.0)
+    channel.box(metal1, PREAMP_X - 2.7, 16.0 - RAIL, PREAMP_X - 1.7, HEIGHT)
 
     # row vdd across the gaps and up to the top rail
     channel.box(metal1, HOLD_X + 30.39, ROW_TOP - RAIL, A2_X + 0.01, ROW_TOP)
@@ -140,7 +140,7 @@ def draw(layout):
 
     # INPUT GATES
     x_sig, x_sigb, x_tap, x_tapb = 12.0, 12.8, 13.6, 14.4
-    x_inm, x_inp, x_refp, x_refm = 15.4, 16.2, 17.0, 17.8
+    x_inm, x_inp, x_refp, x_refm = 15.4, 16.6, 17.4, 18.2
     on_x, onb_x = pin(gate, gsp, "on")[0], pin(gate, gsp, "onb")[0]
 
     # sig and sigb from the lowest gate, joined to the top gate's pins in the top rail
@@ -171,7 +171,7 @@ def draw(layout):
         channel.via(2, 3, x, y)
         channel.via(2, 3, end, y)
         channel.hline(3, x, end, y, 0.3)
-        channel.vline(2, end, y, HEIGHT)
+        channel.vline(2, end, y, HEIGHT - 0.1)
         channel.label(2, name, end - 0.1, HEIGHT - 0.4, end + 0.1, HEIGHT)
 
     # signal and reference inputs on the left edge
@@ -186,9 +186,13 @@ def draw(layout):
         y = pin(gate, trans, "b")[1]
         channel.hline(3, b_x, x, y, 0.24)
         channel.via(3, 4, x, y)
-    channel.vline(4, x_inp, pin(gate, gsp, "b")[1], pin(pre, tp, "inp")[1], 0.3)
-    channel.via(2, 4, x_inp, pin(pre, tp, "inp")[1])
-    channel.hline(2, x_inp, PREAMP_X + 0.4, pin(pre, tp, "inp")[1])
+    # inp runs 2.6 um above inm and steps down just before the preamplifier.
+    inp_y, run_y, jog_x = pin(pre, tp, "inp")[1], pin(pre, tp, "inp")[1] + 1.93, PREAMP_X - 1.0
+    channel.vline(4, x_inp, pin(gate, gsp, "b")[1], run_y, 0.3)
+    channel.via(2, 4, x_inp, run_y)
+    channel.hline(2, x_inp, jog_x, run_y)
+    channel.vline(2, jog_x, run_y, inp_y)
+    channel.hline(2, jog_x, PREAMP_X + 0.4, inp_y)
 
     # The lower gate's b lies just above the preamplifier's inm, so it steps down on Metal3.
     channel.vline(4, x_inm, pin(gate, gtm, "b")[1], pin(gate, gsm, "b")[1], 0.3)
@@ -212,15 +216,15 @@ def draw(layout):
 
     # LOCAL BIAS
     # Verticals in the gap turn east in order of height, so no Metal4 crosses another.
+    columns = {"vbp": 46.3, "vcm": 47.9, "ibias": 49.5, "vaux": 51.1, "vbt": 52.7}
     ibias = pin(bias, tb, "ibias")
     channel.label(2, "ibias", 0, ibias[1] - 0.12, BIAS_X + 0.4, ibias[1] + 0.12)
     channel.via(2, 4, 11.9, ibias[1])
     channel.vline(4, 11.9, ibias[1], 17.0, 0.3)
     channel.via(3, 4, 11.9, 17.0)
-    channel.hline(3, 11.9, 47.9, 17.0, 0.3)
-    channel.via(3, 4, 47.9, 17.0)
+    channel.hline(3, 11.9, columns["ibias"], 17.0, 0.3)
+    channel.via(3, 4, columns["ibias"], 17.0)
 
-    columns = {"vbp": 46.3, "vcm": 47.1, "ibias": 47.9, "vaux": 48.7, "vbt": 49.5}
     for name in ("vbp", "vbt", "vcm", "vaux"):
         x, y = pin(bias, tb, name)
         channel.hline(2, x, columns[name], y)
@@ -232,8 +236,12 @@ def draw(layout):
         channel.hline(2, columns[name], PREAMP_X + 0.4, y)
 
     # TRACKS ABOVE THE ROW
-    tracks = ["loop", "loopb", "senseb", "sense", "followb", "follow", "a1out", "a2out", "vaux", "ibias", "vcm"]
-    height = {name: 53.0 + 0.8 * k for k, name in enumerate(tracks)}
+    # Controls lie low and close; the analog tracks above them keep twice the pitch.
+    controls = ["loop", "loopb", "senseb", "sense", "followb", "follow"]
+    analog = ["a1out", "vaux", "a2out", "ibias", "vcm"]
+    height = {name: 53.0 + 0.8 * k for k, name in enumerate(controls)}
+    height.update({name: 59.0 + 1.6 * k for k, name in enumerate(analog)})
+    tracks = controls + analog
     spans = {name: [] for name in tracks}
 
     # vaux, ibias and vcm cross the preamplifier on Metal4, which it does not use
@@ -262,14 +270,15 @@ def draw(layout):
         channel.hline(2, column, end[0], end[1])
 
     # GAP BETWEEN HOLD AND A1
-    gap3 = {"a1out": HOLD_X + 31.2, "a2out": HOLD_X + 32.0, "op": HOLD_X + 32.8, "om": HOLD_X + 33.6,
-            "vaux": HOLD_X + 34.4, "ibias": HOLD_X + 35.2}
+    # op and om take the outer columns so that quiet nets lie between them.
+    gap3 = {"op": HOLD_X + 31.2, "vaux": HOLD_X + 32.3, "a1out": HOLD_X + 33.4, "a2out": HOLD_X + 34.5,
+            "ibias": HOLD_X + 35.6, "om": HOLD_X + 36.7}
     entries = [("a1out", holding, th, "a1out"), ("a1out", a1, t1, "fb"), ("a2out", holding, th, "a2out"),
                ("op", a1, t1, "op"), ("om", a1, t1, "om"), ("vaux", a1, t1, "vaux"), ("ibias", a1, t1, "vbn")]
 
     # GAP BETWEEN A1 AND A2
-    gap4 = {"a1out": A1_X + 61.3, "op": A1_X + 62.1, "vcm": A1_X + 62.9, "ibias": A1_X + 63.7,
-            "a2out": A1_X + 64.5}
+    gap4 = {"op": A1_X + 61.3, "vcm": A1_X + 62.5, "a1out": A1_X + 63.7, "a2out": A1_X + 64.9,
+            "ibias": A1_X + 66.1}
     entries += [("a1out", a1, t1, "out"), ("op", a2, t2, "op"), ("vcm", a2, t2, "vcm"),
                 ("ibias", a2, t2, "vbias"), ("ibias", a2, t2, "vbn"), ("a2out", a2, t2, "fb")]
 
@@ -300,12 +309,20 @@ def draw(layout):
 
     # OUTPUTS TO THE LATCH
     # op and om run side by side on Metal3 and rise to the latch inputs on Metal2 of equal length.
-    op_x, om_x = LATCH_X - 1.0, LATCH_X - 2.0
+    op_x, om_x = LATCH_X - 1.0, LATCH_X - 2.6
     start = PREAMP_X + 61.78 + 0.5
     for name, y, end in (("op", op_y, gap4["op"]), ("om", om_y, om_x)):
         channel.hline(2, pin(pre, tp, name)[0], start, y)
         channel.via(2, 3, start, y)
         channel.hline(3, start, end, y, 0.3)
+    # a vdd shield between the two lines, tied to the straps from the row
+    shield = (op_y + om_y) / 2
+    channel.hline(3, start + 0.6, om_x - 0.6, shield, 0.3)
+    for x in (HOLD_X + 9.0, A1_X + 41.0):
+        channel.box(VIA[1], x - 0.095, shield - 0.095, x + 0.095, shield + 0.095)
+        channel.box(VIA[2], x - 0.095, shield - 0.095, x + 0.095, shield + 0.095)
+        channel.box(METAL[2], x - 0.3, shield - 0.145, x + 0.3, shield + 0.145)
+
     for x, y, name in ((op_x, op_y, "inp"), (om_x, om_y, "inm")):
         target = pin(comparator, tl, name)
         channel.via(2, 3, x, y)
@@ -314,13 +331,13 @@ def draw(layout):
 
     # CONTROLS
     # One pin of each control rises straight to the top edge; a track joins the rest.
-    controls = [("loop", holding, th, True), ("loop", a1, t1, False), ("loopb", holding, th, True),
+    drops = [("loop", holding, th, True), ("loop", a1, t1, False), ("loopb", holding, th, True),
                 ("loopb", a1, t1, False), ("sense", a1, t1, True), ("sense", a2, t2, False),
                 ("senseb", a1, t1, True), ("senseb", a2, t2, False), ("follow", a1, t1, True),
                 ("follow", a2, t2, False), ("followb", a1, t1, True), ("followb", a2, t2, False)]
-    for name, cell, trans, riser in controls:
+    for name, cell, trans, riser in drops:
         x, y = pin(cell, trans, name)
-        channel.vline(2, x, y, HEIGHT if riser else height[name])
+        channel.vline(2, x, y, HEIGHT - 0.1 if riser else height[name])
         channel.via(2, 3, x, height[name])
         spans[name].append(x)
         if riser:
