@@ -40,7 +40,6 @@ class Channel:
     def __init__(self, layout):
         self.layout = layout
         self.cell = layout.create_cell("channel")
-        self.pins = {}
 
     def box(self, layer, x1, y1, x2, y2):
         x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
@@ -61,11 +60,12 @@ class Channel:
             tall = 0.3 if bottom < level < top else 0.145
             self.box(METAL[level], x - 0.145, y - tall, x + 0.145, y + tall)
 
-    def place(self, cell, x, y, mirror=False):
-        if mirror:
+    def place(self, cell, x, y, flip=None):
+        """Place a cell by its lower left corner, or by its upper left corner when flipped upside down."""
+        if flip == "sideways":
             trans = db.DTrans(db.DTrans.M90, db.DVector(x + cell.dbbox().width(), y))
-        elif isinstance(y, tuple):
-            trans = db.DTrans(db.DTrans.M0, db.DVector(x, y[0]))
+        elif flip == "upside down":
+            trans = db.DTrans(db.DTrans.M0, db.DVector(x, y))
         else:
             trans = db.DTrans(db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -103,12 +103,12 @@ def draw(layout):
     # The gates stand in one column, mirrored in pairs so that neighbours share a rail.
     top = HEIGHT - 11.0
     gsp = channel.place(gate, GATE_X, top)
-    gtp = channel.place(gate, GATE_X, (top,))
+    gtp = channel.place(gate, GATE_X, top, flip="upside down")
     gtm = channel.place(gate, GATE_X, top - 22.0)
-    gsm = channel.place(gate, GATE_X, (top - 22.0,))
+    gsm = channel.place(gate, GATE_X, top - 22.0, flip="upside down")
     tb = channel.place(bias, BIAS_X, 0)
     tp = channel.place(pre, PREAMP_X, 0)
-    th = channel.place(holding, HOLD_X, 0, mirror=True)
+    th = channel.place(holding, HOLD_X, 0, flip="sideways")
     t1 = channel.place(a1, A1_X, 0)
     t2 = channel.place(a2, A2_X, 0)
     tl = channel.place(comparator, LATCH_X, HEIGHT - 10.6)
