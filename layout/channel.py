@@ -236,11 +236,11 @@ def draw(layout):
         channel.hline(2, columns[name], PREAMP_X + 0.4, y)
 
     # TRACKS ABOVE THE ROW
-    # Controls lie low and close; the analog tracks above them keep twice the pitch.
+    # Controls lie low and close; the analog tracks above them keep four times the pitch.
     controls = ["loop", "loopb", "senseb", "sense", "followb", "follow"]
     analog = ["a1out", "vaux", "a2out", "ibias", "vcm"]
     height = {name: 53.0 + 0.8 * k for k, name in enumerate(controls)}
-    height.update({name: 59.0 + 1.6 * k for k, name in enumerate(analog)})
+    height.update({name: 59.0 + 3.2 * k for k, name in enumerate(analog)})
     tracks = controls + analog
     spans = {name: [] for name in tracks}
 
