@@ -14,7 +14,7 @@
 
 The hold block is mirrored so that cos and ccm face the preamplifier's pins across a 4 µm gap. C_os and C_cm therefore sit at the far end of the row from the latch and the clock, and their lines stay in that gap. The clock enters the latch straight from the top edge and passes nothing else.
 
-The area above the row is the wiring channel. The controls run on Metal3 tracks 0.8 µm apart just above the row, and the analog nets a1out, vaux, a2out, ibias and vcm on tracks 1.6 µm apart above them. Each track drops on Metal4 into the gaps between the row's cells, where short Metal2 stubs enter the pins. One pin of each control rises on Metal2 straight to the top edge as the channel's port.
+The area above the row is the wiring channel. The controls run on Metal3 tracks 0.8 µm apart just above the row, and the analog nets a1out, vaux, a2out, ibias and vcm on tracks 3.2 µm apart above them. Each track drops on Metal4 into the gaps between the row's cells, where short Metal2 stubs enter the pins. One pin of each control rises on Metal2 straight to the top edge as the channel's port.
 
 ## Ports and supplies
 
@@ -36,28 +36,29 @@ The preamplifier and the row stand on the vss rail, and the top gate, the preamp
 
 ## Checks
 
-- DRC: zero errors from `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/channel.gds --topcell=channel --mp=1 --density_thr=1 --run_mode=flat --no_density`, on the layout of commit 0f49011.
-- LVS and extraction: `signoff run --only drawn` on a scratch configuration outside `signoff/` (kind analog, kit ihp-sg13g2, cell channel, schematic the subcircuits tgate, preamp, ota_a1, ota_a2, hold, latch and channel less their estimated wire loads) passes drc, lvs (144 devices and 19 ports match) and pex (1285 fF of wiring in all), on the same layout.
+- DRC: zero errors from `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/channel.gds --topcell=channel --mp=1 --density_thr=1 --run_mode=flat --no_density`, on the layout of commit d893a7b.
+- LVS and extraction: `signoff run --only drawn` on a scratch configuration outside `signoff/` (kind analog, kit ihp-sg13g2, cell channel, schematic the subcircuits tgate, preamp, ota_a1, ota_a2, hold, latch and channel less their estimated wire loads) passes drc, lvs (144 devices and 19 ports match) and pex (1288 fF of wiring in all), on the same layout.
 
-The table gives the wiring on the channel's sensitive nets from `signoff extract` of that configuration (extracted layout, commit 0f49011). The cells' column adds up each cell's own figure for the net from `signoff extract` of the cell alone, at the same commit, less the coupling between A1's out and fb, which are one net in the channel. The channel's column is the difference.
+The table gives the wiring on the channel's sensitive nets from `signoff extract` of that configuration (extracted layout, commit d893a7b). The cells' column adds up each cell's own figure for the net from `signoff extract` of the cell alone, at the same commit, less the coupling between A1's out and fb, which are one net in the channel. The channel's column is the difference.
 
 | Net | Total (fF) | In the cells (fF) | Added by the channel (fF) | Largest parts |
 |---|---|---|---|---|
-| op | 61.0 | 35.6 | 25.4 | vss 18.9, vdd 11.4, om 5.2, vcm 4.9 |
-| om | 46.9 | 30.5 | 16.4 | vss 13.2, vdd 11.5, op 5.2 |
+| op | 61.2 | 35.6 | 25.6 | vss 18.7, vdd 11.4, vcm 5.3, om 5.1 |
+| om | 47.1 | 30.5 | 16.6 | vss 13.1, vdd 11.5, op 5.1, ibias 2.9 |
 | cos | 24.7 | 23.2 | 1.5 | vss 22.0, ccm 0.6 |
 | ccm | 59.3 | 58.0 | 1.4 | vss 50.3 |
-| vaux | 47.4 | | | vss 20.5, a1out 4.7, ibias 3.4 |
-| a1out | 38.9 | 27.4 | 11.5 | vss 5.8, vaux 4.7, a2out 3.9 |
+| vaux | 47.6 | | | vss 21.1, a1out 4.7, vcm 3.3, op 2.9 |
+| a1out | 39.0 | 27.4 | 11.6 | vss 6.2, vaux 4.7, vdd 3.8, a2out 3.4 |
 | ck | 5.1 | 5.1 | 0 | vdd 1.3, latch outp 1.0 |
 
-vaux has no cells' column because the local bias has no subcircuit of its own to extract against. Of the 5.2 fF between op and om, 2.0 fF lie in the preamplifier and 1.7 fF in the latch.
+vaux has no cells' column because the local bias has no subcircuit of its own to extract against. Of the 5.1 fF between op and om, 2.0 fF lie in the preamplifier and 1.7 fF in the latch.
 
 We have not simulated the extracted channel. The trip-point sigma and the hold shift over 2 µs on the extraction are still open.
 
 ## Open points
 
 - op carries 14 fF more wiring than om. A2 senses op alone, and its drop from the op line to A2's pin is 77 µm long. The preamplifier and latch benches on the extraction will show whether the two outputs' poles differ enough to matter.
+- op carries 5.3 fF to vcm, most of it where the two run side by side down to A2, which compares them. vcm holds 0.2 pF, so a step on op moves it by under 3% of the step.
 - inp and inm carry 6.7 fF to each other. We have not split it between the gates, the preamplifier and the channel's wires.
 - The Metal4 crossings over the preamplifier stand at 60.6 to 65.4 µm. Any Metal4 that the preamplifier gains there would short them.
 
@@ -65,7 +66,7 @@ We have not simulated the extracted channel. The trip-point sigma and the hold s
 
 **Wells of the mirrored gates (NW.b, NBL.b).** The two tap gates meet vdd rail to vdd rail. Each cell ends its NWell 0.06 µm inside its edge, which left a 0.12 µm notch between the wells and ten buried-layer notches along it. One NWell strip across the shared rail now joins the two wells, and the deck reports nothing there.
 
-**op and om side by side (coupling).** The first channel gave op and om neighbouring Metal4 columns 0.8 µm apart for 70 µm in the gap before A1. The extraction showed 14.4 fF between them against 2.0 fF in the preamplifier alone (`signoff extract`, commit 78b49b5, extracted layout). With op and om in the outer columns, the vdd shield between their lines and the latch taps 1.6 µm apart, it is 5.2 fF.
+**op and om side by side (coupling).** The first channel gave op and om neighbouring Metal4 columns 0.8 µm apart for 70 µm in the gap before A1. The extraction showed 14.4 fF between them against 2.0 fF in the preamplifier alone (`signoff extract`, commit 78b49b5, extracted layout). With op and om in the outer columns, the vdd shield between their lines and the latch taps 1.6 µm apart, it is 5.1 fF.
 
 **op beside a1out.** An intermediate layout, not committed, had a1out in the column next to op in both gaps, and its extraction gave 5.6 fF between A1's output and its input. vaux and vcm now take those columns.
 
