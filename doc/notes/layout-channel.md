@@ -57,10 +57,10 @@ We have not simulated the extracted channel. The trip-point sigma and the hold s
 
 ## Open points
 
-- op carries 14 fF more wiring than om. A2 senses op alone, and its drop from the op line to A2's pin is 77 µm long. The preamplifier and latch benches on the extraction will show whether the two outputs' poles differ enough to matter.
+- op carries 14 fF more wiring than om. A2 senses op alone, and its drop from the op line to A2's pin is 77 µm long. Only the benches on the extraction can show whether the two outputs' poles differ enough to matter.
 - op carries 5.3 fF to vcm, 1.4 fF of it inside A2, which compares the two. They also run side by side down the gap before A2. vcm holds 0.2 pF, so a step on op moves it by under 3% of the step.
 - inp and inm carry 6.7 fF to each other. We have not split it between the gates, the preamplifier and the channel's wires.
-- The Metal4 crossings over the preamplifier stand at 60.6 to 65.4 µm. Any Metal4 that the preamplifier gains there would short them.
+- The Metal4 crossings over the preamplifier stand at 62.2, 68.6 and 71.8 µm above its bottom edge. Any Metal4 that the preamplifier gains under them would short them.
 
 ## Failures met while drawing
 
