@@ -162,7 +162,7 @@ def draw(layout):
     channel.label(2, "sig", on_x - 0.1, HEIGHT - 0.4, on_x + 0.1, HEIGHT)
     channel.label(2, "sigb", onb_x - 0.1, HEIGHT - 0.4, onb_x + 0.1, HEIGHT)
 
-    # The middle pair's wells face each other across the shared rail; one well avoids the notch.
+    # The middle pair's wells meet at the shared rail. One strip of NWell joins them and leaves no notch.
     channel.box((31, 0), GATE_X + 0.3, top - 11.1, GATE_X + 8.1, top - 10.9)
 
     # tap and tapb from the middle pair, where their pins meet
@@ -186,6 +186,7 @@ def draw(layout):
         y = pin(gate, trans, "b")[1]
         channel.hline(3, b_x, x, y, 0.24)
         channel.via(3, 4, x, y)
+
     # inp runs 2.6 um above inm and steps down just before the preamplifier.
     inp_y, run_y, jog_x = pin(pre, tp, "inp")[1], pin(pre, tp, "inp")[1] + 1.93, PREAMP_X - 1.0
     channel.vline(4, x_inp, pin(gate, gsp, "b")[1], run_y, 0.3)
@@ -308,14 +309,15 @@ def draw(layout):
         channel.via(3, 4, column, top_y)
 
     # OUTPUTS TO THE LATCH
-    # op and om run side by side on Metal3 and rise to the latch inputs on Metal2 of equal length.
+    # op and om run on parallel Metal3 lines and rise to the latch inputs on Metal2.
     op_x, om_x = LATCH_X - 1.0, LATCH_X - 2.6
     start = PREAMP_X + 61.78 + 0.5
     for name, y, end in (("op", op_y, gap4["op"]), ("om", om_y, om_x)):
         channel.hline(2, pin(pre, tp, name)[0], start, y)
         channel.via(2, 3, start, y)
         channel.hline(3, start, end, y, 0.3)
-    # a vdd shield between the two lines, tied to the straps from the row
+
+    # vdd shield between the lines, on the straps from the row
     shield = (op_y + om_y) / 2
     channel.hline(3, start + 0.6, om_x - 0.6, shield, 0.3)
     for x in (HOLD_X + 9.0, A1_X + 41.0):
@@ -332,9 +334,9 @@ def draw(layout):
     # CONTROLS
     # One pin of each control rises straight to the top edge; a track joins the rest.
     drops = [("loop", holding, th, True), ("loop", a1, t1, False), ("loopb", holding, th, True),
-                ("loopb", a1, t1, False), ("sense", a1, t1, True), ("sense", a2, t2, False),
-                ("senseb", a1, t1, True), ("senseb", a2, t2, False), ("follow", a1, t1, True),
-                ("follow", a2, t2, False), ("followb", a1, t1, True), ("followb", a2, t2, False)]
+             ("loopb", a1, t1, False), ("sense", a1, t1, True), ("sense", a2, t2, False),
+             ("senseb", a1, t1, True), ("senseb", a2, t2, False), ("follow", a1, t1, True),
+             ("follow", a2, t2, False), ("followb", a1, t1, True), ("followb", a2, t2, False)]
     for name, cell, trans, riser in drops:
         x, y = pin(cell, trans, name)
         channel.vline(2, x, y, HEIGHT - 0.1 if riser else height[name])
