@@ -24,9 +24,9 @@ GATE_X = 1.5
 BIAS_X = 12.5
 PREAMP_X = 56.5
 HOLD_X = PREAMP_X + 61.78 + 4.0
-A1_X = HOLD_X + 30.4 + 7.0
-A2_X = A1_X + 60.56 + 7.0
-WIDTH = A2_X + 21.63 + 4.0
+A2_X = HOLD_X + 30.4 + 4.0
+A1_X = A2_X + 21.63 + 9.0
+WIDTH = A1_X + 60.56 + 3.5
 LATCH_X = WIDTH - 37.0
 ROW_TOP = 50.5
 WIRE = 0.2
@@ -110,7 +110,7 @@ def draw(layout):
     tp = channel.place(pre, PREAMP_X, 0)
     th = channel.place(holding, HOLD_X, 0, flip="sideways")
     t1 = channel.place(a1, A1_X, 0)
-    t2 = channel.place(a2, A2_X, 0)
+    t2 = channel.place(a2, A2_X, 0, flip="sideways")
     tl = channel.place(comparator, LATCH_X, HEIGHT - 10.6)
 
     # SUPPLY RAILS
@@ -131,8 +131,8 @@ def draw(layout):
     channel.box(metal1, PREAMP_X - 2.7, 16.0 - RAIL, PREAMP_X - 1.7, HEIGHT)
 
     # row vdd across the gaps and up to the top rail
-    channel.box(metal1, HOLD_X + 30.39, ROW_TOP - RAIL, A2_X + 0.01, ROW_TOP)
-    for x in (HOLD_X + 8.0, A1_X + 40.0):
+    channel.box(metal1, HOLD_X + 30.39, ROW_TOP - RAIL, A1_X + 0.01, ROW_TOP)
+    for x in (HOLD_X + 8.0, A1_X + 15.0):
         channel.box(metal1, x, ROW_TOP - RAIL, x + 2.0, HEIGHT)
 
     # latch vss down the right edge
@@ -270,27 +270,27 @@ def draw(layout):
         channel.vline(2, column, start[1], end[1])
         channel.hline(2, column, end[0], end[1])
 
-    # GAP BETWEEN HOLD AND A1
-    # op and om take the outer columns so that quiet nets lie between them.
-    gap3 = {"op": HOLD_X + 31.2, "vaux": HOLD_X + 32.3, "a1out": HOLD_X + 33.4, "a2out": HOLD_X + 34.5,
-            "ibias": HOLD_X + 35.6, "om": HOLD_X + 36.7}
-    entries = [("a1out", holding, th, "a1out"), ("a1out", a1, t1, "fb"), ("a2out", holding, th, "a2out"),
-               ("op", a1, t1, "op"), ("om", a1, t1, "om"), ("vaux", a1, t1, "vaux"), ("ibias", a1, t1, "vbn")]
+    # GAP BETWEEN HOLD AND A2
+    outputs = {"a1out": HOLD_X + 31.3, "a2out": HOLD_X + 32.5}
+    entries = [("a1out", holding, th, "a1out"), ("a2out", holding, th, "a2out"), ("a2out", a2, t2, "out")]
 
-    # GAP BETWEEN A1 AND A2
-    gap4 = {"op": A1_X + 61.3, "vcm": A1_X + 62.5, "a1out": A1_X + 63.7, "a2out": A1_X + 64.9,
-            "ibias": A1_X + 66.1}
-    entries += [("a1out", a1, t1, "out"), ("op", a2, t2, "op"), ("vcm", a2, t2, "vcm"),
-                ("ibias", a2, t2, "vbias"), ("ibias", a2, t2, "vbn"), ("a2out", a2, t2, "fb")]
+    # GAP BETWEEN A2 AND A1
+    # A2 is mirrored so that both amplifiers' inputs face this gap and one column of op serves both.
+    # op and om lie apart with quiet nets between them.
+    inputs = {name: A2_X + 22.5 + 1.15 * k
+              for k, name in enumerate(["a2out", "vcm", "op", "ibias", "a1out", "vaux", "om"])}
+    entries += [("op", a2, t2, "op"), ("vcm", a2, t2, "vcm"), ("ibias", a2, t2, "vbias"),
+                ("ibias", a2, t2, "vbn"), ("a2out", a2, t2, "fb"), ("op", a1, t1, "op"), ("om", a1, t1, "om"),
+                ("vaux", a1, t1, "vaux"), ("a1out", a1, t1, "fb"), ("ibias", a1, t1, "vbn")]
 
-    # RIGHT OF A2
-    gap5 = {"a2out": A2_X + 22.4}
-    entries += [("a2out", a2, t2, "out")]
+    # RIGHT OF A1
+    right = {"a1out": A1_X + 61.56}
+    entries += [("a1out", a1, t1, "out")]
 
     reach = {}
     for net, cell, trans, name in entries:
         x, y = pin(cell, trans, name)
-        column = min((gap[net] for gap in (gap3, gap4, gap5) if net in gap), key=lambda c: abs(c - x))
+        column = min((gap[net] for gap in (outputs, inputs, right) if net in gap), key=lambda c: abs(c - x))
         channel.hline(2, x, column, y)
         channel.via(2, 4, column, y)
         reach.setdefault((net, column), []).append(y)
@@ -312,7 +312,7 @@ def draw(layout):
     # op and om run on parallel Metal3 lines and rise to the latch inputs on Metal2.
     op_x, om_x = LATCH_X - 1.0, LATCH_X - 2.6
     start = PREAMP_X + 61.78 + 0.5
-    for name, y, end in (("op", op_y, gap4["op"]), ("om", om_y, om_x)):
+    for name, y, end in (("op", op_y, op_x), ("om", om_y, om_x)):
         channel.hline(2, pin(pre, tp, name)[0], start, y)
         channel.via(2, 3, start, y)
         channel.hline(3, start, end, y, 0.3)
@@ -320,7 +320,7 @@ def draw(layout):
     # vdd shield between the lines, on the straps from the row
     shield = (op_y + om_y) / 2
     channel.hline(3, start + 0.6, om_x - 0.6, shield, 0.3)
-    for x in (HOLD_X + 9.0, A1_X + 41.0):
+    for x in (HOLD_X + 9.0, A1_X + 16.0):
         channel.box(VIA[1], x - 0.095, shield - 0.095, x + 0.095, shield + 0.095)
         channel.box(VIA[2], x - 0.095, shield - 0.095, x + 0.095, shield + 0.095)
         channel.box(METAL[2], x - 0.3, shield - 0.145, x + 0.3, shield + 0.145)
@@ -332,11 +332,11 @@ def draw(layout):
         channel.hline(2, x, target[0], target[1])
 
     # CONTROLS
-    # One pin of each control rises straight to the top edge; a track joins the rest.
+    # One pin of each control rises straight to the top edge, clear of the latch; a track joins the rest.
     drops = [("loop", holding, th, True), ("loop", a1, t1, False), ("loopb", holding, th, True),
-             ("loopb", a1, t1, False), ("sense", a1, t1, True), ("sense", a2, t2, False),
-             ("senseb", a1, t1, True), ("senseb", a2, t2, False), ("follow", a1, t1, True),
-             ("follow", a2, t2, False), ("followb", a1, t1, True), ("followb", a2, t2, False)]
+             ("loopb", a1, t1, False), ("sense", a2, t2, True), ("sense", a1, t1, False),
+             ("senseb", a2, t2, True), ("senseb", a1, t1, False), ("follow", a2, t2, True),
+             ("follow", a1, t1, False), ("followb", a2, t2, True), ("followb", a1, t1, False)]
     for name, cell, trans, riser in drops:
         x, y = pin(cell, trans, name)
         channel.vline(2, x, y, HEIGHT - 0.1 if riser else height[name])
