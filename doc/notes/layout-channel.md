@@ -1,6 +1,6 @@
 # Layout of the channel
 
-`layout/channel.py` builds the cell channel from the seven cell scripts in `layout/`. It calls each script's `draw()` once, places the input gate four times, and wires every net of the channel's subcircuit by hand on Metal2 to Metal4. The channel is 252.87 µm wide and 113.09 µm high, the preamplifier's height.
+`layout/channel.py` builds the cell channel from the seven cell scripts in `layout/`. It calls each script's `draw()` once, places the input gate four times, and wires every net of the channel's subcircuit by hand on Metal2 to Metal4. The channel is 251.37 µm wide and 113.09 µm high, the preamplifier's height.
 
 ## Floorplan
 
@@ -9,10 +9,12 @@
 | Left column, top | xgsp, xgtp, xgtm, xgsm stacked, the middle two mirrored so that neighbours share a rail |
 | Left column, bottom | the local bias |
 | Beside it | the preamplifier, full height |
-| Row along the bottom | the hold block mirrored, A1, A2, each 50.5 µm high |
-| Top right, over A2 | the latch, its vdd on the top rail and d on the right edge |
+| Row along the bottom | the hold block, A2 and A1, each 50.5 µm high, the first two mirrored |
+| Top right, over A1 | the latch, its vdd on the top rail and d on the right edge |
 
 The hold block is mirrored so that cos and ccm face the preamplifier's pins across a 4 µm gap. C_os and C_cm therefore sit at the far end of the row from the latch and the clock, and their lines stay in that gap. The clock enters the latch straight from the top edge and passes nothing else.
+
+A2 is mirrored too. Its output then faces the hold block's a2out, and its inputs face A1's inputs across one gap, so a single column of op serves both amplifiers.
 
 The area above the row is the wiring channel. The controls run on Metal3 tracks 0.8 µm apart just above the row, and the analog nets a1out, vaux, a2out, ibias and vcm on tracks 3.2 µm apart above them. Each track drops on Metal4 into the gaps between the row's cells, where short Metal2 stubs enter the pins. One pin of each control rises on Metal2 straight to the top edge as the channel's port.
 
@@ -31,34 +33,34 @@ The preamplifier and the row stand on the vss rail, and the top gate, the preamp
 
 - The preamplifier draws no Metal4, so vaux, ibias and vcm cross it on Metal4 from the bias to the wiring channel. In the gap before the preamplifier the bias nets rise in order of the height where they turn, so no Metal4 crosses another.
 - op and om leave the preamplifier on parallel Metal3 lines 2 µm apart with a vdd shield between them, tied to the row's vdd straps. They rise to the latch inputs on Metal2.
-- In the gap between the hold block and A1, op and om take the outer columns with vaux, a1out, a2out and ibias between them. In the gap before A2, op has vcm as its neighbour.
+- In the gap between A2 and A1 the columns are a2out, vcm, op, ibias, a1out, vaux and om. op and om have four columns between them, and neither lies next to an amplifier output.
 - The input gates' b outputs join on Metal4 to the right of the gates. inp runs 2.6 µm above inm to the preamplifier and steps down just before its pin.
 
 ## Checks
 
-- DRC: zero errors from `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/channel.gds --topcell=channel --mp=1 --density_thr=1 --run_mode=flat --no_density`, on the layout of commit d893a7b.
-- LVS and extraction: `signoff run --only drawn` on a scratch configuration outside `signoff/` (kind analog, kit ihp-sg13g2, cell channel, schematic the subcircuits tgate, preamp, ota_a1, ota_a2, hold, latch and channel less their estimated wire loads) passes drc, lvs (144 devices and 19 ports match) and pex (1288 fF of wiring in all), on the same layout.
+- DRC: zero errors from `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/channel.gds --topcell=channel --mp=1 --density_thr=1 --run_mode=flat --no_density`, on the layout of commit 17d9d32.
+- LVS and extraction: `signoff run --only drawn` on a scratch configuration outside `signoff/` (kind analog, kit ihp-sg13g2, cell channel, schematic the subcircuits tgate, preamp, ota_a1, ota_a2, hold, latch and channel less their estimated wire loads) passes drc, lvs (144 devices and 19 ports match) and pex (1273 fF of wiring in all), on the same layout.
 
-The table gives the wiring on the channel's sensitive nets from `signoff extract` of that configuration (extracted layout, commit d893a7b). The cells' column adds up each cell's own figure for the net from `signoff extract` of the cell alone, at the same commit, less the coupling between A1's out and fb, which are one net in the channel. The channel's column is the difference.
+The table gives the wiring on the channel's sensitive nets from `signoff extract` of that configuration (extracted layout, commit 17d9d32). The cells' column adds up each cell's own figure for the net from `signoff extract` of the cell alone, at the same commit, less the coupling between A1's out and fb, which are one net in the channel. The channel's column is the difference.
 
 | Net | Total (fF) | In the cells (fF) | Added by the channel (fF) | Largest parts |
 |---|---|---|---|---|
-| op | 61.2 | 35.6 | 25.6 | vss 18.7, vdd 11.4, vcm 5.3, om 5.1 |
-| om | 47.1 | 30.5 | 16.6 | vss 13.1, vdd 11.5, op 5.1, ibias 2.9 |
+| op | 56.1 | 35.6 | 20.5 | vss 14.5, vdd 10.7, om 5.3, vcm 4.9 |
+| om | 46.6 | 30.5 | 16.1 | vss 13.2, vdd 11.5, op 5.3 |
 | cos | 24.7 | 23.2 | 1.5 | vss 22.0, ccm 0.6 |
 | ccm | 59.3 | 58.0 | 1.4 | vss 50.3 |
-| vaux | 47.6 | | | vss 21.1, a1out 4.7, vcm 3.3, op 2.9 |
-| a1out | 39.0 | 27.4 | 11.6 | vss 6.2, vaux 4.7, vdd 3.8, a2out 3.4 |
+| vaux | 49.0 | | | vss 21.9, a1out 4.8, vcm 3.4 |
+| a1out | 41.8 | 27.4 | 14.4 | vss 9.3, vaux 4.8, vdd 4.1 |
 | ck | 5.1 | 5.1 | 0 | vdd 1.3, latch outp 1.0 |
 
-vaux has no cells' column because the local bias has no subcircuit of its own to extract against. Of the 5.1 fF between op and om, 2.0 fF lie in the preamplifier and 1.7 fF in the latch.
+vaux has no cells' column because the local bias has no subcircuit of its own to extract against. Of the 5.3 fF between op and om, 2.0 fF lie in the preamplifier and 1.7 fF in the latch.
 
 We have not simulated the extracted channel. The trip-point sigma and the hold shift over 2 µs on the extraction are still open.
 
 ## Open points
 
-- op carries 14 fF more wiring than om. A2 senses op alone, and its drop from the op line to A2's pin is 77 µm long. Only the benches on the extraction can show whether the two outputs' poles differ enough to matter.
-- op carries 5.3 fF to vcm, 1.4 fF of it inside A2, which compares the two. They also run side by side down the gap before A2. vcm holds 0.2 pF, so a step on op moves it by under 3% of the step.
+- op carries 9.5 fF more than om. 5.1 fF of it lies in the cells, mostly A2's own op input, and 4.4 fF in the channel's wires, where op reaches two pins. Only the benches on the extraction can show whether the two outputs' poles differ enough to matter.
+- op carries 4.9 fF to vcm, 1.4 fF of it inside A2, which compares the two. They also run side by side down the gap between the amplifiers. vcm holds 0.2 pF, so a step on op moves it by under 3% of the step.
 - inp and inm carry 6.7 fF to each other. We have not split it between the gates, the preamplifier and the channel's wires.
 - The Metal4 crossings over the preamplifier stand at 62.2, 68.6 and 71.8 µm above its bottom edge. Any Metal4 that the preamplifier gains under them would short them.
 
@@ -66,8 +68,10 @@ We have not simulated the extracted channel. The trip-point sigma and the hold s
 
 **Wells of the mirrored gates (NW.b, NBL.b).** The two tap gates meet vdd rail to vdd rail. Each cell ends its NWell 0.06 µm inside its edge, which left a 0.12 µm notch between the wells and ten buried-layer notches along it. One NWell strip across the shared rail now joins the two wells, and the deck reports nothing there.
 
-**op and om side by side (coupling).** The first channel gave op and om neighbouring Metal4 columns 0.8 µm apart for 70 µm in the gap before A1. The extraction showed 14.4 fF between them against 2.0 fF in the preamplifier alone (`signoff extract`, commit 78b49b5, extracted layout). With op and om in the outer columns, the vdd shield between their lines and the latch taps 1.6 µm apart, it is 5.1 fF.
+**op and om side by side (coupling).** The first channel gave op and om neighbouring Metal4 columns 0.8 µm apart for 70 µm in the gap before A1. The extraction showed 14.4 fF between them against 2.0 fF in the preamplifier alone (`signoff extract`, commit 78b49b5, extracted layout). With op and om in the outer columns, the vdd shield between their lines and the latch taps 1.6 µm apart, it is 5.3 fF.
 
 **op beside a1out.** An intermediate layout, not committed, had a1out in the column next to op in both gaps, and its extraction gave 5.6 fF between A1's output and its input. vaux and vcm now take those columns.
+
+**op heavier than om.** With A2 to the right of A1, op needed one column in each gap and carried 14.1 fF more than om (61.2 against 47.1 fF, `signoff extract`, commit d893a7b, extracted layout). Mirroring A2 and placing it between the hold block and A1 gave the 9.5 fF above.
 
 **Pins over the outline.** The top pins' wires ran 0.1 µm past the top edge and grew the outline to 113.19 µm. They now end at the edge.
