@@ -23,11 +23,11 @@ The area above the row is the wiring channel. The controls run on Metal3 tracks 
 | Edge | Ports |
 |---|---|
 | Left | vinp, vrefp, vrefm, vinm at the gates, ibias at the bias |
-| Top | sig, sigb, tap, tapb, loopb, loop, senseb, sense, followb, follow, ck |
+| Top | sig, sigb, tap, tapb, loopb, loop, senseb, sense, follow, followb, ck |
 | Right | d |
 | Rails | vss along the bottom and vdd along the top, 1.6 µm of Metal1 over the full width |
 
-The preamplifier and the row stand on the vss rail, and the top gate, the preamplifier and the latch hang from the vdd rail. The other rails reach the channel's rails through Metal1 straps. The gates' vdd goes up a strap on the left edge and their vss down a strap to their right. The bias vdd rises in the gap before the preamplifier. The row's vdd rail runs across the gaps on both sides of A1 and rises through the wiring channel in two 2 µm straps, and the latch's vss comes down the right edge.
+The preamplifier and the row stand on the vss rail, and the top gate, the preamplifier and the latch hang from the vdd rail. The other rails reach the channel's rails through Metal1 straps. The gates' vdd goes up a strap on the left edge and their vss down a strap to their right. The bias vdd rises in the gap before the preamplifier. The row's vdd rail runs across the gaps between its cells and rises through the wiring channel in two 2 µm straps, and the latch's vss comes down the right edge.
 
 ## Wiring
 
@@ -68,9 +68,9 @@ We have not simulated the extracted channel. The trip-point sigma and the hold s
 
 **Wells of the mirrored gates (NW.b, NBL.b).** The two tap gates meet vdd rail to vdd rail. Each cell ends its NWell 0.06 µm inside its edge, which left a 0.12 µm notch between the wells and ten buried-layer notches along it. One NWell strip across the shared rail now joins the two wells, and the deck reports nothing there.
 
-**op and om side by side (coupling).** The first channel gave op and om neighbouring Metal4 columns 0.8 µm apart for 70 µm in the gap before A1. The extraction showed 14.4 fF between them against 2.0 fF in the preamplifier alone (`signoff extract`, commit 78b49b5, extracted layout). With op and om in the outer columns, the vdd shield between their lines and the latch taps 1.6 µm apart, it is 5.3 fF.
+**op and om side by side (coupling).** The first channel gave op and om neighbouring Metal4 columns 0.8 µm apart for 70 µm in the gap before A1. The extraction showed 14.4 fF between them against 2.0 fF in the preamplifier alone (`signoff extract`, commit 78b49b5, extracted layout). With quiet columns between op and om, the vdd shield between their lines and the latch taps 1.6 µm apart, it is 5.3 fF in the present layout.
 
-**op beside a1out.** An intermediate layout, not committed, had a1out in the column next to op in both gaps, and its extraction gave 5.6 fF between A1's output and its input. vaux and vcm now take those columns.
+**op beside a1out.** An intermediate layout, not committed, had a1out in the column next to op in both gaps, and its extraction gave 5.6 fF between A1's output and its input. a1out now lies two columns from op.
 
 **op heavier than om.** With A2 to the right of A1, op needed one column in each gap and carried 14.1 fF more than om (61.2 against 47.1 fF, `signoff extract`, commit d893a7b, extracted layout). Mirroring A2 and placing it between the hold block and A1 gave the 9.5 fF above.
 
