@@ -33,7 +33,7 @@ The preamplifier and the row stand on the vss rail, and the top gate, the preamp
 
 - The preamplifier draws no Metal4, so vaux, ibias and vcm cross it on Metal4 from the bias to the wiring channel. In the gap before the preamplifier the bias nets rise in order of the height where they turn, so no Metal4 crosses another.
 - op and om leave the preamplifier on parallel Metal3 lines 2 µm apart with a vdd shield between them, tied to the row's vdd straps. They rise to the latch inputs on Metal2.
-- In the gap between A2 and A1 the columns are a2out, vcm, op, ibias, a1out, vaux and om. op and om have four columns between them, and neither lies next to an amplifier output.
+- In the gap between A2 and A1 the columns are a2out, vcm, op, ibias, a1out, vaux and om. op and om have three columns between them, and neither lies next to an amplifier output.
 - The input gates' b outputs join on Metal4 to the right of the gates. inp runs 2.6 µm above inm to the preamplifier and steps down just before its pin.
 
 ## Checks
