@@ -229,16 +229,15 @@ def rails(canvas, width, height, ties):
 
 # THE CELL
 HEIGHT = 50.5
+WIDTH = 21.63
 GAP = 0.42
 SEGMENT = 12.0
 
 N_LOW = [
-    ("vss", "vss", "vss", 0.5, 2.0),
-    ("s1", "vbn", "vss", 0.5, 2.0),
-    ("s2", "vbn", "vss", 0.5, 2.0),
-    ("s2", "vbn", "vss", 0.5, 2.0),
-    ("s1", "vbn", "vss", 0.5, 2.0),
-    ("vss", "vss", "vss", 0.5, 2.0),
+    ("vss", "vss", "vss", 1.0, 2.0),
+    ("s1", "vbn", "vss", 1.0, 2.0),
+    ("s2", "vbn", "vss", 1.0, 2.0),
+    ("vss", "vss", "vss", 1.0, 2.0),
     ("s1", "follow", "s2", 1.0, 0.13),
 ]
 N_HIGH = [
@@ -246,12 +245,10 @@ N_HIGH = [
     ("inm", "sense", "vcm", 1.0, 0.5),
     ("inp", "follow", "vbias", 1.0, 0.5),
     ("inm", "follow", "fb", 1.0, 0.5),
-    ("vss", "vss", "vss", 0.5, 1.0),
-    ("x1", "inp", "s1", 0.5, 1.0),
-    ("out", "inm", "s2", 0.5, 1.0),
-    ("out", "inm", "s2", 0.5, 1.0),
-    ("x1", "inp", "s1", 0.5, 1.0),
-    ("vss", "vss", "vss", 0.5, 1.0),
+    ("vss", "vss", "vss", 1.0, 1.0),
+    ("x1", "inp", "s1", 1.0, 1.0),
+    ("out", "inm", "s2", 1.0, 1.0),
+    ("vss", "vss", "vss", 1.0, 1.0),
 ]
 P_LOW = [
     ("inp", "senseb", "op", 2.0, 0.5),
@@ -282,7 +279,7 @@ JOINS = {
 }
 JOIN_X = {
     "inp": 4.55, "inm": 6.15, "op": 2.23, "vcm": 3.83, "vbias": 5.43, "fb": 7.03, "x1": 9.8,
-    "out": 11.93, "s1": 17.5, "s2": 15.4, "vss": 19.23,
+    "out": 11.93, "s1": 10.55, "s2": 14.0, "vss": 13.03,
 }
 TOP_PINS = {"sense": ["c1"], "follow": ["c1"], "senseb": ["c2"], "followb": ["c2"]}
 TOP_PIN_X = {"sense": 11.3, "follow": 8.6, "senseb": 14.3, "followb": 8.0}
@@ -321,7 +318,10 @@ def draw(layout):
             row(canvas, wiring, "nmos", 1.2, bottoms["n_high"], N_HIGH, "bottom", "c2", "c1"),
             row(canvas, wiring, "pmos", 1.2, bottoms["p_low"], P_LOW, "bottom", "c3", "c2"),
             row(canvas, wiring, "pmos", 1.2, bottoms["p_high"], P_HIGH, "bottom", "c4", "c3")]
-    width = max(max(ends), 1.2 + SEGMENT + 2.0) + 0.6
+    # The outline stays fixed, because the channel is assembled from it.
+    width = WIDTH
+    if max(max(ends), 1.2 + SEGMENT + 2.0) + 0.6 > width:
+        raise ValueError("the rows do not fit in the outline")
     canvas.box("NWell", 0.9, bottoms["p_low"] - 0.6, max(ends[2:]) - 0.1, height - 0.15)
     for name in ("p_low", "p_high"):
         canvas.box("pSD", 1.0, bottoms[name] - 0.3, max(ends[2:]) - 0.3, bottoms[name] + ROWS[name] + 0.3)
