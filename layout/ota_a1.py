@@ -228,8 +228,10 @@ def rails(canvas, width, height, ties):
 
 
 # THE CELL
+WIDTH = 60.56
 GAP = 0.42
 CAP = 11.5
+BIAS_X = 35.3
 
 N_LOW = [
     ("vss", "vss", "vss", 1.0, 2.0),
@@ -238,11 +240,11 @@ N_LOW = [
     ("out", "vbnc", "y2", 1.0, 2.0),
     ("x1", "vbnc", "y1", 1.0, 2.0),
     ("vss", "vss", "vss", 1.0, 2.0),
-    ("y1", "x1", "vss", 0.5, 2.0),
-    ("y2", "x1", "vss", 0.5, 2.0),
-    ("y2", "x1", "vss", 0.5, 2.0),
-    ("y1", "x1", "vss", 0.5, 2.0),
-    ("vss", "vss", "vss", 0.5, 2.0),
+    ("y1", "x1", "vss", 1.0, 2.0),
+    ("y2", "x1", "vss", 1.0, 2.0),
+    ("vss", "vss", "vss", 1.0, 2.0),
+]
+N_BIAS = [
     ("vbp", "vbn", "vss", 0.85, 2.0),
     ("vbpf", "vbn", "sbf", 1.1, 2.0),
     ("sbf", "vdd", "vss", 1.0, 0.13),
@@ -378,11 +380,15 @@ def draw(layout):
         wiring.channel(name, tops[name], slots)
 
     # DEVICES
-    ends = [row(canvas, wiring, "nmos", 1.2, bottoms["n_low"], N_LOW, "top", "c0", "c1"),
+    row(canvas, wiring, "nmos", 1.2, bottoms["n_low"], N_LOW, "top", "c0", "c1")
+    ends = [row(canvas, wiring, "nmos", BIAS_X, bottoms["n_low"], N_BIAS, "top", "c0", "c1"),
             row(canvas, wiring, "nmos", 1.2, bottoms["n_high"], N_HIGH, "bottom", "c2", "c1"),
             row(canvas, wiring, "pmos", 1.2, bottoms["p_low"], P_LOW, "bottom", "c3", "c2"),
             row(canvas, wiring, "pmos", 1.2, bottoms["p_high"], P_HIGH, "bottom", "c4", "c3")]
-    width = max(ends) + 0.6
+    # The outline stays fixed, because the channel is assembled from it.
+    width = WIDTH
+    if max(ends) + 0.6 > width:
+        raise ValueError("the rows do not fit in the outline")
     canvas.box("NWell", 0.9, bottoms["p_low"] - 0.6, max(ends[2:]) - 0.1, height - 0.15)
 
     # WELL TIES
