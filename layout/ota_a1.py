@@ -103,7 +103,7 @@ class Wiring:
 
     def via(self, bottom, top, x, y, net):
         self.canvas.via(bottom, top, x, y)
-        order = ["Metal1", "Metal2", "Metal3", "Metal4"]
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
         for layer in order[order.index(bottom):order.index(top) + 1]:
             if layer != "Metal1":
                 self.wire(layer, x - 0.145, y - 0.1, x + 0.145, y + 0.1, net)
@@ -175,7 +175,7 @@ class Wiring:
 
     def check(self):
         clashes = []
-        for layer in ("Metal2", "Metal3", "Metal4"):
+        for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
             wires = sorted((w for w in self.wires if w[0] == layer), key=lambda w: w[1])
             for i, first in enumerate(wires):
                 for second in wires[i + 1:]:
@@ -232,6 +232,7 @@ WIDTH = 60.56
 GAP = 0.42
 CAP = 11.5
 BIAS_X = 35.3
+OUT_X = 59.85
 
 N_LOW = [
     ("vss", "vss", "vss", 1.0, 2.0),
@@ -260,8 +261,12 @@ N_HIGH = [
     ("inm", "sense", "op", 1.0, 0.5),
     ("inp", "follow", "vaux", 1.0, 0.5),
     ("inm", "follow", "fb", 1.0, 0.5),
+]
+N_HIGH_LOAD = [
     ("out", "loopb", "load", 1.0, 0.5),
     ("load", "loop", "vaux", 1.0, 0.5),
+]
+N_HIGH_PAIR = [
     ("vss", "vss", "vss", 3.0, 1.0),
     ("d1", "inp", "s1", 3.0, 1.0),
     ("d2", "inm", "s2", 3.0, 1.0),
@@ -288,14 +293,20 @@ P_LOW = [
     ("inm", "senseb", "op", 2.0, 0.5),
     ("inp", "followb", "vaux", 2.0, 0.5),
     ("inm", "followb", "fb", 2.0, 0.5),
+]
+P_LOW_LOAD = [
     ("out", "loop", "load", 2.0, 0.5),
     ("load", "loopb", "vaux", 2.0, 0.5),
+]
+P_LOW_CASCODE = [
     ("vdd", "vdd", "vdd", 1.0, 1.0),
     ("x1", "vbpc", "f1", 1.0, 1.0),
     ("out", "vbpc", "f2", 1.0, 1.0),
     ("out", "vbpc", "f2", 1.0, 1.0),
     ("x1", "vbpc", "f1", 1.0, 1.0),
     ("vdd", "vdd", "vdd", 1.0, 1.0),
+]
+P_LOW_FOLLOW = [
     ("f1", "followb", "pf1", 2.0, 0.13),
     ("f2", "followb", "pf2", 2.0, 0.13),
     ("vdd", "vdd", "vdd", 5.0, 1.0),
@@ -331,7 +342,7 @@ RDEG_X = 4.6
 RBI_X = 11.5
 TIE_DROP_X = 13.74
 JOIN_X = {
-    "inp": 4.55, "inm": 6.15, "om": 2.23, "op": 3.83, "vaux": 5.43, "fb": 7.03, "out": 10.65,
+    "inp": 4.55, "inm": 6.15, "om": 2.23, "op": 3.83, "vaux": 5.43, "fb": 7.03, "out": 11.1,
     "load": 8.95, "f1": 25.15, "f2": 26.75, "vbp": 35.45, "vbpf": 38.55, "vbpc": 49.08, "vbnc": 53.41,
     "x1": 19.25, "vbic": 30.39, "vdd": 41.43, "vss": 48.36, "s1": 14.43, "s2": 43.04, "sm": 36.12,
     "rt": 55.19,
@@ -344,12 +355,12 @@ CHANNELS = {
     "c2": ["senseb followb vbpf", "loop vbpc", "loopb", "om inm out d1 t tf1", "op load vss", "fb s1 tf2",
            "vaux d2 sm", "inp s2", "f1", "f2"],
     "c3": ["vbp", "inp vaux vdd rc rt", "om inm fb out pf1 vbpc", "op load x1 pf2", "f1 vbpf", "f2"],
-    "c4": ["vbnc", "vbp", "f1", "f2", "out"],
+    "c4": ["vbnc", "f2", "vbp", "f1", "out"],
 }
 JOINS = {
     "inp": ["c1", "c2", "c3"], "inm": ["c1", "c2", "c3"],
     "om": ["c2", "c3"], "op": ["c2", "c3"], "vaux": ["c2", "c3"], "fb": ["c2", "c3"],
-    "out": ["c0", "c2", "c3", "c4"], "load": ["c2", "c3"],
+    "out": ["c0", "c2", "c3"], "load": ["c2", "c3"],
     "f1": ["c2", "c3", "c4"], "f2": ["c2", "c3", "c4"],
     "vbp": ["c0", "c3", "c4"], "vbpf": ["c0", "c2", "c3"], "vbpc": ["c0", "c2", "c3"],
     "vbnc": ["c0", "c1", "c4"], "x1": ["c0", "c1", "c3"], "vbic": ["c0", "c1"],
@@ -380,10 +391,17 @@ def draw(layout):
         wiring.channel(name, tops[name], slots)
 
     # DEVICES
+    # Narrow devices in a tall row stand at its drain side, which keeps out, x1, f1 and f2 short.
     row(canvas, wiring, "nmos", 1.2, bottoms["n_low"], N_LOW, "top", "c0", "c1")
+    x = row(canvas, wiring, "nmos", 1.2, bottoms["n_high"], N_HIGH, "bottom", "c2", "c1")
+    x = row(canvas, wiring, "nmos", x, bottoms["n_high"] + 3.0, N_HIGH_LOAD, "bottom", "c2", "c1")
+    n_high_end = row(canvas, wiring, "nmos", x, bottoms["n_high"], N_HIGH_PAIR, "bottom", "c2", "c1")
+    x = row(canvas, wiring, "pmos", 1.2, bottoms["p_low"], P_LOW, "bottom", "c3", "c2")
+    x = row(canvas, wiring, "pmos", x, bottoms["p_low"] + 3.0, P_LOW_LOAD, "bottom", "c3", "c2")
+    x = row(canvas, wiring, "pmos", x, bottoms["p_low"] + 4.0, P_LOW_CASCODE, "bottom", "c3", "c2")
+    p_low_end = row(canvas, wiring, "pmos", x, bottoms["p_low"], P_LOW_FOLLOW, "bottom", "c3", "c2")
     ends = [row(canvas, wiring, "nmos", BIAS_X, bottoms["n_low"], N_BIAS, "top", "c0", "c1"),
-            row(canvas, wiring, "nmos", 1.2, bottoms["n_high"], N_HIGH, "bottom", "c2", "c1"),
-            row(canvas, wiring, "pmos", 1.2, bottoms["p_low"], P_LOW, "bottom", "c3", "c2"),
+            n_high_end, p_low_end,
             row(canvas, wiring, "pmos", 1.2, bottoms["p_high"], P_HIGH, "bottom", "c4", "c3")]
     # The outline stays fixed, because the channel is assembled from it.
     width = WIDTH
@@ -422,9 +440,23 @@ def draw(layout):
     canvas.via("Metal4", "TopMetal1", JOIN_X["load"], contact_y, columns=2, rows=2)
     canvas.vline("TopMetal1", JOIN_X["load"], cap_y + CAP - 1.0, contact_y, 1.64)
 
+    # OUTPUT
+    # out reaches its pin on Metal5 across the middle of the folding sources, where it passes over
+    # nothing but their Metal1 and a few joins. A Metal3 track along c4 carried 8 fF more.
+    out_y = bottoms["p_high"] + 4.0
+    pin_y = wiring.tracks["c4", "out"]
+    wiring.via("Metal4", "Metal5", JOIN_X["out"], out_y, "out")
+    canvas.hline("Metal5", JOIN_X["out"], OUT_X + 0.1, out_y)
+    wiring.wire("Metal5", JOIN_X["out"], out_y - 0.1, OUT_X + 0.1, out_y + 0.1, "out")
+    wiring.vline("Metal5", OUT_X, out_y - 0.1, pin_y, "out")
+    wiring.via("Metal3", "Metal5", OUT_X, pin_y, "out")
+    canvas.vline("Metal4", OUT_X, pin_y - 0.3, pin_y + 0.3, 0.29)
+    wiring.wire("Metal4", OUT_X - 0.145, pin_y - 0.3, OUT_X + 0.145, pin_y + 0.3, "out")
+    wiring.reach("c4", "out", OUT_X)
+
     # JOINS AND PINS
     for net, x in JOIN_X.items():
-        wiring.join(net, x, JOINS[net], contact_y if net == "load" else None)
+        wiring.join(net, x, JOINS[net], {"load": contact_y, "out": out_y}.get(net))
     for net, x in TOP_PIN_X.items():
         wiring.top_pin(TOP_PINS[net], net, x)
     for net in ("om", "op", "vaux", "fb"):
