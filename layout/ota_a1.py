@@ -350,7 +350,7 @@ JOIN_X = {
 TOP_PIN_X = {"sense": 12.4, "follow": 27.5, "loop": 9.79, "loopb": 8.19, "senseb": 3.0, "followb": 24.0}
 
 CHANNELS = {
-    "c0": ["x1 vbp vbpf sbf vbpc sbc vbnc rn", "y1", "out", "y2", "vbic rm", "s1 sm vdd s2", "rt"],
+    "c0": ["x1 vbp vbpf sbf vbpc sbc vbnc rn", "out", "y1", "y2", "vbic rm", "s1 sm vdd s2", "rt"],
     "c1": ["sense", "inp vbic", "inm", "loopb loop", "follow", "vbn", "vbnc", "x1 vdd"],
     "c2": ["senseb followb vbpf", "loop vbpc", "loopb", "om inm out d1 t tf1", "op load vss", "fb s1 tf2",
            "vaux d2 sm", "inp s2", "f1", "f2"],
