@@ -343,24 +343,24 @@ RBI_X = 11.5
 TIE_DROP_X = 13.74
 JOIN_X = {
     "inp": 4.55, "inm": 6.15, "om": 2.23, "op": 3.83, "vaux": 5.43, "fb": 7.03, "out": 11.1,
-    "load": 8.95, "f1": 25.15, "f2": 26.75, "vbp": 35.45, "vbpf": 38.55, "vbpc": 49.08, "vbnc": 53.41,
+    "load": 8.95, "f1": 25.15, "f2": 29.0, "vbp": 35.45, "vbpf": 38.55, "vbpc": 49.08, "vbnc": 53.41,
     "x1": 19.25, "vbic": 30.39, "vdd": 41.43, "vss": 48.36, "s1": 14.43, "s2": 43.04, "sm": 36.12,
     "rt": 55.19,
 }
 TOP_PIN_X = {"sense": 12.4, "follow": 27.5, "loop": 9.79, "loopb": 8.19, "senseb": 3.0, "followb": 24.0}
 
 CHANNELS = {
-    "c0": ["x1 vbp vbpf sbf vbpc sbc vbnc rn", "out", "y1", "y2", "vbic rm", "s1 sm vdd s2", "rt"],
+    "c0": ["x1 vbp vbpf sbf vbpc sbc vbnc rn", "y1", "out", "y2", "vbic rm", "s1 sm vdd s2", "rt"],
     "c1": ["sense", "inp vbic", "inm", "loopb loop", "follow", "vbn", "vbnc", "x1 vdd"],
     "c2": ["senseb followb vbpf", "loop vbpc", "loopb", "om inm out d1 t tf1", "op load vss", "fb s1 tf2",
            "vaux d2 sm", "inp s2", "f1", "f2"],
-    "c3": ["vbp", "inp vaux vdd rc rt", "om inm fb out pf1 vbpc", "op load x1 pf2", "f1 vbpf", "f2"],
+    "c3": ["vbp", "inp vaux vdd rc rt", "om inm fb out pf1 vbpc", "f2 vbpf", "op load x1 pf2", "f1"],
     "c4": ["vbnc", "f2", "vbp", "f1", "out"],
 }
 JOINS = {
     "inp": ["c1", "c2", "c3"], "inm": ["c1", "c2", "c3"],
     "om": ["c2", "c3"], "op": ["c2", "c3"], "vaux": ["c2", "c3"], "fb": ["c2", "c3"],
-    "out": ["c0", "c2", "c3"], "load": ["c2", "c3"],
+    "out": ["c0"], "load": ["c2", "c3"],
     "f1": ["c2", "c3", "c4"], "f2": ["c2", "c3", "c4"],
     "vbp": ["c0", "c3", "c4"], "vbpf": ["c0", "c2", "c3"], "vbpc": ["c0", "c2", "c3"],
     "vbnc": ["c0", "c1", "c4"], "x1": ["c0", "c1", "c3"], "vbic": ["c0", "c1"],
@@ -441,22 +441,29 @@ def draw(layout):
     canvas.vline("TopMetal1", JOIN_X["load"], cap_y + CAP - 1.0, contact_y, 1.64)
 
     # OUTPUT
-    # out reaches its pin on Metal5 across the middle of the folding sources, where it passes over
-    # nothing but their Metal1 and a few joins. A Metal3 track along c4 carried 8 fF more.
+    # Above the load capacitor's bottom plate out leaves Metal4 and runs on Metal5, one layer clear
+    # of the Metal4 joins and top pins beside it. It crosses to its pin over the middle of the
+    # folding sources, where only their Metal1 and a few joins lie below.
+    x = JOIN_X["out"]
+    rise_y = contact_y + 0.2
     out_y = bottoms["p_high"] + 4.0
     pin_y = wiring.tracks["c4", "out"]
-    wiring.via("Metal4", "Metal5", JOIN_X["out"], out_y, "out")
-    canvas.hline("Metal5", JOIN_X["out"], OUT_X + 0.1, out_y)
-    wiring.wire("Metal5", JOIN_X["out"], out_y - 0.1, OUT_X + 0.1, out_y + 0.1, "out")
+    wiring.via("Metal4", "Metal5", x, rise_y, "out")
+    wiring.vline("Metal5", x, rise_y, out_y + 0.1, "out")
+    for channel in ("c2", "c3", "c4"):
+        y = wiring.tracks[channel, "out"]
+        column = x if channel != "c4" else OUT_X
+        wiring.via("Metal3", "Metal5", column, y, "out")
+        canvas.vline("Metal4", column, y - 0.3, y + 0.3, 0.29)
+        wiring.wire("Metal4", column - 0.145, y - 0.3, column + 0.145, y + 0.3, "out")
+        wiring.reach(channel, "out", column)
+    canvas.hline("Metal5", x - 0.1, OUT_X + 0.1, out_y)
+    wiring.wire("Metal5", x - 0.1, out_y - 0.1, OUT_X + 0.1, out_y + 0.1, "out")
     wiring.vline("Metal5", OUT_X, out_y - 0.1, pin_y, "out")
-    wiring.via("Metal3", "Metal5", OUT_X, pin_y, "out")
-    canvas.vline("Metal4", OUT_X, pin_y - 0.3, pin_y + 0.3, 0.29)
-    wiring.wire("Metal4", OUT_X - 0.145, pin_y - 0.3, OUT_X + 0.145, pin_y + 0.3, "out")
-    wiring.reach("c4", "out", OUT_X)
 
     # JOINS AND PINS
     for net, x in JOIN_X.items():
-        wiring.join(net, x, JOINS[net], {"load": contact_y, "out": out_y}.get(net))
+        wiring.join(net, x, JOINS[net], {"load": contact_y, "out": rise_y}.get(net))
     for net, x in TOP_PIN_X.items():
         wiring.top_pin(TOP_PINS[net], net, x)
     for net in ("om", "op", "vaux", "fb"):
