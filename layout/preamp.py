@@ -124,7 +124,9 @@ def finger_width(u):
 # TRANSISTOR ROWS
 # A row is a line of separate PCell units. Source and drain strips go down on Metal1
 # to Metal2 buses below the row, and each unit's gates are strapped in poly and go up
-# to buses above it. With side -1 the row is mirrored top to bottom.
+# to buses above it. With side -1 the row is mirrored top to bottom. The bus of the net
+# named by over runs across the row's active area instead and takes its strips by vias
+# where they are, so that no stubs of that net cross the other buses.
 def row_extent(units, sd_nets, gate_nets, sd_pitch):
     top = max(finger_width(u) for u in units)
     below = 1000 + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
@@ -137,6 +139,10 @@ def unit_width(d, u):
     return max(b.right for b in boxes(d.layout, d.variant(u["kind"], params), ACTIV))
 
 
+def row_width(d, units):
+    return sum(unit_width(d, u) + UNIT_GAP for u in units) - UNIT_GAP
+
+
 def centre_offset(d, units, first, last):
     # distance from a row's start to the middle of units first to last
     starts = [0]
@@ -145,7 +151,7 @@ def centre_offset(d, units, first, last):
     return (starts[first] + starts[last + 1] - UNIT_GAP) // 2
 
 
-def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH):
+def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH, over=None):
     d.zone += 1
     top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch)
     y0 = cursor - above if side > 0 else cursor - below
@@ -154,6 +160,8 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PI
         return y0 + side * local
 
     sd_y = {net: gy(-1000 - k * sd_pitch) for k, net in enumerate(sd_nets)}
+    if over:
+        sd_y[over] = gy(top - 600)
     gate_y = {net: gy(top + 1400 + k * BUS_PITCH) for k, net in enumerate(gate_nets)}
     orientation = db.Trans.R0 if side > 0 else db.Trans.M0
 
@@ -169,7 +177,11 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PI
 
         # source and drain strips
         for net, cx in zip(u["strips"], strips):
-            d.stub(x + cx, gy(0), sd_y[net] - side * 200)
+            if net == over:
+                # the PCell's strip is too narrow for Via1's end enclosure
+                d.box(METAL1, x + cx - 145, sd_y[net] - 145, x + cx + 145, sd_y[net] + 145)
+            else:
+                d.stub(x + cx, gy(0), sd_y[net] - side * 200)
             d.land(net, x + cx, sd_y[net])
 
         # gate strap
@@ -199,7 +211,8 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PI
     for tx in (x0 - UNIT_GAP - TAP_SIZE - 400, x_end + UNIT_GAP + 400):
         ty = gy(0) if side > 0 else gy(TAP_SIZE)
         d.place(kind, {"w": "1u", "l": "1u"}, db.Trans(tx, ty))
-        d.stub(tx + TAP_SIZE // 2, gy(TAP_SIZE // 2), sd_y[net] - side * 200)
+        beyond = side * 200 if net == over else -side * 200
+        d.stub(tx + TAP_SIZE // 2, gy(TAP_SIZE // 2), sd_y[net] + beyond)
         d.land(net, tx + TAP_SIZE // 2, sd_y[net])
         span += [tx, tx + TAP_SIZE]
 
@@ -220,8 +233,9 @@ def rppd(d, x, y, length, rotate=False):
 
 def load_resistors(d, x0, top, bus_y, targets):
     # Two chains of twenty 11.65 um segments side by side, mirrored about the middle,
-    # with all four ends at the bottom. An output end steps sideways to a drain of its
-    # own net in the load row, so its drop shares that drain's strip.
+    # with all four ends at the bottom. An output end steps sideways, away from the other
+    # output end, to a drain of its own net in the load row, so its drop shares that
+    # drain's strip.
     length = 11650
     pitch = 1400
     count = 20
@@ -230,10 +244,13 @@ def load_resistors(d, x0, top, bus_y, targets):
     for x in xs:
         rppd(d, x, yr, "11.65u")
 
-    # dummy segments at both ends, shorted and tied to the vdd rail above
+    # Dummy segments at both ends, shorted and tied to the vdd rail above. The vdd ends
+    # of the chains join them there.
     for x in (xs[0] - pitch, xs[-1] + pitch):
         rppd(d, x, yr, "11.65u")
         d.box(METAL1, x + 20, yr - 430, x + 480, top + ZONE_GAP + 100)
+    for x in (xs[0] - pitch, xs[-1]):
+        d.box(METAL1, x + 20, yr - 430, x + pitch + 480, yr - 130)
 
     def jumper(i, j, at_top):
         y1, y2 = (yr + length + 130, yr + length + 430) if at_top else (yr - 430, yr - 130)
@@ -248,9 +265,10 @@ def load_resistors(d, x0, top, bus_y, targets):
 
     jog = yr - 1000
     steps = []
-    for index, net in ((0, "vdd"), (count - 1, "op"), (count, "om"), (2 * count - 1, "vdd")):
+    for index, net, side in ((count - 1, "op", -1), (count, "om", 1)):
         cx = xs[index] + 250
-        tx = min(targets[net], key=lambda x: abs(x - cx)) if net in targets else cx
+        outward = [x for x in targets[net] if (x - cx) * side >= 0]
+        tx = min(outward, key=lambda x: abs(x - cx))
         d.stub(cx, yr - 280, jog - STUB_WIDTH // 2)
         d.box(METAL1, min(cx, tx) - STUB_WIDTH // 2, jog - STUB_WIDTH // 2,
               max(cx, tx) + STUB_WIDTH // 2, jog + STUB_WIDTH // 2)
@@ -320,11 +338,21 @@ def draw(layout):
     dummy_tail = nmos("1.25u", "1u", 1, "vss", ["vss", "vss"])
     auxiliary = [dummy_tail, ma6, ma7, dummy_tail, dummy_pair, m6, m7, m7, m6, dummy_pair]
 
-    offsets = {"loads": centre_offset(d, loads, 0, 9),
-               "inputs": centre_offset(d, upper, 0, 5),
+    mts = nmos("4u", "2u", 2, "ccm", ["ds", "ns", "ds"])
+    mtr = nmos("4u", "2u", 2, "ccm", ["dr", "nr", "dr"])
+    dummy = nmos("4u", "2u", 2, "vss", ["vss", "vss", "vss"])
+    trim = ([dummy, mts, mtr, mtr, mts, mts, mtr, dummy],
+            [dummy, mtr, mts, mts, mtr, mtr, mts, dummy])
+
+    offsets = {"inputs": centre_offset(d, upper, 0, 5),
                "auxiliary": centre_offset(d, auxiliary, 4, 9)}
     column = x0 + max(offsets.values())
     start = {name: column - offset for name, offset in offsets.items()}
+
+    # The load row ends where the trim rows end, as near the output pins as the outline
+    # allows, so that the op and om buses double as the runs to the pins.
+    start["loads"] = x0 + row_width(d, trim[0]) - row_width(d, loads)
+    assert start["loads"] < column - 1000, "the output tracks miss the load row"
 
     # LOAD RESISTORS AND LOADS
     # M3 and M4 interdigitated as A B B A A B B A, two fingers a unit, under the load
@@ -332,7 +360,7 @@ def draw(layout):
     resistor_top = cursor
     cursor -= 610 + 11650 + 610 + 1600
     load = mos_row(d, start["loads"], cursor, -1, loads, ["om", "vdd", "op"], ["vbp", "vdd"],
-                   ("ntap1", "vdd"), OUTPUT_PITCH)
+                   ("ntap1", "vdd"), OUTPUT_PITCH, over="vdd")
     advance(load)
     targets = {net: xs for (zone, net, y), xs in d.landings.items()
                if zone == d.zone and y == load["sd"].get(net)}
@@ -367,13 +395,10 @@ def draw(layout):
 
     # TRIM
     # xmts and xmtr in two-finger units, A B B A A B over B A A B B A
-    mts = nmos("4u", "2u", 2, "ccm", ["ds", "ns", "ds"])
-    mtr = nmos("4u", "2u", 2, "ccm", ["dr", "nr", "dr"])
-    dummy = nmos("4u", "2u", 2, "vss", ["vss", "vss", "vss"])
-    advance(mos_row(d, x0, cursor, 1, [dummy, mts, mtr, mtr, mts, mts, mtr, dummy],
-                    ["ns", "nr", "ds", "dr", "vss"], ["ccm", "vss"], ("ptap1", "vss")), 600)
-    advance(mos_row(d, x0, cursor, -1, [dummy, mtr, mts, mts, mtr, mtr, mts, dummy],
-                    ["nr", "ns", "dr", "ds", "vss"], ["ccm", "vss"], ("ptap1", "vss")))
+    advance(mos_row(d, x0, cursor, 1, trim[0], ["ns", "nr", "ds", "dr", "vss"],
+                    ["ccm", "vss"], ("ptap1", "vss")), 600)
+    advance(mos_row(d, x0, cursor, -1, trim[1], ["nr", "ns", "dr", "ds", "vss"],
+                    ["ccm", "vss"], ("ptap1", "vss")))
     advance(horizontal_resistors(d, x0, cursor, [("5.6u", "vss", "ds"), ("5.6u", "dr", "vss")],
                                  ["ds", "dr", "vss"]))
     bottom = cursor + ZONE_GAP - 1000 - RAIL_HEIGHT
@@ -383,7 +408,7 @@ def draw(layout):
     tracks = [(net, 2000 + k * TRACK_PITCH) for k, net in enumerate(LEFT_TRACKS)]
     tracks += [("vdd", 900), ("vss", spine + 500)]
     tracks += [("om", column - 1000), ("op", column + 1000),
-               ("ns", column - 2400), ("nr", column + 2400)]
+               ("ns", column - 4400), ("nr", column + 4400)]
     edge = max(spine + 1000, resistors["right"]) + 1000
 
     # SUPPLY RAILS
@@ -397,8 +422,10 @@ def draw(layout):
     rails = {"vdd": -RAIL_HEIGHT // 2, "vss": bottom + RAIL_HEIGHT // 2}
 
     # BUSES
-    # A bus runs over its landings, on to its net's nearest track and to its pin. In a
-    # zone, op and om are given the same extent so that both carry equal wire.
+    # A bus runs over its landings, on to its net's nearest track and to its pin. The
+    # op and om buses are not stretched to a common extent: in the input rows their spans
+    # mirror each other, and the loads' outer op drains balance the auxiliary pair's outer
+    # om drains.
     buses = []
     for (zone, net, y), xs in d.landings.items():
         buses.append({"zone": zone, "net": net, "y": y,
@@ -430,13 +457,6 @@ def draw(layout):
         else:
             b["right"] = edge
             d.pin(net, METAL2_PIN, METAL2_TEXT, edge - PIN_LENGTH, y1, edge, y2)
-    for zone in {b["zone"] for b in buses}:
-        pair = [b for b in buses if b["zone"] == zone and b["net"] in ("op", "om")]
-        if len(pair) == 2:
-            left = min(b["left"] for b in pair)
-            right = max(b["right"] for b in pair)
-            for b in pair:
-                b["left"], b["right"] = left, right
     for b in buses:
         half = width(b["net"]) // 2
         d.box(METAL2, b["left"], b["y"] - half, b["right"], b["y"] + half)
