@@ -231,11 +231,10 @@ def rppd(d, x, y, length, rotate=False):
     d.place("rppd", {"w": "0.5u", "l": length, "b": 0}, trans)
 
 
-def load_resistors(d, x0, top, bus_y, targets):
+def load_resistors(d, x0, top, bus_y):
     # Two chains of twenty 11.65 um segments side by side, mirrored about the middle,
-    # with all four ends at the bottom. An output end steps sideways, away from the other
-    # output end, to a drain of its own net in the load row, so its drop shares that
-    # drain's strip.
+    # with all four ends at the bottom. The output ends drop straight onto their buses,
+    # which run the length of the load row below.
     length = 11650
     pitch = 1400
     count = 20
@@ -263,22 +262,11 @@ def load_resistors(d, x0, top, bus_y, targets):
         jumper(k, k + 1, False)
         jumper(count + k, count + k + 1, False)
 
-    jog = yr - 1000
-    steps = []
-    for index, net, side in ((count - 1, "op", -1), (count, "om", 1)):
+    for index, net in ((count - 1, "op"), (count, "om")):
         cx = xs[index] + 250
-        outward = [x for x in targets[net] if (x - cx) * side >= 0]
-        tx = min(outward, key=lambda x: abs(x - cx))
-        d.stub(cx, yr - 280, jog - STUB_WIDTH // 2)
-        d.box(METAL1, min(cx, tx) - STUB_WIDTH // 2, jog - STUB_WIDTH // 2,
-              max(cx, tx) + STUB_WIDTH // 2, jog + STUB_WIDTH // 2)
-        d.stub(tx, jog + STUB_WIDTH // 2, bus_y[net] - 200)
-        d.land(net, tx, bus_y[net])
-        steps.append((min(cx, tx), max(cx, tx)))
-    steps.sort()
-    for (_, right), (left, _) in zip(steps, steps[1:]):
-        assert left - right >= STUB_WIDTH + 180, "output ends of the load resistors collide"
-    return {"right": xs[-1] + pitch + 700, "bottom": jog - STUB_WIDTH // 2}
+        d.stub(cx, yr - 280, bus_y[net] - 200)
+        d.land(net, cx, bus_y[net])
+    return {"right": xs[-1] + pitch + 700}
 
 
 def horizontal_resistors(d, x0, cursor, items, sd_nets):
@@ -327,8 +315,8 @@ def draw(layout):
     m1, m2 = pair("inp", "om", "ns"), pair("inm", "op", "ns")
     m1r, m2r = pair("refp", "op", "nr"), pair("refm", "om", "nr")
     dummy = nmos("7u", "2u", 2, "vss", ["vss", "vss", "vss"])
-    upper = [dummy, m1, m2, m2r, m1r, dummy]
-    lower = [dummy, m1r, m2r, m2, m1, dummy]
+    upper = [dummy, m1, m2r, m2, m1r, dummy]
+    lower = [dummy, m1r, m2, m2r, m1, dummy]
 
     m6 = nmos("2.5u", "2u", 1, "cos", ["na6", "om"])
     m7 = nmos("2.5u", "2u", 1, "vaux", ["na7", "op"])
@@ -362,14 +350,12 @@ def draw(layout):
     load = mos_row(d, start["loads"], cursor, -1, loads, ["om", "vdd", "op"], ["vbp", "vdd"],
                    ("ntap1", "vdd"), OUTPUT_PITCH, over="vdd")
     advance(load)
-    targets = {net: xs for (zone, net, y), xs in d.landings.items()
-               if zone == d.zone and y == load["sd"].get(net)}
-    targets.pop("vdd")
-    resistors = load_resistors(d, column - 20 * 1400 - 200, resistor_top, load["sd"], targets)
+    resistors = load_resistors(d, column - 20 * 1400 - 200, resistor_top, load["sd"])
 
     # INPUT PAIRS
-    # Two rows of two-finger units, M1 M2 M2r M1r over M1r M2r M2 M1, so both pairs and
-    # both outputs share one centroid and op and om alternate along each row
+    # Two rows of two-finger units, M1 M2r M2 M1r over M1r M2 M2r M1, so both pairs and
+    # both outputs share one centroid. Each output's drains sit side by side in a row,
+    # which keeps its bus to two units.
     gates = ["inp", "inm", "refp", "refm", "vss"]
     advance(mos_row(d, start["inputs"], cursor, -1, upper, ["om", "ns", "op", "nr", "vss"],
                     gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
