@@ -127,9 +127,9 @@ def finger_width(u):
 # to buses above it. With side -1 the row is mirrored top to bottom. The bus of the net
 # named by over runs across the row's active area instead and takes its strips by vias
 # where they are, so that no stubs of that net cross the other buses.
-def row_extent(units, sd_nets, gate_nets, sd_pitch):
+def row_extent(units, sd_nets, gate_nets, sd_pitch, first):
     top = max(finger_width(u) for u in units)
-    below = 1000 + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
+    below = first + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
     above = top + 1400 + (len(gate_nets) - 1) * BUS_PITCH + WIDE_BUS["vss"] // 2
     return top, below, above
 
@@ -151,15 +151,19 @@ def centre_offset(d, units, first, last):
     return (starts[first] + starts[last + 1] - UNIT_GAP) // 2
 
 
-def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH, over=None):
+def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH, over=None,
+            first=1000):
     d.zone += 1
-    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch)
+    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch, first)
     y0 = cursor - above if side > 0 else cursor - below
 
     def gy(local):
         return y0 + side * local
 
-    sd_y = {net: gy(-1000 - k * sd_pitch) for k, net in enumerate(sd_nets)}
+    # an entry of sd_nets is a net, a tuple of nets that share the level end to end, or ()
+    sd_y = {net: gy(-first - k * sd_pitch)
+            for k, level in enumerate(sd_nets)
+            for net in (level if isinstance(level, tuple) else (level,))}
     if over:
         sd_y[over] = gy(top - 600)
     gate_y = {net: gy(top + 1400 + k * BUS_PITCH) for k, net in enumerate(gate_nets)}
@@ -348,8 +352,12 @@ def draw(layout):
     resistor_top = cursor
     cursor -= 610 + 11650 + 610 + 1600
     load = mos_row(d, start["loads"], cursor, -1, loads, ["om", "vdd", "op"], ["vbp", "vdd"],
-                   ("ntap1", "vdd"), OUTPUT_PITCH, over="vdd")
+                   ("ntap1", "vdd"), 1250, over="vdd", first=500)
     advance(load)
+
+    # The output pins keep their places 2 um apart, where the channel's wiring meets them.
+    # om's bus runs 0.5 um nearer the loads, further from op's, and steps up at its pin.
+    pin_y = {"op": load["sd"]["op"], "om": load["sd"]["op"] - 2 * OUTPUT_PITCH}
     resistors = load_resistors(d, column - 20 * 1400 - 200, resistor_top, load["sd"])
 
     # INPUT PAIRS
@@ -357,9 +365,9 @@ def draw(layout):
     # both outputs share one centroid. Each output's drains sit side by side in a row,
     # which keeps its bus to two units.
     gates = ["inp", "inm", "refp", "refm", "vss"]
-    advance(mos_row(d, start["inputs"], cursor, -1, upper, ["om", "ns", "op", "nr", "vss"],
+    advance(mos_row(d, start["inputs"], cursor, -1, upper, [("om", "op"), (), "ns", "nr", "vss"],
                     gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
-    advance(mos_row(d, start["inputs"], cursor, 1, lower, ["op", "nr", "om", "ns", "vss"],
+    advance(mos_row(d, start["inputs"], cursor, 1, lower, ["op", "om", "nr", "ns", "vss"],
                     gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
 
     # AUXILIARY PAIR
@@ -436,12 +444,14 @@ def draw(layout):
             reach.setdefault((b["net"], tx), []).append(b["y"])
     for net in LEFT_PINS + RIGHT_PINS:
         b = max((b for b in buses if b["net"] == net), key=lambda b: b["y"])
-        y1, y2 = b["y"] - width(net) // 2, b["y"] + width(net) // 2
+        y = pin_y.get(net, b["y"])
+        y1, y2 = y - width(net) // 2, y + width(net) // 2
         if net in LEFT_PINS:
             b["left"] = 0
             d.pin(net, METAL2_PIN, METAL2_TEXT, 0, y1, PIN_LENGTH, y2)
         else:
             b["right"] = edge
+            d.box(METAL2, edge - PIN_LENGTH, min(y1, b["y"] - 100), edge, max(y2, b["y"] + 100))
             d.pin(net, METAL2_PIN, METAL2_TEXT, edge - PIN_LENGTH, y1, edge, y2)
     for b in buses:
         half = width(b["net"]) // 2
