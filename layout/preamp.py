@@ -401,8 +401,8 @@ def draw(layout):
     spine = max(z["right"] for z in zones) + 1500
     tracks = [(net, 2000 + k * TRACK_PITCH) for k, net in enumerate(LEFT_TRACKS)]
     tracks += [("vdd", 900), ("vss", spine + 500)]
-    tracks += [("om", column - 1000), ("op", column + 1000),
-               ("ns", column - 4400), ("nr", column + 4400)]
+    tracks += [("om", column - 1500), ("op", column + 1500),
+               ("ns", column - 5000), ("nr", column + 5000)]
     edge = max(spine + 1000, resistors["right"]) + 1000
 
     # SUPPLY RAILS
