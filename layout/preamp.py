@@ -373,7 +373,7 @@ def draw(layout):
     # AUXILIARY PAIR
     # M6 and M7 as A B B A, one 2.5 um finger a unit, beside the tails xma6 and xma7
     advance(mos_row(d, start["auxiliary"], cursor, -1, auxiliary,
-                    ["op", "na6", "om", "na7", "vss"], ["cos", "vss", "vaux", "vbn"],
+                    ["om", "na6", "op", "na7", "vss"], ["cos", "vss", "vaux", "vbn"],
                     ("ptap1", "vss"), OUTPUT_PITCH))
     advance(horizontal_resistors(d, x0, cursor, [("19u", "na6", "na7")], ["na6", "na7"]))
 
