@@ -127,8 +127,8 @@ def finger_width(u):
 # to buses above it. With side -1 the row is mirrored top to bottom. The bus of the net
 # named by over runs across the row's active area instead and takes its strips by vias
 # where they are, so that no stubs of that net cross the other buses.
-def row_extent(units, sd_nets, gate_nets, sd_pitch, first):
-    top = max(finger_width(u) for u in units)
+def row_extent(units, sd_nets, gate_nets, sd_pitch, first, height):
+    top = max([finger_width(u) for u in units] + [height])
     below = first + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
     above = top + 1400 + (len(gate_nets) - 1) * BUS_PITCH + WIDE_BUS["vss"] // 2
     return top, below, above
@@ -152,9 +152,9 @@ def centre_offset(d, units, first, last):
 
 
 def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH, over=None,
-            first=1000):
+            first=1000, height=0):
     d.zone += 1
-    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch, first)
+    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch, first, height)
     y0 = cursor - above if side > 0 else cursor - below
 
     def gy(local):
@@ -311,7 +311,9 @@ def draw(layout):
     m3 = unit("pmos", "6.8u", "1u", 2, "vbp", ["vdd", "op", "vdd"])
     m4 = unit("pmos", "6.8u", "1u", 2, "vbp", ["vdd", "om", "vdd"])
     dummy = unit("pmos", "6.8u", "1u", 2, "vdd", ["vdd", "vdd", "vdd"])
-    loads = [dummy, m3, m4, m4, m3, m3, m4, m4, m3, dummy]
+    m3_pair = unit("pmos", "13.6u", "1u", 4, "vbp", ["vdd", "op", "vdd", "op", "vdd"])
+    m4_pair = unit("pmos", "13.6u", "1u", 4, "vbp", ["vdd", "om", "vdd", "om", "vdd"])
+    loads = [dummy, m3, m4_pair, m3_pair, m4_pair, m3, dummy]
 
     def pair(gate, drain, source):
         return nmos("7u", "2u", 2, gate, [source, drain, source])
@@ -322,9 +324,9 @@ def draw(layout):
     upper = [dummy, m1, m2r, m2, m1r, dummy]
     lower = [dummy, m1r, m2, m2r, m1, dummy]
 
-    m6 = nmos("2.5u", "2u", 1, "cos", ["na6", "om"])
-    m7 = nmos("2.5u", "2u", 1, "vaux", ["na7", "op"])
-    dummy_pair = nmos("2.5u", "2u", 1, "vss", ["vss", "vss"])
+    m6 = nmos("2.5u", "2u", 2, "cos", ["na6", "om", "na6"])
+    m7 = nmos("2.5u", "2u", 2, "vaux", ["na7", "op", "na7"])
+    dummy_pair = nmos("2.5u", "2u", 2, "vss", ["vss", "vss", "vss"])
     ma6 = nmos("1.25u", "1u", 1, "vbn", ["vss", "na6"])
     ma7 = nmos("1.25u", "1u", 1, "vbn", ["vss", "na7"])
     dummy_tail = nmos("1.25u", "1u", 1, "vss", ["vss", "vss"])
@@ -344,11 +346,13 @@ def draw(layout):
     # The load row ends where the trim rows end, as near the output pins as the outline
     # allows, so that the op and om buses double as the runs to the pins.
     start["loads"] = x0 + row_width(d, trim[0]) - row_width(d, loads)
+    rows_right = x0 + row_width(d, trim[0]) + UNIT_GAP + 400 + TAP_SIZE
     assert start["loads"] < column - 1000, "the output tracks miss the load row"
 
     # LOAD RESISTORS AND LOADS
-    # M3 and M4 interdigitated as A B B A A B B A, two fingers a unit, under the load
-    # resistors, whose ends drop to the row's buses
+    # M3 and M4 interdigitated as A B B A A B B A, under the load resistors, whose ends
+    # drop to the row's buses. Neighbouring fingers of one device share a four-finger
+    # unit, which shortens the row and so the output buses.
     resistor_top = cursor
     cursor -= 610 + 11650 + 610 + 1600
     load = mos_row(d, start["loads"], cursor, -1, loads, ["om", "vdd", "op"], ["vbp", "vdd"],
@@ -358,7 +362,8 @@ def draw(layout):
     # The output pins keep their places 2 um apart, where the channel's wiring meets them.
     # om's bus runs 0.5 um nearer the loads, further from op's, and steps up at its pin.
     pin_y = {"op": load["sd"]["op"], "om": load["sd"]["op"] - 2 * OUTPUT_PITCH}
-    resistors = load_resistors(d, column - 20 * 1400 - 200, resistor_top, load["sd"])
+    # the right dummy segment lines up with the right end of the rows
+    resistors = load_resistors(d, rows_right - 40 * 1400 - 220, resistor_top, load["sd"])
 
     # INPUT PAIRS
     # Two rows of two-finger units, M1 M2r M2 M1r over M1r M2 M2r M1, so both pairs and
@@ -371,10 +376,12 @@ def draw(layout):
                     gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
 
     # AUXILIARY PAIR
-    # M6 and M7 as A B B A, one 2.5 um finger a unit, beside the tails xma6 and xma7
+    # M6 and M7 as A B B A, two 1.25 um fingers a unit around a shared drain, beside the
+    # tails xma6 and xma7. The gate buses stay where 2.5 um fingers put them, so that the
+    # pins and the rows below keep their places.
     advance(mos_row(d, start["auxiliary"], cursor, -1, auxiliary,
                     ["om", "na6", "op", "na7", "vss"], ["cos", "vss", "vaux", "vbn"],
-                    ("ptap1", "vss"), OUTPUT_PITCH))
+                    ("ptap1", "vss"), OUTPUT_PITCH, height=2500))
     advance(horizontal_resistors(d, x0, cursor, [("19u", "na6", "na7")], ["na6", "na7"]))
 
     # TAILS
