@@ -424,7 +424,7 @@ def draw(layout):
 
     # BUSES
     # A bus runs over its landings, on to its net's nearest track and to its pin. The
-    # op and om buses are not stretched to a common extent: in the input rows their spans
+    # op and om buses are not stretched to a common extent. In the input rows their spans
     # mirror each other, and the loads' outer op drains balance the auxiliary pair's outer
     # om drains.
     buses = []
