@@ -86,7 +86,7 @@ Both columns of each output sum the capacitors on that net in the netlist of `si
 
 The extracted columns are `signoff sim` of the preamp bench at ss_cold with the preamplifier extracted at the two commits above and every other cell from its schematic. We ran the "before" column again, and it gave the figures of the first round. The schematic column is the first round's, with the correction range from the block table in the README. The two channels now agree within 0.5 MHz. A run in between, with 15.5 and 15.8 fF on the outputs, gave 87.7 and 89.1 MHz, so each femtofarad on both outputs is worth about 1 MHz here. The plan's 110 MHz is still 20 MHz away. At that rate even bare outputs would not reach it.
 
-The 1.25 µm fingers of M6 and M7 raise the gain by 0.1% and narrow the correction range by 0.9% at ss_cold. That step alone raised the pole in conversion of channel +3 from 89.9 to 90.4 MHz (scratch runs of the preamp bench, extracted layout).
+The 1.25 µm fingers of M6 and M7 raise the gain by 0.1% and narrow the correction range by 0.9% at ss_cold. That step alone raised the pole in conversion of channel +3 from 89.9 to 90.4 MHz (scratch runs of the preamp bench, extracted layout). At tt and ff_hot the layout now gives a correction range of ±14.44 and ±14.95 mV, against ±14.6 and ±15.1 mV on the schematic, and a pole in conversion of 128 and 186 MHz on channel +3, against 142 and 206 MHz (`signoff sim` of the preamp bench, extracted layout, and the block table in the README for the schematic). We ran the first round's layout at ss_cold only.
 
 ## Via1 on the load row's strips
 
