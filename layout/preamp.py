@@ -124,10 +124,12 @@ def finger_width(u):
 # TRANSISTOR ROWS
 # A row is a line of separate PCell units. Source and drain strips go down on Metal1
 # to Metal2 buses below the row, and each unit's gates are strapped in poly and go up
-# to buses above it. With side -1 the row is mirrored top to bottom.
-def row_extent(units, sd_nets, gate_nets, sd_pitch):
-    top = max(finger_width(u) for u in units)
-    below = 1000 + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
+# to buses above it. With side -1 the row is mirrored top to bottom. The bus of the net
+# named by over runs across the row's active area instead and takes its strips by vias
+# where they are, so that no stubs of that net cross the other buses.
+def row_extent(units, sd_nets, gate_nets, sd_pitch, first, height):
+    top = max([finger_width(u) for u in units] + [height])
+    below = first + (len(sd_nets) - 1) * sd_pitch + WIDE_BUS["vss"] // 2
     above = top + 1400 + (len(gate_nets) - 1) * BUS_PITCH + WIDE_BUS["vss"] // 2
     return top, below, above
 
@@ -135,6 +137,10 @@ def row_extent(units, sd_nets, gate_nets, sd_pitch):
 def unit_width(d, u):
     params = {"model": "sg13_lv_" + u["kind"], "w": u["w"], "l": u["l"], "ng": u["ng"]}
     return max(b.right for b in boxes(d.layout, d.variant(u["kind"], params), ACTIV))
+
+
+def row_width(d, units):
+    return sum(unit_width(d, u) + UNIT_GAP for u in units) - UNIT_GAP
 
 
 def centre_offset(d, units, first, last):
@@ -145,15 +151,21 @@ def centre_offset(d, units, first, last):
     return (starts[first] + starts[last + 1] - UNIT_GAP) // 2
 
 
-def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH):
+def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PITCH, over=None,
+            first=1000, height=0):
     d.zone += 1
-    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch)
+    top, below, above = row_extent(units, sd_nets, gate_nets, sd_pitch, first, height)
     y0 = cursor - above if side > 0 else cursor - below
 
     def gy(local):
         return y0 + side * local
 
-    sd_y = {net: gy(-1000 - k * sd_pitch) for k, net in enumerate(sd_nets)}
+    # an entry of sd_nets is a net, a tuple of nets that share the level end to end, or ()
+    sd_y = {net: gy(-first - k * sd_pitch)
+            for k, level in enumerate(sd_nets)
+            for net in (level if isinstance(level, tuple) else (level,))}
+    if over:
+        sd_y[over] = gy(top - 600)
     gate_y = {net: gy(top + 1400 + k * BUS_PITCH) for k, net in enumerate(gate_nets)}
     orientation = db.Trans.R0 if side > 0 else db.Trans.M0
 
@@ -169,7 +181,11 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PI
 
         # source and drain strips
         for net, cx in zip(u["strips"], strips):
-            d.stub(x + cx, gy(0), sd_y[net] - side * 200)
+            if net == over:
+                # the PCell's strip is too narrow for Via1's end enclosure
+                d.box(METAL1, x + cx - 145, sd_y[net] - 145, x + cx + 145, sd_y[net] + 145)
+            else:
+                d.stub(x + cx, gy(0), sd_y[net] - side * 200)
             d.land(net, x + cx, sd_y[net])
 
         # gate strap
@@ -199,7 +215,8 @@ def mos_row(d, x0, cursor, side, units, sd_nets, gate_nets, tap, sd_pitch=BUS_PI
     for tx in (x0 - UNIT_GAP - TAP_SIZE - 400, x_end + UNIT_GAP + 400):
         ty = gy(0) if side > 0 else gy(TAP_SIZE)
         d.place(kind, {"w": "1u", "l": "1u"}, db.Trans(tx, ty))
-        d.stub(tx + TAP_SIZE // 2, gy(TAP_SIZE // 2), sd_y[net] - side * 200)
+        beyond = side * 200 if net == over else -side * 200
+        d.stub(tx + TAP_SIZE // 2, gy(TAP_SIZE // 2), sd_y[net] + beyond)
         d.land(net, tx + TAP_SIZE // 2, sd_y[net])
         span += [tx, tx + TAP_SIZE]
 
@@ -218,10 +235,10 @@ def rppd(d, x, y, length, rotate=False):
     d.place("rppd", {"w": "0.5u", "l": length, "b": 0}, trans)
 
 
-def load_resistors(d, x0, top, bus_y, targets):
+def load_resistors(d, x0, top, bus_y):
     # Two chains of twenty 11.65 um segments side by side, mirrored about the middle,
-    # with all four ends at the bottom. An output end steps sideways to a drain of its
-    # own net in the load row, so its drop shares that drain's strip.
+    # with all four ends at the bottom. The output ends drop straight onto their buses,
+    # which run the length of the load row below.
     length = 11650
     pitch = 1400
     count = 20
@@ -230,10 +247,13 @@ def load_resistors(d, x0, top, bus_y, targets):
     for x in xs:
         rppd(d, x, yr, "11.65u")
 
-    # dummy segments at both ends, shorted and tied to the vdd rail above
+    # Dummy segments at both ends, shorted and tied to the vdd rail above. The vdd ends
+    # of the chains join them there.
     for x in (xs[0] - pitch, xs[-1] + pitch):
         rppd(d, x, yr, "11.65u")
         d.box(METAL1, x + 20, yr - 430, x + 480, top + ZONE_GAP + 100)
+    for x in (xs[0] - pitch, xs[-1]):
+        d.box(METAL1, x + 20, yr - 430, x + pitch + 480, yr - 130)
 
     def jumper(i, j, at_top):
         y1, y2 = (yr + length + 130, yr + length + 430) if at_top else (yr - 430, yr - 130)
@@ -246,21 +266,11 @@ def load_resistors(d, x0, top, bus_y, targets):
         jumper(k, k + 1, False)
         jumper(count + k, count + k + 1, False)
 
-    jog = yr - 1000
-    steps = []
-    for index, net in ((0, "vdd"), (count - 1, "op"), (count, "om"), (2 * count - 1, "vdd")):
+    for index, net in ((count - 1, "op"), (count, "om")):
         cx = xs[index] + 250
-        tx = min(targets[net], key=lambda x: abs(x - cx)) if net in targets else cx
-        d.stub(cx, yr - 280, jog - STUB_WIDTH // 2)
-        d.box(METAL1, min(cx, tx) - STUB_WIDTH // 2, jog - STUB_WIDTH // 2,
-              max(cx, tx) + STUB_WIDTH // 2, jog + STUB_WIDTH // 2)
-        d.stub(tx, jog + STUB_WIDTH // 2, bus_y[net] - 200)
-        d.land(net, tx, bus_y[net])
-        steps.append((min(cx, tx), max(cx, tx)))
-    steps.sort()
-    for (_, right), (left, _) in zip(steps, steps[1:]):
-        assert left - right >= STUB_WIDTH + 180, "output ends of the load resistors collide"
-    return {"right": xs[-1] + pitch + 700, "bottom": jog - STUB_WIDTH // 2}
+        d.stub(cx, yr - 280, bus_y[net] - 200)
+        d.land(net, cx, bus_y[net])
+    return {"right": xs[-1] + pitch + 700}
 
 
 def horizontal_resistors(d, x0, cursor, items, sd_nets):
@@ -301,7 +311,9 @@ def draw(layout):
     m3 = unit("pmos", "6.8u", "1u", 2, "vbp", ["vdd", "op", "vdd"])
     m4 = unit("pmos", "6.8u", "1u", 2, "vbp", ["vdd", "om", "vdd"])
     dummy = unit("pmos", "6.8u", "1u", 2, "vdd", ["vdd", "vdd", "vdd"])
-    loads = [dummy, m3, m4, m4, m3, m3, m4, m4, m3, dummy]
+    m3_pair = unit("pmos", "13.6u", "1u", 4, "vbp", ["vdd", "op", "vdd", "op", "vdd"])
+    m4_pair = unit("pmos", "13.6u", "1u", 4, "vbp", ["vdd", "om", "vdd", "om", "vdd"])
+    loads = [dummy, m3, m4_pair, m3_pair, m4_pair, m3, dummy]
 
     def pair(gate, drain, source):
         return nmos("7u", "2u", 2, gate, [source, drain, source])
@@ -309,50 +321,67 @@ def draw(layout):
     m1, m2 = pair("inp", "om", "ns"), pair("inm", "op", "ns")
     m1r, m2r = pair("refp", "op", "nr"), pair("refm", "om", "nr")
     dummy = nmos("7u", "2u", 2, "vss", ["vss", "vss", "vss"])
-    upper = [dummy, m1, m2, m2r, m1r, dummy]
-    lower = [dummy, m1r, m2r, m2, m1, dummy]
+    upper = [dummy, m1, m2r, m2, m1r, dummy]
+    lower = [dummy, m1r, m2, m2r, m1, dummy]
 
-    m6 = nmos("2.5u", "2u", 1, "cos", ["na6", "om"])
-    m7 = nmos("2.5u", "2u", 1, "vaux", ["na7", "op"])
-    dummy_pair = nmos("2.5u", "2u", 1, "vss", ["vss", "vss"])
+    m6 = nmos("2.5u", "2u", 2, "cos", ["na6", "om", "na6"])
+    m7 = nmos("2.5u", "2u", 2, "vaux", ["na7", "op", "na7"])
+    dummy_pair = nmos("2.5u", "2u", 2, "vss", ["vss", "vss", "vss"])
     ma6 = nmos("1.25u", "1u", 1, "vbn", ["vss", "na6"])
     ma7 = nmos("1.25u", "1u", 1, "vbn", ["vss", "na7"])
     dummy_tail = nmos("1.25u", "1u", 1, "vss", ["vss", "vss"])
     auxiliary = [dummy_tail, ma6, ma7, dummy_tail, dummy_pair, m6, m7, m7, m6, dummy_pair]
 
-    offsets = {"loads": centre_offset(d, loads, 0, 9),
-               "inputs": centre_offset(d, upper, 0, 5),
+    mts = nmos("4u", "2u", 2, "ccm", ["ds", "ns", "ds"])
+    mtr = nmos("4u", "2u", 2, "ccm", ["dr", "nr", "dr"])
+    dummy = nmos("4u", "2u", 2, "vss", ["vss", "vss", "vss"])
+    trim = ([dummy, mts, mtr, mtr, mts, mts, mtr, dummy],
+            [dummy, mtr, mts, mts, mtr, mtr, mts, dummy])
+
+    offsets = {"inputs": centre_offset(d, upper, 0, 5),
                "auxiliary": centre_offset(d, auxiliary, 4, 9)}
     column = x0 + max(offsets.values())
     start = {name: column - offset for name, offset in offsets.items()}
 
+    # The load row ends where the trim rows end, as near the output pins as the outline
+    # allows, so that the op and om buses double as the runs to the pins.
+    start["loads"] = x0 + row_width(d, trim[0]) - row_width(d, loads)
+    rows_right = x0 + row_width(d, trim[0]) + UNIT_GAP + 400 + TAP_SIZE
+    assert start["loads"] < column - 1000, "the output tracks miss the load row"
+
     # LOAD RESISTORS AND LOADS
-    # M3 and M4 interdigitated as A B B A A B B A, two fingers a unit, under the load
-    # resistors, whose ends drop to the row's buses
+    # M3 and M4 interdigitated as A B B A A B B A, under the load resistors, whose ends
+    # drop to the row's buses. Neighbouring fingers of one device share a four-finger
+    # unit, which shortens the row and so the output buses.
     resistor_top = cursor
     cursor -= 610 + 11650 + 610 + 1600
     load = mos_row(d, start["loads"], cursor, -1, loads, ["om", "vdd", "op"], ["vbp", "vdd"],
-                   ("ntap1", "vdd"), OUTPUT_PITCH)
+                   ("ntap1", "vdd"), 1250, over="vdd", first=500)
     advance(load)
-    targets = {net: xs for (zone, net, y), xs in d.landings.items()
-               if zone == d.zone and y == load["sd"].get(net)}
-    targets.pop("vdd")
-    resistors = load_resistors(d, column - 20 * 1400 - 200, resistor_top, load["sd"], targets)
+
+    # The output pins keep their places 2 um apart, where the channel's wiring meets them.
+    # om's bus runs 0.5 um nearer the loads, further from op's, and steps up at its pin.
+    pin_y = {"op": load["sd"]["op"], "om": load["sd"]["op"] - 2 * OUTPUT_PITCH}
+    # the right dummy segment lines up with the right end of the rows
+    resistors = load_resistors(d, rows_right - 40 * 1400 - 220, resistor_top, load["sd"])
 
     # INPUT PAIRS
-    # Two rows of two-finger units, M1 M2 M2r M1r over M1r M2r M2 M1, so both pairs and
-    # both outputs share one centroid and op and om alternate along each row
+    # Two rows of two-finger units, M1 M2r M2 M1r over M1r M2 M2r M1, so both pairs and
+    # both outputs share one centroid. Each output's drains sit side by side in a row,
+    # which keeps its bus to two units.
     gates = ["inp", "inm", "refp", "refm", "vss"]
-    advance(mos_row(d, start["inputs"], cursor, -1, upper, ["om", "ns", "op", "nr", "vss"],
+    advance(mos_row(d, start["inputs"], cursor, -1, upper, [("om", "op"), (), "ns", "nr", "vss"],
                     gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
-    advance(mos_row(d, start["inputs"], cursor, 1, lower, ["op", "nr", "om", "ns", "vss"],
+    advance(mos_row(d, start["inputs"], cursor, 1, lower, ["op", "om", "nr", "ns", "vss"],
                     gates, ("ptap1", "vss"), OUTPUT_PITCH), 600)
 
     # AUXILIARY PAIR
-    # M6 and M7 as A B B A, one 2.5 um finger a unit, beside the tails xma6 and xma7
+    # M6 and M7 as A B B A, two 1.25 um fingers a unit around a shared drain, beside the
+    # tails xma6 and xma7. The gate buses stay where 2.5 um fingers put them, so that the
+    # pins and the rows below keep their places.
     advance(mos_row(d, start["auxiliary"], cursor, -1, auxiliary,
-                    ["op", "na6", "om", "na7", "vss"], ["cos", "vss", "vaux", "vbn"],
-                    ("ptap1", "vss"), OUTPUT_PITCH))
+                    ["om", "na6", "op", "na7", "vss"], ["cos", "vss", "vaux", "vbn"],
+                    ("ptap1", "vss"), OUTPUT_PITCH, height=2500))
     advance(horizontal_resistors(d, x0, cursor, [("19u", "na6", "na7")], ["na6", "na7"]))
 
     # TAILS
@@ -367,13 +396,10 @@ def draw(layout):
 
     # TRIM
     # xmts and xmtr in two-finger units, A B B A A B over B A A B B A
-    mts = nmos("4u", "2u", 2, "ccm", ["ds", "ns", "ds"])
-    mtr = nmos("4u", "2u", 2, "ccm", ["dr", "nr", "dr"])
-    dummy = nmos("4u", "2u", 2, "vss", ["vss", "vss", "vss"])
-    advance(mos_row(d, x0, cursor, 1, [dummy, mts, mtr, mtr, mts, mts, mtr, dummy],
-                    ["ns", "nr", "ds", "dr", "vss"], ["ccm", "vss"], ("ptap1", "vss")), 600)
-    advance(mos_row(d, x0, cursor, -1, [dummy, mtr, mts, mts, mtr, mtr, mts, dummy],
-                    ["nr", "ns", "dr", "ds", "vss"], ["ccm", "vss"], ("ptap1", "vss")))
+    advance(mos_row(d, x0, cursor, 1, trim[0], ["ns", "nr", "ds", "dr", "vss"],
+                    ["ccm", "vss"], ("ptap1", "vss")), 600)
+    advance(mos_row(d, x0, cursor, -1, trim[1], ["nr", "ns", "dr", "ds", "vss"],
+                    ["ccm", "vss"], ("ptap1", "vss")))
     advance(horizontal_resistors(d, x0, cursor, [("5.6u", "vss", "ds"), ("5.6u", "dr", "vss")],
                                  ["ds", "dr", "vss"]))
     bottom = cursor + ZONE_GAP - 1000 - RAIL_HEIGHT
@@ -382,8 +408,8 @@ def draw(layout):
     spine = max(z["right"] for z in zones) + 1500
     tracks = [(net, 2000 + k * TRACK_PITCH) for k, net in enumerate(LEFT_TRACKS)]
     tracks += [("vdd", 900), ("vss", spine + 500)]
-    tracks += [("om", column - 1000), ("op", column + 1000),
-               ("ns", column - 2400), ("nr", column + 2400)]
+    tracks += [("om", column - 1500), ("op", column + 1500),
+               ("ns", column - 5000), ("nr", column + 5000)]
     edge = max(spine + 1000, resistors["right"]) + 1000
 
     # SUPPLY RAILS
@@ -397,8 +423,10 @@ def draw(layout):
     rails = {"vdd": -RAIL_HEIGHT // 2, "vss": bottom + RAIL_HEIGHT // 2}
 
     # BUSES
-    # A bus runs over its landings, on to its net's nearest track and to its pin. In a
-    # zone, op and om are given the same extent so that both carry equal wire.
+    # A bus runs over its landings, on to its net's nearest track and to its pin. The
+    # op and om buses are not stretched to a common extent. In the input rows their spans
+    # mirror each other, and the loads' outer op drains balance the auxiliary pair's outer
+    # om drains.
     buses = []
     for (zone, net, y), xs in d.landings.items():
         buses.append({"zone": zone, "net": net, "y": y,
@@ -423,20 +451,15 @@ def draw(layout):
             reach.setdefault((b["net"], tx), []).append(b["y"])
     for net in LEFT_PINS + RIGHT_PINS:
         b = max((b for b in buses if b["net"] == net), key=lambda b: b["y"])
-        y1, y2 = b["y"] - width(net) // 2, b["y"] + width(net) // 2
+        y = pin_y.get(net, b["y"])
+        y1, y2 = y - width(net) // 2, y + width(net) // 2
         if net in LEFT_PINS:
             b["left"] = 0
             d.pin(net, METAL2_PIN, METAL2_TEXT, 0, y1, PIN_LENGTH, y2)
         else:
             b["right"] = edge
+            d.box(METAL2, edge - PIN_LENGTH, min(y1, b["y"] - 100), edge, max(y2, b["y"] + 100))
             d.pin(net, METAL2_PIN, METAL2_TEXT, edge - PIN_LENGTH, y1, edge, y2)
-    for zone in {b["zone"] for b in buses}:
-        pair = [b for b in buses if b["zone"] == zone and b["net"] in ("op", "om")]
-        if len(pair) == 2:
-            left = min(b["left"] for b in pair)
-            right = max(b["right"] for b in pair)
-            for b in pair:
-                b["left"], b["right"] = left, right
     for b in buses:
         half = width(b["net"]) // 2
         d.box(METAL2, b["left"], b["y"] - half, b["right"], b["y"] + half)
