@@ -37,6 +37,8 @@ The cells are in `cells/`, one subcircuit a file, with the reason for each size 
 
 The channel and each of its cells are drawn by short KLayout scripts in `layout/`, one a cell (`$PYTHON_EXE layout/CELL.py` writes `build/gds/CELL.gds`, and `layout/channel.py` places and wires the others). The channel measures 251.4 by 113.1 µm. It and every cell have zero errors in the kit's DRC deck without density rules and an LVS match, from `signoff run --only drawn` on a scratch configuration outside CI. No extracted netlist is simulated yet and CI runs none of the scripts, so every figure below is still schematic.
 
+![The channel's layout, drawn by layout/channel.py and pictured by layout/plot.py](doc/channel_layout.png)
+
 ## Results
 
 All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 2bc312c on 2026-12-21 (the commits after it change only documents, the pending list and the layout scripts, which CI does not run), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
