@@ -117,7 +117,7 @@ The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays list
 
 The hold row's shift, 0.00004 mV, lies far below the hold bench's 0.5 mV steps: both sweeps of each channel trip at the same step.
 
-The whole `.ci/run` on a clean clone of commit 2bc312c with an empty HOME ran green on 2026-12-21 in 26 minutes 28 seconds and 162 CPU minutes on 8 cores, and gave this table. That misses the aim of 20 minutes and 120 CPU minutes, which the run of f53f81f met with 18 minutes 37 seconds and 119 CPU minutes a few hours earlier, so `ci-time` stands in `signoff/pending`. Most of the difference is the machine. A trip sample of this tree takes as many solver iterations as one of f53f81f (39,605 and 40,626 against 39,589 and 40,556 for samples 1 and 2 at ss_cold, ngspice's rusage), yet eight samples of f53f81f ran in 77 to 88 s each at one time of the day and two ran in 158 and 163 s at another. The sine bench now runs at a 100 ps maximum step, which adds work of its own (`doc/notes/bench-cpu-time.md`). signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the wall time. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
+The whole `.ci/run` on a clean clone of commit 2bc312c with an empty HOME ran green on 2026-12-21 in 26 minutes 28 seconds and 162 CPU minutes on 8 cores, and gave this table. A second run, on a clean clone of a6b1900 (the same benches and cells, with the layout scripts added), gave the same table in 21 minutes 40 seconds and 141 CPU minutes. Both miss the aim of 20 minutes and 120 CPU minutes, which the run of f53f81f met with 18 minutes 37 seconds and 119 CPU minutes a few hours earlier, so `ci-time` stands in `signoff/pending`. Most of the difference is the machine. A trip sample of this tree takes as many solver iterations as one of f53f81f (39,605 and 40,626 against 39,589 and 40,556 for samples 1 and 2 at ss_cold, ngspice's rusage), yet eight samples of f53f81f ran in 77 to 88 s each at one time of the day and two ran in 158 and 163 s at another. The sine bench now runs at a 100 ps maximum step, which adds work of its own (`doc/notes/bench-cpu-time.md`). signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the wall time. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
