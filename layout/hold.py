@@ -3,64 +3,11 @@ import sys
 
 import klayout.db as db
 
-root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(root, "python"))
-sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
-    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "prBoundary": (189, 4),
-}
-
-RAIL = 1.6
-WIRE = 0.2
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import RAIL, Canvas  # noqa: E402
 
 
 # DRAWING HELPERS
-class Canvas:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def place(self, name, x, y, rotation=0, **params):
-        device = self.layout.create_cell(name, "SG13_dev", params)
-        transform = db.DCplxTrans(1, rotation, False, x, y)
-        self.cell.insert(db.DCellInstArray(device.cell_index(), transform))
-        return device.dbbox().transformed(transform)
-
-    def via(self, bottom, top, x, y, columns=1, rows=1, **more):
-        self.place("via_stack", x, y, b_layer=bottom, t_layer=top,
-                   vn_columns=columns, vn_rows=rows, **more)
-
-    def stack(self, bottom, top, x, y, columns=1):
-        """A via stack whose inner metals are padded to their minimum area."""
-        self.via(bottom, top, x, y, columns=columns)
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-        half = 0.145 + 0.205 * (columns - 1)
-        for layer in order[order.index(bottom) + 1:order.index(top)]:
-            self.box(layer, x - half, y - 0.3, x + half, y + 0.3)
-
-    def hline(self, layer, x1, x2, y, width=WIRE):
-        self.box(layer, x1, y - width / 2, x2, y + width / 2)
-
-    def vline(self, layer, x, y1, y2, width=WIRE):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
-
-    def pin(self, net, x1, y1, x2, y2, layer="Metal2"):
-        self.box(layer, x1, y1, x2, y2)
-        self.box(layer + ".pin", x1, y1, x2, y2)
-        index = self.layout.layer(*LAYERS[layer + ".text"])
-        self.cell.shapes(index).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
 def mos(canvas, kind, x, y, w, l, ng=1):
     """Place a transistor with its active's lower left at (x, y), its gates joined by a bar above."""
     canvas.place(kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
