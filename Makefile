@@ -2,13 +2,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 TIMING_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
+LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias channel
 
-.PHONY: all rtl demo test pytest signoff pending loops blocks timing crossings clean
+.PHONY: all rtl layout demo test pytest signoff pending loops blocks timing crossings clean
 
-all: rtl
+all: rtl layout
 
 # SEQUENCER
 rtl: build/seq.vvp
@@ -16,6 +18,13 @@ rtl: build/seq.vvp
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s seq_cosim -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+# LAYOUT
+layout:
+	@for cell in $(LAYOUT_CELLS); do \
+		$(LAYOUT_PYTHON) layout/$$cell.py || exit 1; \
+	done
+	$(LAYOUT_PYTHON) layout/plot.py
 
 # DEMONSTRATION AT TYPICAL
 demo: rtl
