@@ -11,6 +11,7 @@ import latch  # noqa: E402
 import ota_a1  # noqa: E402
 import ota_a2  # noqa: E402
 import preamp  # noqa: E402
+from drawing import write_gds  # noqa: E402
 
 # LAYERS
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
@@ -359,9 +360,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, "channel.gds"))
+    write_gds(draw)

@@ -1,8 +1,7 @@
-import os
-
 import klayout.db as db
 
 from input_gate import METAL, VIA, Cell
+from drawing import write_gds
 
 METAL5 = (67, 0)
 VIA4 = (66, 0)
@@ -106,9 +105,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, "channel_bias.gds"))
+    write_gds(draw)

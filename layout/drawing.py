@@ -234,3 +234,15 @@ def rails(canvas, width, height, ties):
     for x in ties["ntap1"]:
         canvas.place("ntap1", x, height - RAIL / 2 - 0.39, w="1u", l="0.78u")
     canvas.box("prBoundary", 0, 0, width, height)
+
+
+# OUTPUT
+def write_gds(draw):
+    """Draws one cell into its own layout, writes build/gds/CELL.gds under the project's root and gives the cell's box in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout)
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, f"{cell.name}.gds"))
+    return cell.dbbox()

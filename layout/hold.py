@@ -1,10 +1,8 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import RAIL, Canvas  # noqa: E402
+from drawing import RAIL, Canvas, write_gds  # noqa: E402
 
 
 # DRAWING HELPERS
@@ -107,8 +105,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write(f"build/gds/{cell.name}.gds")
+    write_gds(draw)

@@ -7,6 +7,7 @@ root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(root, "python"))
 sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
 import sg13g2_pycell_lib  # noqa: E402,F401
+from drawing import write_gds  # noqa: E402
 
 # LAYERS
 ACTIV = (1, 0)
@@ -205,9 +206,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, "input_gate.gds"))
+    write_gds(draw)

@@ -1,8 +1,5 @@
-import os
-
-import klayout.db as db
-
 from input_gate import METAL, Cell
+from drawing import write_gds
 
 # Fingers of the matched pairs in order along each row. None is a dummy tied to the rail.
 INPUT_PAIR = [None, "p", "m", "m", "p", None]
@@ -105,9 +102,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, "latch.gds"))
+    write_gds(draw)

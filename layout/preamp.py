@@ -7,6 +7,7 @@ root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(root, "python"))
 sys.path.append(os.path.join(root, "python/pycell4klayout-api/source/python"))
 import sg13g2_pycell_lib  # noqa: E402, F401
+from drawing import write_gds  # noqa: E402
 
 # LAYERS
 ACTIV = (1, 0)
@@ -481,10 +482,5 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout)
-    box = cell.bbox()
-    print(f"preamp {box.width() / 1000:.2f} by {box.height() / 1000:.2f} um")
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/preamp.gds")
+    box = write_gds(draw)
+    print(f"preamp {box.width():.2f} by {box.height():.2f} um")
