@@ -181,6 +181,9 @@ class Wiring:
             low, high = min(low - 0.145, (low + high) / 2 - 0.36), max(high + 0.145, (low + high) / 2 + 0.36)
             self.canvas.hline("Metal3", low, high, self.tracks[channel, net])
             self.wire("Metal3", low, self.tracks[channel, net] - 0.1, high, self.tracks[channel, net] + 0.1, net)
+        clashes = self.check()
+        if clashes:
+            raise ValueError("wires of different nets too close: " + "; ".join(str(c) for c in clashes))
 
     def check(self):
         clashes = []

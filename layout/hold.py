@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import RAIL, Canvas, write_gds  # noqa: E402
+from drawing import RAIL, Canvas, rails, write_gds  # noqa: E402
 
 
 # DRAWING HELPERS
@@ -18,16 +18,6 @@ def mos(canvas, kind, x, y, w, l, ng=1):
     canvas.hline("Metal1", gates[0] - 0.145, gates[-1] + 0.145, top + 0.37, 0.21)
     strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
     return {"strips": strips, "gates": gates, "bottom": y, "top": top, "bar": top + 0.37}
-
-
-def rails(canvas, width, height, ties):
-    canvas.pin("vss", 0, 0, width, RAIL, "Metal1")
-    canvas.pin("vdd", 0, height - RAIL, width, height, "Metal1")
-    for x in ties["ptap1"]:
-        canvas.place("ptap1", x, RAIL / 2 - 0.39)
-    for x in ties["ntap1"]:
-        canvas.place("ntap1", x, height - RAIL / 2 - 0.39, w="1u", l="0.78u")
-    canvas.box("prBoundary", 0, 0, width, height)
 
 
 # THE CELL
