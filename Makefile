@@ -7,8 +7,9 @@ TIMING_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias channel
+CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 
-.PHONY: all rtl layout demo test pytest signoff pending loops blocks timing crossings clean
+.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing crossings clean
 
 all: rtl layout
 
@@ -20,14 +21,24 @@ build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	iverilog -g2012 -Wall -s seq_cosim -o $@ rtl/seq.sv rtl/seq_cosim.sv
 
 # LAYOUT
-layout:
+# The channel's script draws its cells again, so one GDS stands for all. The LVS netlist is the
+# channel's schematic without the estimated wire loads, which the extraction replaces.
+gds: build/gds/channel.gds build/lvs/channel.spice
+
+build/gds/channel.gds: $(wildcard layout/*.py)
 	@for cell in $(LAYOUT_CELLS); do \
 		$(LAYOUT_PYTHON) layout/$$cell.py || exit 1; \
 	done
+
+build/lvs/channel.spice: $(addprefix cells/,$(addsuffix .spice,$(CHANNEL_PARTS)))
+	mkdir -p build/lvs
+	grep -hv '^xw' $^ > $@
+
+layout: gds
 	$(LAYOUT_PYTHON) layout/plot.py
 
 # DEMONSTRATION AT TYPICAL
-demo: rtl
+demo: rtl gds
 	signoff sim signoff/culflash.toml ramp --corner tt
 	$(PYTHON) -m culflash.plot build/signoff/culflash.sim.ramp/spec/ramp/tt/ramp.txt doc/ramp_codes.png
 
@@ -37,7 +48,7 @@ test: pytest signoff pending
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@for config in $(RUNS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -48,18 +59,18 @@ pending:
 	@cat signoff/pending
 
 # RECORDED RUNS
-loops: rtl
+loops: rtl gds
 	signoff sim signoff/culflash.toml loops
 
-blocks: rtl
+blocks: rtl gds
 	@for bench in $(DESIGN_BENCHES); do \
 		signoff sim signoff/culflash.toml $$bench || exit 1; \
 	done
 
-timing: rtl
+timing: rtl gds
 	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md ss_cold $(TIMING_WORKERS)
 
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) -m culflash.crossings signoff/crossings/crossings.toml doc/crossings.md
 
 clean:

@@ -1,4 +1,5 @@
 culflash A1 input offset, gain and transconductance in sense mode
+.include channel_parts.inc
 
 * SUPPLY AND BIAS
 * The channel's local diode on one output of the bias block, whose current follows the corner.

@@ -32,6 +32,7 @@ vfollowb followb 0 0
 vck ck 0 0
 
 * CHANNELS
+.include channel_parts.inc
 .include probed_channel.spice
 
 x0 t4 t4 t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 cos0 cos0 ccm0 ccm0 a1o0 a1f0 a2o0 a2f0 vdd 0 probed_channel

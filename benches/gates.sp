@@ -1,5 +1,6 @@
 culflash gate on-resistance over the node ranges
 * Loop gates from the hold cell, input gates at the channel's size.
+.include channel_parts.inc
 
 * SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}

@@ -1,5 +1,4 @@
 culflash hold, trip shift of channels +3 and -3 over at least 2.04 us after calibration
-.include ../cells/channel.spice
 .include calibration.inc
 
 * SUPPLY, REFERENCES AND BIAS

@@ -1,4 +1,5 @@
 culflash latch decision, kickback and current at 250 MHz
+.include channel_parts.inc
 
 * SUPPLIES
 vsup vdd 0 {vdd}

@@ -28,6 +28,7 @@ vfollowb followb 0 {vdd}
 vck ck 0 0
 
 * CHANNELS
+.include channel_parts.inc
 .include probed_channel.spice
 
 xm3 t4 t4 t1 t7 ck ib0 tap tapb sig sigb loop loopb sense senseb follow followb d0 osh0 osg0 cmh0 cmg0 a1o0 a1o0 a2o0 a2o0 vdd 0 probed_channel

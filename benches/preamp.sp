@@ -1,4 +1,5 @@
 culflash preamplifier gain and poles at the +-150 mV thresholds, with its real loads
+.include channel_parts.inc
 .include probed_channel.spice
 
 * SUPPLY, REFERENCES AND BIAS

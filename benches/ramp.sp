@@ -1,6 +1,5 @@
 culflash ramp, whole converter from enable
 .include ../cells/seq.spice
-.include ../cells/channel.spice
 .include ../cells/culflash.spice
 
 * SUPPLY AND REFERENCES

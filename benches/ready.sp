@@ -1,6 +1,5 @@
 culflash ready, whole converter from enable with skewed channels
 .include ../cells/seq.spice
-.include ../cells/channel.spice
 .include ../cells/culflash.spice
 
 * SUPPLY AND REFERENCES

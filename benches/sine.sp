@@ -1,6 +1,5 @@
 culflash sine, whole converter from enable with one granted refresh
 .include ../cells/seq.spice
-.include ../cells/channel.spice
 .include ../cells/culflash.spice
 
 * SUPPLY AND REFERENCES

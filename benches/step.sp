@@ -1,5 +1,4 @@
 culflash full-scale steps through the thresholds of channels -3, 0 and +3 after calibration
-.include ../cells/channel.spice
 .include calibration.inc
 
 * SUPPLY, REFERENCES AND BIAS

@@ -1,5 +1,4 @@
 culflash trip points of channels +3 and -3 after calibration
-.include ../cells/channel.spice
 .include calibration.inc
 
 * SUPPLY, REFERENCES AND BIAS
