@@ -23,7 +23,7 @@ build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 # LAYOUT
 # The channel's script draws its cells again, so one GDS stands for all. The LVS netlist is the
 # channel's schematic without the estimated wire loads, which the extraction replaces.
-gds: build/gds/channel.gds build/lvs/channel.spice
+gds: build/gds/channel.gds build/lvs/channel.spice build/extracted/channel.reduced.spice
 
 build/gds/channel.gds: $(wildcard layout/*.py)
 	@for cell in $(LAYOUT_CELLS); do \
@@ -33,6 +33,13 @@ build/gds/channel.gds: $(wildcard layout/*.py)
 build/lvs/channel.spice: $(addprefix cells/,$(addsuffix .spice,$(CHANNEL_PARTS)))
 	mkdir -p build/lvs
 	grep -hv '^xw' $^ > $@
+
+# The netlist that the benches simulate is Magic's extraction with its fingers joined.
+build/extracted/channel.spice: build/gds/channel.gds build/lvs/channel.spice
+	signoff extract -D reduced= signoff/channel.toml channel
+
+build/extracted/channel.reduced.spice: build/extracted/channel.spice culflash/extraction.py
+	$(PYTHON) -m culflash.extraction $< $@
 
 layout: gds
 	$(LAYOUT_PYTHON) layout/plot.py

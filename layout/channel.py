@@ -31,6 +31,7 @@ WIDTH = A1_X + 60.56 + 3.5
 LATCH_X = WIDTH - 37.0
 ROW_TOP = 50.5
 WIRE = 0.2
+IBIAS_Y = channel_bias.HEIGHT + 1.0
 
 
 def snap(value):
@@ -128,8 +129,8 @@ def draw(layout):
     channel.box(metal1, 10.4, 0, 11.4, top + 1.6)
 
     # bias vdd up the gap before the preamplifier
-    channel.box(metal1, BIAS_X + 32.99, 16.0 - RAIL, PREAMP_X - 1.7, 16.0)
-    channel.box(metal1, PREAMP_X - 2.7, 16.0 - RAIL, PREAMP_X - 1.7, HEIGHT)
+    channel.box(metal1, BIAS_X + 32.99, channel_bias.HEIGHT - RAIL, PREAMP_X - 1.7, channel_bias.HEIGHT)
+    channel.box(metal1, PREAMP_X - 2.7, channel_bias.HEIGHT - RAIL, PREAMP_X - 1.7, HEIGHT)
 
     # row vdd across the gaps and up to the top rail
     channel.box(metal1, HOLD_X + 30.39, ROW_TOP - RAIL, A1_X + 0.01, ROW_TOP)
@@ -222,10 +223,10 @@ def draw(layout):
     ibias = pin(bias, tb, "ibias")
     channel.label(2, "ibias", 0, ibias[1] - 0.12, BIAS_X + 0.4, ibias[1] + 0.12)
     channel.via(2, 4, 11.9, ibias[1])
-    channel.vline(4, 11.9, ibias[1], 17.0, 0.3)
-    channel.via(3, 4, 11.9, 17.0)
-    channel.hline(3, 11.9, columns["ibias"], 17.0, 0.3)
-    channel.via(3, 4, columns["ibias"], 17.0)
+    channel.vline(4, 11.9, ibias[1], IBIAS_Y, 0.3)
+    channel.via(3, 4, 11.9, IBIAS_Y)
+    channel.hline(3, 11.9, columns["ibias"], IBIAS_Y, 0.3)
+    channel.via(3, 4, columns["ibias"], IBIAS_Y)
 
     for name in ("vbp", "vbt", "vcm", "vaux"):
         x, y = pin(bias, tb, name)
@@ -249,7 +250,7 @@ def draw(layout):
     # vaux, ibias and vcm cross the preamplifier on Metal4, which it does not use
     east = {"vaux": HOLD_X - 3.3, "ibias": HOLD_X - 2.5, "vcm": HOLD_X - 1.7}
     for name in ("vcm", "ibias", "vaux"):
-        start = pin(bias, tb, name)[1] if name != "ibias" else 17.0
+        start = pin(bias, tb, name)[1] if name != "ibias" else IBIAS_Y
         channel.vline(4, columns[name], start, height[name], 0.3)
         channel.hline(4, columns[name], east[name], height[name], 0.3)
         channel.via(3, 4, east[name], height[name])

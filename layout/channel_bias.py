@@ -10,7 +10,8 @@ TOP_METAL = (126, 0)
 
 # Fingers of the matched groups in order along the row. None is a dummy tied to the rail.
 DIODE_GROUP = [None, "dn", "mp", "dn", "dn", "mp", "dn", None]
-LOAD_GROUP = [None, "dp", "pt", "pt", "dp", None]
+LOAD_GROUP = [None, "dp", "pt", None]
+WIDTH, HEIGHT = 33.0, 17.0
 
 def resistor(bias, x, y, length):
     """One straight rhigh segment along x, returning the centres of its left and right heads."""
@@ -44,8 +45,7 @@ def capacitor(bias, net, x, y, out):
 
 
 def draw(layout):
-    width, height = 33.0, 16.0
-    bias = Cell(layout, "channel_bias", width, height)
+    bias = Cell(layout, "channel_bias", WIDTH, HEIGHT)
 
     # DIODE AND MIRROR
     # xdn's four fingers and xmp's two share one centroid.
@@ -62,16 +62,18 @@ def draw(layout):
     x = bias.mos("nmos", x, "vss", "vbt", "vbt", 4, 1, ng=2)
 
     # LOAD REPLICA AND ITS MIRROR
-    # xdp and xpt are each two 1.6 um fingers, centred over the diode group.
+    # xdp and xpt are single 3.2 um fingers, near the loads' 3.4 um. Drawn as two 1.6 um fingers
+    # each, their narrow-width effect moved the loads' current, and at ss_cold C_cm then settled
+    # 37 mV below where the preset leaves it.
     pmos_x = 7.6
     well_x = pmos_x - 1.0
     for finger in LOAD_GROUP:
         if finger is None:
-            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vdd", "vdd", 1.6, 1)
+            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vdd", "vdd", 3.2, 1)
         elif finger == "dp":
-            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbp", 1.6, 1)
+            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbp", 3.2, 1)
         else:
-            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbt", 1.6, 1)
+            pmos_x = bias.mos("pmos", pmos_x, "vdd", "vbp", "vbt", 3.2, 1)
 
     # DIVIDER
     # Two rows under the capacitors. xr1 and xr3 are each two equal segments in series.
@@ -82,7 +84,7 @@ def draw(layout):
     r2 = resistor(bias, 20.5, 9.5, 2)
     ground, supply = r3b[0], r1a[0]
     bias.box(METAL[1], ground[0] - 0.13, 1.59, ground[0] + 0.13, ground[1] + 0.23)
-    bias.box(METAL[1], supply[0] - 0.13, supply[1] - 0.23, supply[0] + 0.13, height - 1.59)
+    bias.box(METAL[1], supply[0] - 0.13, supply[1] - 0.23, supply[0] + 0.13, HEIGHT - 1.59)
     strap(bias, r3b[1], r3a[0])
     strap(bias, r1a[1], r1b[0])
     strap(bias, r1b[1], r2[0])
