@@ -13,7 +13,7 @@ ren ensrc en 50
 * START COUNTS
 * The sequencer's PRESET and CALIBRATE, which a test holds equal to the sequencer's own.
 .param preset = 32
-.param calibrate = 48
+.param calibrate = 56
 
 * CALIBRATION CONTROLS
 * The sequencer's start order, each control 300 ps after the edge that launches it: cal_loop

@@ -66,7 +66,7 @@ cwire in vss 10f
 * low sometimes fails to converge. It ends 2.31 us after cal_loop falls, half a cycle after
 * the edge that reads the late sweep's last decision. It uses the default integration: with gear
 * the run at ff_hot stopped with a timestep too small at the control buffer's input.
-tran 20p 2648n 0 100p uic
+tran 20p 2680n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(early_window) v(late_window)

@@ -18,16 +18,16 @@ vgrant grant 0 0
 vrate rate 0 0
 
 * INPUT
-* Held at -200 mV through calibration and at the first valid sample, edge 86. The ramp then steps
+* Held at -200 mV through calibration and at the first valid sample, edge 94. The ramp then steps
 * 2 mV a sample from 9 mV below every threshold to 9 mV above, so an ideal threshold falls midway
 * between two samples, and moves to the next threshold in one sample, 32 mV. It ends at +200 mV
-* from edge 157, so both ends of the range are read as well. A transition outside its window is
+* from edge 165, so both ends of the range are read as well. A transition outside its window is
 * found midway to the next sample outside, at least 25 mV from its ideal level.
 .func edge(n) {2n + n*4n}
-vdiff diff 0 pwl(0 -0.2 {edge(86)} -0.2 {edge(87)} -0.159 {edge(96)} -0.141 {edge(97)} -0.109
-+ {edge(106)} -0.091 {edge(107)} -0.059 {edge(116)} -0.041 {edge(117)} -0.009 {edge(126)} 0.009
-+ {edge(127)} 0.041 {edge(136)} 0.059 {edge(137)} 0.091 {edge(146)} 0.109 {edge(147)} 0.141 {edge(156)} 0.159
-+ {edge(157)} 0.2)
+vdiff diff 0 pwl(0 -0.2 {edge(94)} -0.2 {edge(95)} -0.159 {edge(104)} -0.141 {edge(105)} -0.109
++ {edge(114)} -0.091 {edge(115)} -0.059 {edge(124)} -0.041 {edge(125)} -0.009 {edge(134)} 0.009
++ {edge(135)} 0.041 {edge(144)} 0.059 {edge(145)} 0.091 {edge(154)} 0.109 {edge(155)} 0.141 {edge(164)} 0.159
++ {edge(165)} 0.2)
 einp srcp 0 vol='0.8 + v(diff)/2'
 einm srcm 0 vol='0.8 - v(diff)/2'
 rinp srcp vinp 100
@@ -55,33 +55,33 @@ cwire in vss 10f
 
 .control
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge. It ends half a cycle after edge 159, which reads the last sample. With a
+* does not converge. It ends half a cycle after edge 167, which reads the last sample. With a
 * 400 ps maximum step the runs at tt and ff_hot stopped in the preset with a timestep too small.
-tran 20p 640n 0 100p uic
-meas tran idd avg i(vsup) from=346n to=638n
+tran 20p 672n 0 100p uic
+meas tran idd avg i(vsup) from=378n to=670n
 let idd_ma = -idd*1000
 echo "idd_ma = $&idd_ma"
 
 * VAUX OVER THE RAMP, ONE FIGURE A CHANNEL
-meas tran vaux0 pp v(xdut.xch0.vaux) from=346n to=638n
+meas tran vaux0 pp v(xdut.xch0.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux0
 echo "vaux_change_mv = $&vaux_change_mv"
-meas tran vaux1 pp v(xdut.xch1.vaux) from=346n to=638n
+meas tran vaux1 pp v(xdut.xch1.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux1
 echo "vaux_change_mv = $&vaux_change_mv"
-meas tran vaux2 pp v(xdut.xch2.vaux) from=346n to=638n
+meas tran vaux2 pp v(xdut.xch2.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux2
 echo "vaux_change_mv = $&vaux_change_mv"
-meas tran vaux3 pp v(xdut.xch3.vaux) from=346n to=638n
+meas tran vaux3 pp v(xdut.xch3.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux3
 echo "vaux_change_mv = $&vaux_change_mv"
-meas tran vaux4 pp v(xdut.xch4.vaux) from=346n to=638n
+meas tran vaux4 pp v(xdut.xch4.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux4
 echo "vaux_change_mv = $&vaux_change_mv"
-meas tran vaux5 pp v(xdut.xch5.vaux) from=346n to=638n
+meas tran vaux5 pp v(xdut.xch5.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux5
 echo "vaux_change_mv = $&vaux_change_mv"
-meas tran vaux6 pp v(xdut.xch6.vaux) from=346n to=638n
+meas tran vaux6 pp v(xdut.xch6.vaux) from=378n to=670n
 let vaux_change_mv = 1000*vaux6
 echo "vaux_change_mv = $&vaux_change_mv"
 

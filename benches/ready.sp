@@ -53,19 +53,20 @@ cwire in vss 10f
 * channels have about 1.5 times the gain of channels -3 and +3, so their correction range is
 * about 12 mV at ss_cold, and 12 mV ran C_os out of range there. 8 mV moves C_os by about 65 to
 * 100 mV. ngspice 45
-* alters the instance parameter delvto of the kit's PSP devices. A wrong instance name is an ngspice
-* error, which voids the run.
-alter @n.xdut.xch0.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
-alter @n.xdut.xch1.xpre.xm1.nsg13_lv_nmos[delvto] = -0.008
-alter @n.xdut.xch2.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
-alter @n.xdut.xch3.xpre.xm1.nsg13_lv_nmos[delvto] = -0.008
-alter @n.xdut.xch4.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
-alter @n.xdut.xch5.xpre.xm1.nsg13_lv_nmos[delvto] = -0.008
-alter @n.xdut.xch6.xpre.xm1.nsg13_lv_nmos[delvto] = 0.008
+* alters the instance parameter delvto of the kit's PSP devices. The extracted channel names M1
+* after its nets (culflash/extraction.py). A wrong instance name is an ngspice error, which voids
+* the run.
+alter @n.xdut.xch0.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = 0.008
+alter @n.xdut.xch1.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = -0.008
+alter @n.xdut.xch2.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = 0.008
+alter @n.xdut.xch3.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = -0.008
+alter @n.xdut.xch4.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = 0.008
+alter @n.xdut.xch5.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = -0.008
+alter @n.xdut.xch6.xinp_om_xpre_ns.nsg13_lv_nmos[delvto] = 0.008
 
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge. It ends 10 ns after ready rises at edge 86.
-tran 20p 356n 0 400p uic
+* does not converge. It ends 10 ns after ready rises at edge 94.
+tran 20p 388n 0 400p uic
 
 * CORRECTION HELD BY EACH CHANNEL
 * C_os less vaux as cal_loop falls, which the skew must move well away from zero.

@@ -71,7 +71,7 @@ cwire in vss 10f
 * the clock node.
 * The run starts from zero, as at power-up. It ends half a cycle after the edge that reads the
 * last checked decision, edge first + 14.
-tran 20p 404n 0 100p uic
+tran 20p 436n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(clk) v(vinp0) v(vinm0) v(vinp3) v(vinm3) v(vinp6) v(vinm6) v(d0) v(d3) v(d6) v(check)

@@ -62,7 +62,7 @@ cwire in vss 10f
 .control
 * The run starts from zero, as at power-up, because with mismatch the operating point with en
 * low sometimes fails to converge. It ends half a cycle after the edge that reads the last decision.
-tran 20p 480n 0 100p uic
+tran 20p 512n 0 100p uic
 let cos6 = v(xch6.cos)
 let ccm6 = v(xch6.ccm)
 let cos0 = v(xch0.cos)

@@ -4,7 +4,8 @@ Magic writes every finger of a transistor as a device of its own, and every dumm
 extracted channel has more than twice the transistors of the schematic. A finger in parallel
 with others of the same length carries the same current as one device of their summed width
 with that many fingers, and a dummy whose four terminals share one net carries none, so both
-steps leave the circuit as it was while ngspice evaluates fewer devices. Wiring capacitance,
+steps leave the circuit as it was while ngspice evaluates fewer devices. Each joined device is
+named after its gate, drain and source, so that a bench can alter it by name. Wiring capacitance,
 resistors and every other line pass through unchanged.
 """
 import re
@@ -46,6 +47,17 @@ def device(line):
     return words[0], words[1:5], words[5], parameters
 
 
+def device_name(gate, drain, source, names):
+    """A name made of the device's nets, which a bench can reach whatever Magic's numbering."""
+    base = "X" + "_".join([gate, *sorted((drain, source))])
+    name, count = base, 1
+    while name.lower() in names:
+        count += 1
+        name = f"{base}_{count}"
+    names.add(name.lower())
+    return name
+
+
 def joined(name, terminals, model, fingers):
     parameters = dict(fingers[0])
     for key in SUMMED:
@@ -65,7 +77,7 @@ def reduce(text):
 
     # GROUPS
     # Fingers join when they share drain and source (either way round), gate, bulk, model and length.
-    groups, order, out = {}, [], []
+    groups, names, out = {}, set(), []
     for line in lines:
         if line.startswith("+"):
             raise ExtractionError("continuation lines are not read")
@@ -78,7 +90,7 @@ def reduce(text):
             continue
         key = (model, gate, bulk, parameters["l"], *sorted((drain, source)))
         if key not in groups:
-            groups[key] = (name, [drain, gate, source, bulk], [])
+            groups[key] = (device_name(gate, drain, source, names), [drain, gate, source, bulk], [])
             out.append(("group", key))
         groups[key][2].append(parameters)
 

@@ -13,7 +13,7 @@ module seq (
 );
 
   localparam int PRESET    = 32;
-  localparam int CALIBRATE = 48;
+  localparam int CALIBRATE = 56;
   localparam int REFRESH   = 24;
   localparam int WATCHDOG  = 510;
 
@@ -141,7 +141,7 @@ module seq (
 
   // OUTPUT REGISTERS
   // Outputs follow the phase one cycle later. With the synchroniser this puts
-  // the rise of ready at edge 86, counting the first edge after en as edge 1.
+  // the rise of ready at edge 94, counting the first edge after en as edge 1.
   always_ff @(posedge clk or negedge enabled) begin
     if (!enabled) begin
       cal_in    <= 1'b1;

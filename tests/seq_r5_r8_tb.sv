@@ -12,11 +12,11 @@ module seq_r5_r8_tb;
   // Edges counted from the first rising edge after en rises, which is edge 1
   localparam int LOOP_RISE  = 4;
   localparam int PRESET     = 32;
-  localparam int CALIBRATE  = 48;
+  localparam int CALIBRATE  = 56;
   localparam int REFRESH    = 24;
   localparam int WATCHDOG   = 510;
   localparam int MCU_WAIT   = 500;
-  localparam int READY_EDGE = 86;
+  localparam int READY_EDGE = 94;
 
   logic clk = 1'b0;
   logic en = 1'b0;
@@ -129,7 +129,7 @@ module seq_r5_r8_tb;
     check_refresh("second watchdog", refresh_fall + WATCHDOG, 1, 1200, refresh_fall);
 
     // R8: ONE-CYCLE GRANT AT EVERY START CYCLE
-    // Edge 86 is also ignored, because ready was not yet high before it.
+    // Edge 94 is also ignored, because ready was not yet high before it.
     for (int c = 1; c <= READY_EDGE; c++) begin
       clear_plan(1'b0);
       grant_plan[c] = 1'b1;

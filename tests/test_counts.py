@@ -19,7 +19,7 @@ def calibration_text():
 
 
 def test_calibration_include_follows_the_sequencer():
-    assert counts.compare(sequencer_text(), calibration_text()) == {"PRESET": 32, "CALIBRATE": 48}
+    assert counts.compare(sequencer_text(), calibration_text()) == {"PRESET": 32, "CALIBRATE": 56}
 
 
 def test_counts_known_answer():
@@ -30,7 +30,7 @@ def test_counts_known_answer():
 
 
 @pytest.mark.parametrize("old, new", [(".param preset = 32", ".param preset = 31"),
-                                      (".param calibrate = 48", ".param calibrate = 64")])
+                                      (".param calibrate = 56", ".param calibrate = 64")])
 def test_disagreeing_include_fails(old, new):
     text = calibration_text()
     assert old in text
@@ -40,17 +40,17 @@ def test_disagreeing_include_fails(old, new):
 
 def test_disagreeing_sequencer_fails():
     text = sequencer_text()
-    old = "localparam int CALIBRATE = 48;"
+    old = "localparam int CALIBRATE = 56;"
     assert old in text
-    with pytest.raises(CountError, match="calibrate 48 against 40"):
+    with pytest.raises(CountError, match="calibrate 56 against 40"):
         counts.compare(text.replace(old, "localparam int CALIBRATE = 40;"), calibration_text())
 
 
 @pytest.mark.parametrize("old, new, message", [
     (".param preset = 32", ".param preset = 3x2", "not a whole number"),
     (".param preset = 32", ".param preset = {8*4}", "not a whole number"),
-    (".param calibrate = 48", "", "0 definitions of calibrate"),
-    (".param calibrate = 48", ".param calibrate = 48\n.param calibrate = 48", "2 definitions"),
+    (".param calibrate = 56", "", "0 definitions of calibrate"),
+    (".param calibrate = 56", ".param calibrate = 56\n.param calibrate = 56", "2 definitions"),
 ])
 def test_garbled_or_missing_include_count_fails(old, new, message):
     text = calibration_text()
@@ -71,7 +71,7 @@ def test_garbled_or_missing_sequencer_count_fails(old, new, message):
 
 
 def test_files_in_the_tree_agree():
-    assert counts.check() == {"PRESET": 32, "CALIBRATE": 48}
+    assert counts.check() == {"PRESET": 32, "CALIBRATE": 56}
 
 
 def test_missing_file_fails(tmp_path):

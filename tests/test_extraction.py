@@ -21,7 +21,7 @@ def devices(text):
 
 def test_fingers_join_with_summed_width_and_areas():
     lines = devices(extraction.reduce(NETLIST))
-    joined = [words for words in lines if words[0] == "X1"][0]
+    joined = [words for words in lines if words[0] == "Xinp_ns_om"][0]
     assert joined[1:6] == ["om", "inp", "ns", "vss", "sg13_lv_nmos"]
     parameters = dict(word.split("=") for word in joined[6:])
     assert parameters["ng"] == "2"
@@ -34,7 +34,7 @@ def test_fingers_join_with_summed_width_and_areas():
 
 def test_shorted_dummy_goes_and_other_length_stays_apart():
     names = [words[0] for words in devices(extraction.reduce(NETLIST))]
-    assert names == ["X1", "X4", "X5"]
+    assert names == ["Xinp_ns_om", "Xinp_ns_om_2", "X5"]
 
 
 def test_wiring_and_resistors_pass_unchanged():
