@@ -38,10 +38,9 @@ The preamplifier and the row stand on the vss rail, and the top gate, the preamp
 
 ## Checks
 
-- DRC: zero errors from `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/channel.gds --topcell=channel --mp=1 --density_thr=1 --run_mode=flat --no_density`, on the layout of commit 17d9d32.
-- LVS and extraction: `signoff run --only drawn` on a scratch configuration outside `signoff/` (kind analog, kit ihp-sg13g2, cell channel, schematic the subcircuits tgate, preamp, ota_a1, ota_a2, hold, latch and channel less their estimated wire loads) passes drc, lvs (144 devices and 19 ports match) and pex (1273 fF of wiring in all), on the same layout.
+The channel's own configuration, `signoff/channel.toml`, runs the kit's DRC deck without density rules, LVS against the channel's schematic less its estimated wire loads (`build/lvs/channel.spice`, made by `make gds`), the extraction, the planted layout fault and a settling row on the channel alone at tt. Antenna rules are not run. The same layout key in `signoff/culflash.toml` makes every bench that holds a channel simulate it extracted.
 
-The table gives the wiring on the channel's sensitive nets from `signoff extract` of that configuration (extracted layout, commit 17d9d32). The cells' column adds up each cell's own figure for the net from `signoff extract` of the cell alone, at the same commit, less the coupling between A1's out and fb, which are one net in the channel. The channel's column is the difference.
+The table gives the wiring on the channel's sensitive nets from `signoff extract` of a scratch configuration with the channel alone (extracted layout, commit 17d9d32), before the channel's own configuration existed. The cells' column adds up each cell's own figure for the net from `signoff extract` of the cell alone, at the same commit, less the coupling between A1's out and fb, which are one net in the channel. The channel's column is the difference.
 
 | Net | Total (fF) | In the cells (fF) | Added by the channel (fF) | Largest parts |
 |---|---|---|---|---|
@@ -55,7 +54,7 @@ The table gives the wiring on the channel's sensitive nets from `signoff extract
 
 vaux has no cells' column because the local bias has no subcircuit of its own to extract against. Of the 5.3 fF between op and om, 2.0 fF lie in the preamplifier and 1.7 fF in the latch.
 
-We have not simulated the extracted channel. The trip-point sigma and the hold shift over 2 µs on the extraction are still open.
+What the extraction did to the benches, and what we changed for it, is in the note on the extracted channel.
 
 ## Open points
 
