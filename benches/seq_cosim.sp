@@ -22,7 +22,7 @@ csense cal_sense 0 10f
 .save v(en) v(ready)
 
 .control
-tran 10p 380n 0 20p
+tran 10p 412n 0 20p
 let half = vecmax(v(en)) / 2
 meas tran ready_s trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1
 let ready_ns = ready_s * 1e9

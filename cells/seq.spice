@@ -12,6 +12,8 @@ aseq [clk_d en_d grant_d rate_d] [cal_in_d cal_loop_d cal_sense_d ready_d] seq_l
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=10p
 
 * OUTPUT BRIDGES
+* 50 ps edges, as a standard cell would drive them. With 20 ps edges ngspice sometimes cut back
+* a step just after an output changed, which Icarus cannot follow ("time reversal").
 aout [cal_in_d cal_loop_d cal_sense_d ready_d] [cal_in cal_loop cal_sense ready] seq_output
-.model seq_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+.model seq_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 .ends

@@ -35,7 +35,9 @@ The IP is sg13_lv devices only, runs from 1.08 to 1.32 V over -40 to 85 °C, and
 
 The cells are in `cells/`, one subcircuit a file, with the reason for each size beside the device. The sequencer is `rtl/seq.sv`, and it runs inside the ngspice decks through d_cosim and Icarus. The benches are plain ngspice decks in `benches/`. The channel benches take the start sequence from `benches/calibration.inc`, whose counts a test holds equal to the sequencer's, and the measurements that the benches need are the Python package `culflash/`. Design failures met along the way are in `doc/notes/`, and the design review's findings with the runs that cover them are in `doc/design_review.rst`.
 
-The channel and each of its cells are drawn by short KLayout scripts in `layout/`, one a cell (`$PYTHON_EXE layout/CELL.py` writes `build/gds/CELL.gds`, and `layout/channel.py` places and wires the others). The channel measures 251.4 by 113.1 µm. It and every cell have zero errors in the kit's DRC deck without density rules and an LVS match, from `signoff run --only drawn` on a scratch configuration outside CI. CI runs none of the scripts, so every figure below is still schematic. A first trip run on the extracted channel, two samples at ss_cold through a scratch configuration, settled to 1.26 mV in one of them against 0.24 mV on the schematic, so the channel's wiring still needs work before it replaces the schematic.
+The channel and each of its cells are drawn by short KLayout scripts in `layout/`, one a cell (`$PYTHON_EXE layout/CELL.py` writes `build/gds/CELL.gds`, and `layout/channel.py` places and wires the others). The channel measures 251.4 by 113.1 µm, 28,427 µm². Its own configuration, `signoff/channel.toml`, checks it with the kit's DRC deck (without density rules, and without antenna rules, which signoff does not run), LVS against the schematic less its estimated wire loads, and a capacitance extraction, and holds one row on the channel alone: its settling at tt. It also plants a layout fault, M7 drawn in place of half of M6, which LVS catches.
+
+The culflash configuration simulates the same extraction wherever a bench holds a whole channel: the ramp, sine, ready, trip, step and hold benches. The extraction is Magic's, with each transistor's fingers joined into one device and the shorted dummies left out (`culflash/extraction.py`), which halves a channel's simulation time and leaves the circuit as drawn. The loop, follower, A1 offset, preamplifier, gate and latch benches take the channel apart and stay on the schematic with its estimated wire loads. What the extraction changed is in `doc/notes/extracted-channel.md`: the load replica is now drawn with the schematic's finger width, and the calibration takes 56 cycles instead of 48, so READY rises at 373 ns.
 
 ![The channel's layout, drawn by layout/channel.py and pictured by layout/plot.py](doc/channel_layout.png)
 

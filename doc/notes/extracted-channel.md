@@ -33,6 +33,10 @@ The calibration is 56 cycles long now instead of 48, which gives the loops 32 ns
 
 The step bench at ss_cold makes 3 wrong decisions of 18 on the extraction, none on the schematic: channel -3's two decisions after the step down to 25 mV below its threshold, and channel +3's first decision after the step up. Removing all the channel's wiring capacitance from the run's netlist gives none. Removing only op and om's, or only the couplings of the input pairs' tails, or setting every finger to the schematic's width, still gives 3.
 
+We traced channel -3 with its outputs and the StrongARM's nodes saved (the run's deck with more saves, 48 cycles of calibration). Before the step down the preamplifier is overdriven, with op at 916 mV and om at 279 mV. One cycle after the step op has fallen to 419 mV while om has only risen to 442 mV, so the latch sees 23 mV of the right sign at a common mode of 0.43 V. Its input pair is then barely on, outp and outm are still at 0.93 V when the clock falls 2 ns later, and the SR latch keeps the old decision. The next cycle decides late in the same way, and the third decides in time. With the wiring of the StrongARM's own nodes (outp, outm, xp, xm and the tail, 44 capacitors) removed, every decision is right; removing only the 9 capacitors among those nodes, or the clock's, still leaves 2 wrong.
+
+The mends are a latch drawn with less wire on those nodes, or a preamplifier whose outputs do not fall so far in overdrive. Neither is done, and the row stands in `signoff/pending`.
+
 ## Cost
 
 The whole extraction has 344 transistors in a channel against 147 in the schematic, 63 of them dummies, and 1242 capacitors. A trip run at tt took 332 s with it and 152 s with the fingers joined (ngspice's rusage, the two side by side), with the same trips and a settling of 0.055 against 0.018 mV. Signoff checks the joined netlist against the schematic with LVS before it is simulated.

@@ -7,3 +7,7 @@ When we first ran the deck with plain ngspice, the model did not load. ngspice p
 - Run the deck through `signoff sim`, which replaces `$ROOT` with the project's root and links the model into the run folder. A missing `build/seq.vvp` is then reported by signoff as an error.
 - Build `build/seq.vvp` before any bench that includes the sequencer.
 - Every deck that includes the sequencer must measure at least one of its output edges, because d_cosim does not stop the run when the model fails to load.
+
+## Time reversal
+
+With the extracted channels the ramp at ss_cold stopped 18.2 ns into the run with "time reversal (1.8213e-08->1.820616164e-08) in Icarus Shim VPI" (the full sign-off run on a clean clone of a73b157). The sequencer's outputs change about 213 ps after each clock edge, and ngspice then cut its step back to 6 ps before that change, which Icarus, already past it, cannot follow. A 50 ps maximum step moved the stop to 370.2 ns, the edge where the loop opens. With the output bridges' edges at 50 ps instead of 20 ps, with a 200 ps maximum step, or with the model's output delay at 100 ps, the run went through (ngspice on copies of the run's deck). The bridges now have 50 ps edges, about what a standard cell gives.

@@ -14,3 +14,15 @@ In attempt 1 each failing sample entered the sense phase with C_os 40 to 60 mV s
 The one sample left in attempt 2 (sample 13) holds C_os of channel +3 64 mV below vaux. Its C_os slews down at about 0.6 mV/ns from 146 to 250 ns, overshoots by 19 mV and is still moving by 1.4 mV in the last ten cycles. C_cm of both channels is preset to the bias line, 70 to 200 mV from its calibrated value, and is still slewing at 1.7 mV/ns until about 220 ns, so the offset loop works on a preamplifier whose output common mode is still moving. Attempt 3 doubled A2's tails for a faster preset of C_cm, but the common-mode loop then had 48.3° at ss_cold (loops bench, `--corner ss_cold`), under the specification's 55°, so it was dropped before the trip run. Attempt 2's figure was 1.44 mV in the full sign-off run after the clock pin of the channel benches got 60 fF.
 
 Attempt 4 came from the ramp bench's vaux, whose cause was A1's start in follow mode (see that note). With A1's follow sources switched at their drains, the folding nodes carry less capacitance in calibration. Traced with vaux, C_cm and the outputs saved (14 samples, scratch copy), sample 13's C_os moves at 0.9 mV/ns instead of 0.65 mV/ns early in the sense phase and comes to rest 36 ns sooner, with the preset of C_os and C_cm almost unchanged. With the smaller input pair as well, sample 13 settles to 0.25 mV and the worst of the 30 samples is that one, in the full `signoff run signoff/culflash.toml` on a scratch copy of the tree with attempt 4 (schematic). The smaller input pair came with it for the offset loop's margin at the crossings (see the note on A1's offset and gain). The row is met.
+
+## On the extracted channel
+
+Since the channel is simulated extracted, the same row runs on Magic's extraction of the drawn channel (`signoff sim signoff/culflash.toml trip --corner ss_cold --samples 30`, extracted channel, the rest schematic). The mismatch draws differ from the schematic's, because the extraction lists its devices in another order.
+
+| Attempt | Design | Samples over 1 mV | Largest |
+|---|---|---|---|
+| 5 | attempt 4 as first drawn, 48 cycles of calibration | 11 of 30 | 4.54 mV |
+| 6 | the load replica redrawn with the schematic's 3.2 µm fingers | 3 of 30 | 3.47 mV |
+| 7 | attempt 6 with 56 cycles of calibration | 1 of 30 | 1.03 mV |
+
+Attempt 6 mends the operating point of the common-mode loop, and the samples left are slowed by the wiring inside the drawn A1 (see the note on the extracted channel). Attempt 7 gives the loops 8 more cycles, and READY rises at 373 ns. Its figures come from the full sign-off run on a clean clone of a73b157 (extracted channel). The one sample over, sample 21, overshoots on C_os of channel +3 by 13 mV and then creeps back by 1 mV over the last ten cycles. The row stays in `signoff/pending` with 1.03 mV, and the mend left is a tighter A1 layout.
