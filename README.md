@@ -43,23 +43,23 @@ The culflash configuration simulates the same extraction wherever a bench holds 
 
 ## Results
 
-All figures below come from the schematic: no layout is drawn yet, so nothing here is extracted. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 2bc312c on 2026-12-21 (the commits after it change only documents, the pending list and the layout scripts, which CI does not run), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
+The ramp, sine, ready, trip, step and hold rows below come from the extracted channel (Magic's capacitance extraction of the drawn channel, fingers joined), with the ladder, bias, clock buffer, control buffer and sequencer on the schematic. The loop, follower and A1 rows come from the schematic with its estimated wire loads, because their benches take the channel apart. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 48edba8 on 2026-12-21 (the commits after it change only documents and the pending list), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. signoff labels every row "on the schematic" because the configuration's other cells have no layout. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`. The channel's own configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and its settling row at tt met at 0.013 mV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.037219 | LSB | tt | 0.037219 | 0.037219 | met on the schematic |
-| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.037388 | LSB | ss_cold | 0.037217 | 0.037388 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.023071 | LSB | tt | 0.023071 | 0.023071 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.023993 | LSB | ss_cold | 0.001407 | 0.023993 | met on the schematic |
-| Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 3.6078 | mA | tt | 3.6078 | 3.6078 | met on the schematic |
-| READY after EN rises | at most 400 | 341.18 | ns | ss_cold | 341.11 | 341.18 | met on the schematic |
-| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.58992 | mV | ss_cold | 0.017762 | 0.58992 | met on the schematic |
+| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.042633 | LSB | tt | 0.042633 | 0.042633 | met on the schematic |
+| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.083022 | LSB | ff_hot | 0.0026076 | 0.083022 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.011843 | LSB | tt | 0.011843 | 0.011843 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.023685 | LSB | ss_cold | 0.011843 | 0.023685 | met on the schematic |
+| Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 3.6716 | mA | tt | 3.6716 | 3.6716 | met on the schematic |
+| READY after EN rises | at most 400 | 373.2 | ns | ss_cold | 373.12 | 373.2 | met on the schematic |
+| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.55343 | mV | ss_cold | 0.0096096 | 0.55343 | met on the schematic |
 | Bias reference within 10% of its design current after EN rises | at most 100 | 51.455 | ns | ss_cold | 39.048 | 51.455 | met on the schematic |
 | Phase margin of the offset loop (A1) in CAL mode | at least 55 | 62.445 | deg | ff_hot | 62.445 | 68.922 | met on the schematic |
 | Phase margin of the common-mode loop (A2) in CAL mode | at least 55 | 63.749 | deg | ss_cold | 63.749 | 79.322 | met on the schematic |
-| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 0.88474 | mV | ss_cold, sigma of 30 samples | 0.88474 | 0.88474 | met on the schematic |
-| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.3583 | mV | ss_cold, sigma of 30 samples | 1.3583 | 1.3583 | met on the schematic |
-| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 3.1158e-05 | mV | ff_hot | 3.1158e-05 | 3.1158e-05 | met on the schematic |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 1.383 | mV | ss_cold, sigma of 30 samples | 1.383 | 1.383 | met on the schematic |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.2299 | mV | ss_cold, sigma of 30 samples | 1.2299 | 1.2299 | met on the schematic |
+| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 0.50001 | mV | ff_hot | 0.50001 | 0.50001 | met on the schematic |
 | Largest gap between model and transistor transition levels | at most 3 |  | mV |  |  |  | not measured |
 | SNDR from a long sine record, model | at least 17.5 |  | dB |  |  |  | not measured (stretch) |
 | Largest transition error at 500 MS/s, typical | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
@@ -74,16 +74,22 @@ All figures below come from the schematic: no layout is drawn yet, so nothing he
 | Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 | 85.71 | deg | ff_hot | 85.71 | 111.8 | met on the schematic |
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 77.544 | deg | ff_hot | 77.544 | 78.864 | met on the schematic |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 | 99.297 | deg | ff_hot | 99.297 | 101.78 | met on the schematic |
-| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 0.25354 | mV | ss_cold sample 13 | 0.037325 | 0.25354 | met on the schematic |
+| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 |  | ss_cold | 0 | 3 | missed on the schematic |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 1.0281 | mV | ss_cold sample 21 | 0.018296 | 1.0281 | missed on the schematic |
 | Time between the early and late trips of the hold bench | at least 2.04 | 2.168 | us | ff_hot | 2.168 | 2.168 | met on the schematic |
 
-Every transistor row of the specification that has its bench is met at all its corners on the schematic, and so is every project row. The trip rows measure all 30 samples, with sweeps to ±20 mV that no sample left. The trip bench's settling row, which missed in one sample of 30 at 1.44 mV, is met at 0.25 mV since A1's follow sources are switched at their drains (`doc/notes/trip-settling.md`, attempt 4). The ready rows run with each channel's input device shifted by 8 mV, alternately up and down, so the loops settle real offsets. The planted fault, A1's sense inputs crossed, fails the a1_gain row. The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
+The channel's own configuration, from the same run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, extracted, no mismatch | at most 1 | 0.012996 | mV | tt | 0.012996 | 0.012996 | met |
+
+On the extracted channel every row of the specification that has its bench is met at all its corners: the trip-point sigma is 1.38 and 1.23 mV at ss_cold over 30 samples, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.03 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The planted faults, A1's sense inputs crossed and M7 drawn in place of half of M6, fail the a1_gain row and LVS. The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
 
 The ramp bench also gives the checks of design review R1, which are plan targets and not rows of the specification. Both stand in `signoff/pending`.
 
-- The ±150 mV transitions sit 1.7 mV off symmetry at every corner against a target of 1 mV. The ramp's 2 mV steps place each transition to ±1 mV, so this bench cannot resolve the target. Over the trip bench's 30 samples at ss_cold the mean trips sit 0.41 mV off symmetry, with a standard error of 0.31 mV.
-- Each channel's vaux moves by 3.2 to 11 mV peak to peak over the ramp at tt, 1.7 to 2.8 mV at ss_cold and 7.7 to 24 mV at ff_hot, counted from the first valid sample, against a target of 0.5 mV. Most of it falls in the first 30 ns after the inputs switch to the signal, when the preamplifier is overdriven, and it is largest on channel +3. It was 26 to 43 mV before A1's follow sources were switched at their drains (`doc/notes/a1-follow-start.md`).
+- On the extracted channel the ±150 mV transitions sit 2.3 mV off symmetry at tt, 0.2 mV at ss_cold and 6.3 mV at ff_hot, against a target of 1 mV (1.7 mV at every corner on the schematic). The ramp's 2 mV steps place each transition to ±1 mV. Without mismatch the extracted channel +3 trips 2.5 to 4.8 mV below its ideal threshold at tt and ff_hot on the trip and hold benches, and channel -3 0.5 to 2.2 mV, which the layout has not yet explained.
+- Each channel's vaux moves by 7.0 to 13.8 mV peak to peak over the ramp at tt, 4.8 to 7.7 mV at ss_cold and 10.9 to 24.7 mV at ff_hot on the extracted channel, counted from the first valid sample, against a target of 0.5 mV (3.2 to 11, 1.7 to 2.8 and 7.7 to 24 mV on the schematic). Most of it falls in the first 30 ns after the inputs switch to the signal, when the preamplifier is overdriven, and it is largest on channel +3 (`doc/notes/a1-follow-start.md`).
 
 Each bench's resolution:
 
@@ -111,15 +117,15 @@ Block benches, run with `make blocks` on 2026-12-21 on the tree of this commit (
 | latch | resolution of 10 mV after the clock edge (ps) | 529 | 866 | 401 |
 | latch | supply current at 250 MHz (µA) | 14.0 | 11.5 | 17.9 |
 | ctrlbuf | smallest break-before-make gap (ps) | 446 | 618 | 361 |
-| seq_cosim | en to ready through d_cosim (ns) | 343.6 | 343.6 | 343.6 |
+| seq_cosim | en to ready through d_cosim (ns) | 375.6 | 375.6 | 375.6 |
 
-The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays listed in `signoff/pending`. The step row, which the pole serves, makes no wrong decision at any corner.
+The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays listed in `signoff/pending`. The step row, which the pole serves, makes no wrong decision on the schematic, and 3 at ss_cold on the extracted channel, where the latch decides too late after the preamplifier's overdrive (see above).
 
 `make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-21 is in `doc/crossings.md` (schematic). One block misses there and stands in `signoff/pending`: the preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode. The offset loop and the common-mode loop, which missed 55° with ss devices and bcs passives in the run before, now have 57.1° and 55.4° there, after A1's follow sources moved behind switches and its input pair shrank (`doc/notes/a1-offset-and-gain.md`). The step bench makes no wrong decision at any crossing.
 
-The hold row's shift, 0.00004 mV, lies far below the hold bench's 0.5 mV steps: both sweeps of each channel trip at the same step.
+The hold row's shift on the extracted channel is one step of the hold bench's 0.5 mV steps, on channel +3; on the schematic both sweeps of each channel tripped at the same step.
 
-The whole `.ci/run` on a clean clone of commit 2bc312c with an empty HOME ran green on 2026-12-21 in 26 minutes 28 seconds and 162 CPU minutes on 8 cores, and gave this table. A second run, on a clean clone of a6b1900 (the same benches and cells, with the layout scripts added), gave the same table in 21 minutes 40 seconds and 141 CPU minutes. Both miss the aim of 20 minutes and 120 CPU minutes, which the run of f53f81f met with 18 minutes 37 seconds and 119 CPU minutes a few hours earlier, so `ci-time` stands in `signoff/pending`. Most of the difference is the machine. A trip sample of this tree takes as many solver iterations as one of f53f81f (39,605 and 40,626 against 39,589 and 40,556 for samples 1 and 2 at ss_cold, ngspice's rusage), yet eight samples of f53f81f ran in 77 to 88 s each at one time of the day and two ran in 158 and 163 s at another. The sine bench now runs at a 100 ps maximum step, which adds work of its own (`doc/notes/bench-cpu-time.md`). signoff starts the hold bench, the longest channel run, after the 30 trip samples, so it ends last and sets the wall time. `doc/bench_times.md` was made by `make timing` during the redesign, before the final A1 and preamplifier and with the step and ready benches failing, so its figures are older than this tree's.
+The whole `.ci/run` on a clean clone of commit 48edba8 with an empty HOME ran green on 2026-12-21 in 32 minutes 54 seconds and 196 CPU minutes on 8 cores (`/usr/bin/time`), and gave these tables. That misses the budget of 25 minutes and 150 CPU minutes, and `ci-time` stands in `signoff/pending`. The schematic's run took 21 minutes 40 seconds and 141 CPU minutes (a6b1900). The extracted channel, even with its fingers joined, costs about 1.4 times the schematic's, and the 56-cycle calibration adds 32 ns to every channel and converter bench (`doc/notes/bench-cpu-time.md`). `doc/bench_times.md` was made by `make timing` during the redesign, before the extraction, so its figures are older than this tree's.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
@@ -130,7 +136,7 @@ make demo    # the whole converter at typical from enable: its transitions and d
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout's GDS into `build/gds/` with `$PYTHON_EXE` (`make layout`, which also redraws `doc/channel_layout.png`). `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
+`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
 
 ## Tools
 
@@ -143,5 +149,6 @@ The project is checked by `signoff`, the project's sign-off command. Only a run 
 | Icarus Verilog 13 | the sequencer, in the decks and in its test |
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3 with numpy, pytest and matplotlib | measurements, tests and the demo's plot |
+| KLayout's Python module, in `$PYTHON_EXE` | the layout scripts |
 
-`.ci/run` checks that the tools are present, installs the Python packages and runs `make test`.
+`.ci/run` checks that the tools and KLayout's module are present, installs the Python packages and runs `make test`.

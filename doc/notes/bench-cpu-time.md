@@ -35,3 +35,7 @@ After A1's follow sources were switched at their drains, the sine bench at ff_ho
 The clean-clone run of 2bc312c took 162 CPU minutes against 119 for f53f81f a few hours earlier. ngspice's rusage gives 39,605 and 40,626 solver iterations for trip samples 1 and 2 at ss_cold on 2bc312c, and 39,589 and 40,556 on f53f81f, so the channel costs the same. What moved is the machine: eight trip samples of f53f81f ran in 77 to 88 s each at one time, and two of them in 158 and 163 s some ten minutes later with fewer runs beside them.
 
 One lever is left untried in CI. The trip bench with the default trapezoidal integration instead of gear ran all 30 samples at ss_cold on this channel with 33,831 solver iterations a sample on average, against about 40,000 with gear, and gave trip sigmas of 0.87 and 1.41 mV and a largest settle_mv of 0.25 mV, against 0.88, 1.36 and 0.25 with gear (scratch copy of 2bc312c, `signoff sim signoff/culflash.toml trip --corner ss_cold --samples 30`, schematic). Gear went in when some samples of an earlier channel stopped with a timestep too small under the trapezoidal rule.
+
+## Extracted channel
+
+Magic's extraction of the drawn channel has 344 transistors, 63 of them shorted dummies, where the schematic has 147 devices with their fingers, and 1242 wiring capacitors. A trip run at tt took 332 s on that netlist and 152 s with each transistor's fingers joined and the dummies left out (ngspice's rusage, the two runs side by side, 37,114 and 36,846 iterations), so the benches simulate the joined netlist (`culflash/extraction.py`). The first full `.ci/run` on the extracted channel, on a clean clone of a73b157, took 32 minutes 54 seconds and 192 CPU minutes on 8 cores (`/usr/bin/time`), against 21 minutes 40 seconds and 141 CPU minutes for the schematic of a6b1900. That run failed on two items that were then mended or listed. The run of 48edba8, with the 56-cycle calibration, took 32 minutes 54 seconds and 196 CPU minutes, against the budget of 25 minutes and 150 CPU minutes. The calibration's 8 more cycles add 32 ns to every channel and converter bench. The hold bench at ff_hot, started after the 30 trip samples, ends last and sets the wall time.

@@ -27,7 +27,7 @@ We removed wiring capacitance from sample 3's netlist, one group of nets at a ti
 
 The drawn A1 is the main cause. Its folding nodes carry 15 to 16 fF of wiring, its mirror node 10.7 fF, and its input nodes 15 fF each, with couplings to vaux, op and om. Redrawing A1 tighter is the mend in the layout, and it is not done.
 
-The calibration is 56 cycles long now instead of 48, which gives the loops 32 ns more, and READY rises at 373 ns instead of 341 ns, within the 400 ns limit. With 56 cycles, samples 3 and 18 settle to 0.15 and 0.49 mV. A shorter preset with a longer calibration in the same 80 cycles was worse (8 to 24 mV), because the preset then leaves C_os further from its end.
+The calibration is 56 cycles long now instead of 48, which gives the loops 32 ns more, and READY rises at 373 ns instead of 341 ns, within the 400 ns limit. With 56 cycles, samples 3 and 18 settle to 0.15 and 0.49 mV. In the full sign-off run on a clean clone of 48edba8 (extracted channel), the ready bench settles to 0.55 mV at ss_cold and READY rises at 373.2 ns. Of the trip bench's 30 samples one is still over, sample 21 at 1.03 mV, where C_os of channel +3 overshoots and creeps back by 1 mV in the last ten cycles, so the trip settling row stands in `signoff/pending` with the A1 layout as its mend. A shorter preset with a longer calibration in the same 80 cycles was worse (8 to 24 mV on samples 3, 4 and 18, with 24 + 56 and 28 + 52 cycles), because the preset then leaves C_os further from its end.
 
 ## Decisions after a full-scale step
 
@@ -39,4 +39,4 @@ The mends are a latch drawn with less wire on those nodes, or a preamplifier who
 
 ## Cost
 
-The whole extraction has 344 transistors in a channel against 147 in the schematic, 63 of them dummies, and 1242 capacitors. A trip run at tt took 332 s with it and 152 s with the fingers joined (ngspice's rusage, the two side by side), with the same trips and a settling of 0.055 against 0.018 mV. Signoff checks the joined netlist against the schematic with LVS before it is simulated.
+The whole extraction has 344 transistors in a channel against 147 in the schematic, 63 of them dummies, and 1242 capacitors. A trip run at tt took 332 s with it and 152 s with the fingers joined (ngspice's rusage, the two side by side), with the same trips and a settling of 0.055 against 0.018 mV. Signoff checks the joined netlist against the schematic with LVS before it is simulated. The whole `.ci/run` with the joined extraction took 196 CPU minutes (see the note on the benches' CPU time).
