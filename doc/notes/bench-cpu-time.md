@@ -39,3 +39,12 @@ One lever is left untried in CI. The trip bench with the default trapezoidal int
 ## Extracted channel
 
 Magic's extraction of the drawn channel has 344 transistors, 63 of them shorted dummies, where the schematic has 147 devices with their fingers, and 1242 wiring capacitors. A trip run at tt took 332 s on that netlist and 152 s with each transistor's fingers joined and the dummies left out (ngspice's rusage, the two runs side by side, 37,114 and 36,846 iterations), so the benches simulate the joined netlist (`culflash/extraction.py`). The first full `.ci/run` on the extracted channel, on a clean clone of a73b157, took 32 minutes 54 seconds and 192 CPU minutes on 8 cores (`/usr/bin/time`), against 21 minutes 40 seconds and 141 CPU minutes for the schematic of a6b1900. That run failed on two items that were then mended or listed. The run of 48edba8, with the 56-cycle calibration, took 32 minutes 54 seconds and 196 CPU minutes, against the budget of 25 minutes and 150 CPU minutes. The calibration's 8 more cycles add 32 ns to every channel and converter bench. The hold bench at ff_hot, started after the 30 trip samples, ends last and sets the wall time.
+
+Two levers were measured on the extracted channel after that run, outside CI and not taken (scratch copies of 4954537, eight runs side by side, run times from the run folders):
+
+| Lever | Before | After | Figures |
+|---|---|---|---|
+| ramp and sine at a 200 ps maximum step instead of 100 ps | ramp 13.9 and 14.1 min at tt and ff_hot, sine 15.2 to 15.4 min | ramp 13.3 and 13.4 min, sine 14.5 to 14.9 min | the same to 0.0001 LSB at every corner; the ramp at ss_cold also ran through at 200 ps |
+| trip with the trapezoidal rule instead of gear | 64.3 min for 30 samples at ss_cold | 61.0 min | all 30 samples ran; sigmas 1.28 and 1.21 mV against 1.38 and 1.23, settle_mv 1.02 against 1.03 mV in sample 21 |
+
+Each saves about 5%, far from the 46 CPU minutes that the budget needs. Every channel and converter bench simulates the whole calibration, 373 ns, before it measures, and the 30 trip samples, the sine and the ramp take three quarters of the run.
