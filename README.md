@@ -125,7 +125,7 @@ The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays list
 
 The hold row's shift on the extracted channel is one step of the hold bench's 0.5 mV steps, on channel +3; on the schematic both sweeps of each channel tripped at the same step.
 
-The whole `.ci/run` on a clean clone of commit 48edba8 with an empty HOME ran green on 2026-12-21 in 32 minutes 54 seconds and 196 CPU minutes on 8 cores (`/usr/bin/time`), and gave these tables. That misses the budget of 25 minutes and 150 CPU minutes, and `ci-time` stands in `signoff/pending`. The schematic's run took 21 minutes 40 seconds and 141 CPU minutes (a6b1900). The extracted channel, even with its fingers joined, costs about 1.4 times the schematic's, and the 56-cycle calibration adds 32 ns to every channel and converter bench (`doc/notes/bench-cpu-time.md`). `doc/bench_times.md` was made by `make timing` during the redesign, before the extraction, so its figures are older than this tree's.
+The whole `.ci/run` on a clean clone of commit 48edba8 with an empty HOME ran green on 2026-12-21 in 32 minutes 54 seconds and 196 CPU minutes on 8 cores (`/usr/bin/time`), and gave these tables. A second run, on a clean clone of 0a3f59f (documents and the pending list's text changed since), gave the same tables in 28 minutes 45 seconds and 174 CPU minutes. Both miss the budget of 25 minutes and 150 CPU minutes, and `ci-time` stands in `signoff/pending`. The schematic's run took 21 minutes 40 seconds and 141 CPU minutes (a6b1900). The extracted channel, even with its fingers joined, costs about 1.4 times the schematic's, and the 56-cycle calibration adds 32 ns to every channel and converter bench (`doc/notes/bench-cpu-time.md`). `doc/bench_times.md` was made by `make timing` during the redesign, before the extraction, so its figures are older than this tree's.
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
