@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 TIMING_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
-LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias channel
+LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias
 CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 
 .PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing crossings clean
@@ -21,14 +21,13 @@ build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	iverilog -g2012 -Wall -s seq_cosim -o $@ rtl/seq.sv rtl/seq_cosim.sv
 
 # LAYOUT
-# The channel's script draws its cells again, so one GDS stands for all. The LVS netlist is the
-# channel's schematic without the estimated wire loads, which the extraction replaces.
+# The channel's script draws its cells again, so the checks need the channel's GDS alone, and
+# make layout draws each cell on its own as well. The LVS netlist is the channel's schematic
+# without the estimated wire loads, which the extraction replaces.
 gds: build/gds/channel.gds build/lvs/channel.spice build/extracted/channel.reduced.spice
 
 build/gds/channel.gds: $(wildcard layout/*.py)
-	@for cell in $(LAYOUT_CELLS); do \
-		$(LAYOUT_PYTHON) layout/$$cell.py || exit 1; \
-	done
+	$(LAYOUT_PYTHON) layout/channel.py
 
 build/lvs/channel.spice: $(addprefix cells/,$(addsuffix .spice,$(CHANNEL_PARTS)))
 	mkdir -p build/lvs
@@ -42,6 +41,9 @@ build/extracted/channel.reduced.spice: build/extracted/channel.spice culflash/ex
 	$(PYTHON) -m culflash.extraction $< $@
 
 layout: gds
+	@for cell in $(LAYOUT_CELLS); do \
+		$(LAYOUT_PYTHON) layout/$$cell.py || exit 1; \
+	done
 	$(LAYOUT_PYTHON) layout/plot.py
 
 # DEMONSTRATION AT TYPICAL

@@ -102,7 +102,7 @@ Each bench's resolution:
 | hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
 | step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold |
 
-Block benches, run with `make blocks` on 2026-12-21 on the tree of this commit (schematic):
+Block benches, run with `make blocks` on 2026-12-21 before the channel was extracted (schematic; their cells and decks are unchanged since, but they were not run again). The seq_cosim row comes from `signoff sim signoff/culflash.toml seq_cosim` on the tree with the 56-cycle calibration:
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
