@@ -9,7 +9,7 @@ DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias
 CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 
-.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing crossings clean
+.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings clean
 
 all: rtl layout
 
@@ -78,6 +78,10 @@ blocks: rtl gds
 
 timing: rtl gds
 	$(PYTHON) -m culflash.timing signoff/culflash.toml doc/bench_times.md ss_cold $(TIMING_WORKERS)
+
+# Reads the run folders that make test's sign-off leaves, and runs nothing itself.
+iterations:
+	$(PYTHON) -m culflash.iterations build/signoff/culflash doc/iterations.md
 
 crossings: rtl gds
 	$(PYTHON) -m culflash.crossings signoff/crossings/crossings.toml doc/crossings.md

@@ -87,5 +87,6 @@ let edge_ps = edge * 1e12
 echo "gap_in_ps = $&gap_in_ps"
 echo "gap_sense_ps = $&gap_sense_ps"
 echo "edge_ps = $&edge_ps"
+rusage traniter trantime
 .endc
 .end

@@ -65,6 +65,8 @@ foreach ch 0 6
   let preset_ns = t_in*1e9
   echo "preset_a1_ch{$ch}_ns = $&preset_ns"
 end
+* The reset below starts ngspice's counts again, so they are printed here
+rusage traniter trantime
 destroy all
 
 let opened = 0

@@ -70,5 +70,6 @@ tran 20p 2680n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(early_window) v(late_window)
+rusage traniter trantime
 .endc
 .end

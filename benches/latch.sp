@@ -122,5 +122,6 @@ echo "idd_ua = $&idd_ua"
 echo "kick_mv = $&kick_mv"
 echo "vin_mv = $&vin_mv"
 echo "ck_edge_ps = $&ck_edge_ps"
+rusage traniter trantime
 .endc
 .end

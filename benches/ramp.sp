@@ -88,5 +88,6 @@ echo "vaux_change_mv = $&vaux_change_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)
+rusage traniter trantime
 .endc
 .end

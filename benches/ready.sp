@@ -119,5 +119,6 @@ let ccm6 = v(xdut.xch6.ccm)
 set wr_singlescale
 set wr_vecnames
 wrdata ready.txt v(clk) v(en) v(ready) cal_loop cos0 cos1 cos2 cos3 cos4 cos5 cos6 ccm0 ccm1 ccm2 ccm3 ccm4 ccm5 ccm6
+rusage traniter trantime
 .endc
 .end

@@ -27,5 +27,6 @@ let half = vecmax(v(en)) / 2
 meas tran ready_s trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1
 let ready_ns = ready_s * 1e9
 echo "ready_ns = $&ready_ns"
+rusage traniter trantime
 .endc
 .end

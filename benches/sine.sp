@@ -56,5 +56,6 @@ tran 20p 756n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)
+rusage traniter trantime
 .endc
 .end

@@ -42,5 +42,6 @@ set wr_singlescale
 set wr_vecnames
 let ibias = i(vmeasure)
 wrdata startup.txt v(en) ibias
+rusage traniter trantime
 .endc
 .end

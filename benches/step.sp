@@ -75,5 +75,6 @@ tran 20p 436n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(clk) v(vinp0) v(vinm0) v(vinp3) v(vinm3) v(vinp6) v(vinm6) v(d0) v(d3) v(d6) v(check)
+rusage traniter trantime
 .endc
 .end

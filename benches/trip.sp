@@ -70,5 +70,6 @@ let ccm0 = v(xch0.ccm)
 set wr_singlescale
 set wr_vecnames
 wrdata trip.txt v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(window) v(cal_loop) cos6 ccm6 cos0 ccm0
+rusage traniter trantime
 .endc
 .end

@@ -136,7 +136,7 @@ make demo    # the whole converter at typical from enable: its transitions and d
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
+`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`, and `make iterations` sums ngspice's transient iterations and CPU time of the last sign-off run by bench and by class into `doc/iterations.md`.
 
 ## Tools
 

@@ -48,3 +48,18 @@ Two levers were measured on the extracted channel after that run, outside CI and
 | trip with the trapezoidal rule instead of gear | 64.3 min for 30 samples at ss_cold | 61.0 min | all 30 samples ran; sigmas 1.28 and 1.21 mV against 1.38 and 1.23, settle_mv 1.02 against 1.03 mV in sample 21 |
 
 Each saves about 5%, far from the 46 CPU minutes that the budget needs. Every channel and converter bench simulates the whole calibration, 373 ns, before it measures, and the 30 trip samples, the sine and the ramp take three quarters of the run.
+
+## Iterations
+
+We count cost in ngspice's transient iterations, which do not depend on the machine's speed. Every deck with a transient ends its control block with `rusage traniter trantime`, which prints the transient iterations and the transient's CPU seconds in the run's log. signoff does not take either line for a figure. The startup bench at tt printed the same figures with the line as without it, and no others (`signoff sim signoff/culflash.toml startup --corner tt`, schematic).
+
+ngspice adds up every tran run of one circuit, so a line after the last tran counts them all, and `reset` starts the counts again from zero (both seen on a small RC deck with two tran runs and a reset). The followers bench resets its circuit between its ac runs, so it prints its counts right after its transient. Its figures at tt were the same with the line as without it.
+
+`make iterations` reads the run folders that the last `make test` left and writes `doc/iterations.md`, with runs, iterations and CPU minutes by bench, for the whole-converter decks (those that instantiate the converter), for the other transient decks and in all.
+
+- A transient run whose log lacks either line, holds one that is not a number, or counts no iterations stops it with an error.
+- Benches with no transient are listed without counts.
+- Command benches are listed as not counted, since their simulations run in decks of their own.
+- Fault runs, which signoff keeps in their own folders, are not counted.
+
+Two trip samples at tt took 39,652 and 40,295 iterations and 124.1 and 129.7 CPU seconds in their transients (`signoff sim signoff/culflash.toml trip --corner tt --samples 2`, extracted channel, the two runs side by side).
