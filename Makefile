@@ -14,11 +14,21 @@ CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 all: rtl layout
 
 # SEQUENCER
-rtl: build/seq.vvp
+# The self-checking bench and the reset test are compiled here too, so that a planted fault's
+# make rtl builds them from the patched logic.
+rtl: build/seq.vvp build/seq_bench.vvp build/seq_reset.vvp
 
 build/seq.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s seq_cosim -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+build/seq_bench.vvp: rtl/seq.sv benches/seq_model.sv benches/seq_bench.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s seq_bench -o $@ $^
+
+build/seq_reset.vvp: rtl/seq.sv benches/seq_reset.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s seq_reset -o $@ $^
 
 # LAYOUT
 # The channel's script draws its cells again, so the checks need the channel's GDS alone, and

@@ -51,7 +51,9 @@ in the README and in doc/notes/.
        flagged code came from the taps.
      - Serious
      - ready rises one cycle after cal_in falls and falls on the edge where cal_in rises.
-     - ``tests/test_seq.py`` (Icarus); ramp and sine count only samples with ready high.
+     - Bench ``seq_bench`` (Icarus, row sequencer_bench), which compares every output on
+       every cycle with a model of the phase table; ramp and sine count only samples with
+       ready high.
    * - R6
      - Ready at ss_cold: shared bias lines of several pF fed by a few µA settle 0.5 to
        1.5 µs after en.
@@ -71,8 +73,9 @@ in the README and in doc/notes/.
        reset counted as an edge.
      - Moderate
      - grant is ignored during start and refresh, and its stored level resets to 1.
-     - ``tests/test_seq.py`` sweeps a one-cycle grant over every start edge, holds grant
-       through reset, and checks a grant inside a refresh.
+     - Bench ``seq_bench`` sweeps a one-cycle grant over every start edge and every
+       refresh edge, holds grant through reset, and adds seeded random grant and en
+       patterns.
    * - R9
      - Sine at tt: refresh samples were counted and d was read at the input's own edge.
      - Moderate
@@ -149,7 +152,7 @@ below was checked against the first cut by the run or arithmetic named in its ro
        refresh at 500 cycles after the loop opened, so the grant fell inside it.
      - Moderate
      - The watchdog refresh starts 510 cycles after the loop opens.
-     - ``tests/test_seq.py`` with a grant 500 cycles after ready, which must start the
+     - Bench ``seq_bench`` with a grant 500 cycles after ready, which must start the
        refresh.
    * - R17
      - An undegenerated A1 with a 1.2 µA tail slews a discharged C_os for about 250 ns,
