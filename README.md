@@ -84,7 +84,7 @@ The channel's own configuration, from the same run:
 |---|---|---|---|---|---|---|---|
 | Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, extracted, no mismatch | at most 1 | 0.012996 | mV | tt | 0.012996 | 0.012996 | met |
 
-On the extracted channel every row of the specification that has its bench is met at all its corners: the trip-point sigma is 1.38 and 1.23 mV at ss_cold over 30 samples, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.03 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The planted faults, A1's sense inputs crossed and M7 drawn in place of half of M6, fail the a1_gain row and LVS. The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
+On the extracted channel every row of the specification that has its bench is met at all its corners: the trip-point sigma is 1.38 and 1.23 mV at ss_cold over 30 samples, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.03 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The planted faults, A1's sense inputs crossed and M7 drawn in place of half of M6, fail the a1_gain row and LVS. The model, the 500 MS/s ramp and the sequencer's flow are not built yet. The sequencer's bench and reset test came after that run, and their own runs are below.
 
 The ramp bench also gives the checks of design review R1, which are plan targets and not rows of the specification. Both stand in `signoff/pending`.
 
@@ -101,6 +101,18 @@ Each bench's resolution:
 | trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
 | hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
 | step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold |
+
+The sequencer's logic has two benches in Icarus, which run the RTL itself and have no corners. `make rtl` compiles both into `build/`.
+
+- `benches/seq_bench.sv` runs `rtl/seq.sv` beside a model of the phase table (`benches/seq_model.sv`) and compares all four outputs after every clock edge and just after every fall of en. It runs the directed cases that the architecture lists under Sequencer verification, at both rates, and three fixed-seed random patterns of grant, en and rate, and it holds the model's own control edges to the specification's. Each sample that differs is one failure.
+- `benches/seq_reset.sv` starts four copies with every register unknown, reaches reset with en unknown, low, high or floating, and counts every output that is unknown once en has been low for one clock edge. grant and rate are unknown while en is low.
+
+| Bench | Figure | Result | Run |
+|---|---|---|---|
+| seq_bench | failures | 0 of 179,319 samples in 375 cases | `signoff sim signoff/culflash.toml seq_bench` on commit 1f9db44, 4.9 s of CPU |
+| seq_reset | unknown_outputs | 0 in 8,474 checks | `signoff sim signoff/culflash.toml seq_reset` on commit 1f9db44 |
+
+The planted logic fault, a phase counter one bit short (`tests/faults/seq_counter_short.patch`), gave 2,220 failures when applied by hand to a clone of commit 1f9db44 and rebuilt with `make rtl`. At rate high it starts the watchdog's refresh 508 cycles after the loop opens instead of 1020. A stored grant level that resets to 0 instead of 1 is no fault that any bench can catch in this design, because a grant counts only while ready is high, and by then the stored level has followed grant since the third edge after en rose.
 
 Block benches, run with `make blocks` on 2026-12-21 before the channel was extracted (schematic; their cells and decks are unchanged since, but they were not run again). The seq_cosim row comes from `signoff sim signoff/culflash.toml seq_cosim` on the tree with the 56-cycle calibration:
 
@@ -136,7 +148,7 @@ make demo    # the whole converter at typical from enable: its transitions and d
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
+`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, with its bench and reset test (`build/seq_bench.vvp`, `build/seq_reset.vvp`), and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
 
 ## Tools
 
@@ -146,7 +158,7 @@ The project is checked by `signoff`, the project's sign-off command. Only a run 
 |---|---|
 | signoff | sign-off of every configuration in signoff/ |
 | ngspice 45 with d_cosim | every bench |
-| Icarus Verilog 13 | the sequencer, in the decks and in its test |
+| Icarus Verilog 13 | the sequencer, in the decks and in its own benches |
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3 with numpy, pytest and matplotlib | measurements, tests and the demo's plot |
 | KLayout's Python module, in `$PYTHON_EXE` | the layout scripts |
