@@ -16,7 +16,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# The platform's tracks miss the cells' 0.48 by 0.42 grid, which slows routing threefold.
+# The platform's tracks miss the cells' grid, so Metal1 to Metal5 get its 0.48 by 0.42 pitch.
 export MAKE_TRACKS = $(here)/tracks.tcl
 export FASTROUTE_TCL = $(here)/fastroute.tcl
 
@@ -26,6 +26,6 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# Decap cells are left out, and the fillers go in before detailed routing so that the router sees them.
+# Fillers only, placed before detailed routing so that the router sees them.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(here)/fill.tcl

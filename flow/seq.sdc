@@ -20,6 +20,8 @@ set_false_path -hold -from [get_ports {en rate}]
 
 # DRIVE AND LOAD
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {en grant rate}]
+
+# 10 fF, the control buffer's input inverter and the route to it
 set_load 0.010 [all_outputs]
 
 # DERATE

@@ -84,7 +84,7 @@ The channel's own configuration, from the same run:
 |---|---|---|---|---|---|---|---|
 | Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, extracted, no mismatch | at most 1 | 0.012996 | mV | tt | 0.012996 | 0.012996 | met |
 
-On the extracted channel every row of the specification that has its bench is met at all its corners: the trip-point sigma is 1.38 and 1.23 mV at ss_cold over 30 samples, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.03 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The planted faults, A1's sense inputs crossed and M7 drawn in place of half of M6, fail the a1_gain row and LVS. The model, the 500 MS/s ramp and the sequencer's bench, reset test and flow are not built yet.
+On the extracted channel every row of the specification that has its bench is met at all its corners: the trip-point sigma is 1.38 and 1.23 mV at ss_cold over 30 samples, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.03 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The planted faults, A1's sense inputs crossed and M7 drawn in place of half of M6, fail the a1_gain row and LVS. The model, the 500 MS/s ramp and the sequencer's bench and reset test are not built yet. The sequencer's flow came after this run, and its own run is under Sequencer flow below.
 
 The ramp bench also gives the checks of design review R1, which are plan targets and not rows of the specification. Both stand in `signoff/pending`.
 
@@ -129,6 +129,31 @@ The whole `.ci/run` on a clean clone of commit 48edba8 with an empty HOME ran gr
 
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
 
+## Sequencer flow
+
+`flow/seq.sh` takes `rtl/seq.sv` through the stock OpenROAD flow for ihp-sg13g2 (OpenROAD-flow-scripts under `$FLOW_HOME`) at a 2 ns clock, because with rate high the converter clocks the sequencer at 500 MHz. The flow repairs setup and hold at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together, with the 5% derate, early and late, that `flow/seq.sdc` sets. After routing, the script times each corner alone in openroad, on the routed design with the flow's OpenRCX parasitics and the same derate, and prints the worst setup and hold slack of the two corners and the detailed router's last violation count (`culflash/flow.py` reads the reports). It is the command bench seq_flow, which carries the rows sequencer_setup, sequencer_hold and sequencer_routing. Everything it writes stays in `build/seq_flow/`, the tools' home and scratch folders too.
+
+The ports are constrained as the converter uses them:
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 2 ns, propagated once the tree is built | 500 MHz with rate high |
+| grant | input delay 0 to 1.0 ns | launched by a register of the MCU on clk, half the period on each side |
+| en | at most 2 ns from the clock edge, no hold check | asynchronous, its release passes the two-flop synchroniser |
+| rate | at most 2 ns from the clock edge, no hold check | steady from before en rises |
+| cal_in, cal_loop, cal_sense | output delay 0 to 1.0 ns, 10 fF | the control buffer's break-before-make starts from their edge |
+| ready | output delay 0 to 1.0 ns, 10 fF | captured by a register of the MCU on clk |
+
+Its run with `bash flow/seq.sh` on a clean clone of commit 72697ad with an empty HOME (the commits after it change only comments and documents) took 1 minute 43 seconds and 115 CPU seconds (`/usr/bin/time -v`, two threads) and gave these figures, from the routed layout with its extracted parasitics:
+
+| Figure | Worst | Corner | Row |
+|---|---|---|---|
+| setup_slack_ns | 0.1147 ns | slow | sequencer_setup, at least 0 |
+| hold_slack_ns | 0.1033 ns | fast | sequencer_hold, at least 0 |
+| violations | 0 | | sequencer_routing, at most 0 |
+
+The other corner gives 0.6588 ns of setup slack at fast and 0.2561 ns of hold slack at slow. A scratch run of the slow corner on the same layout without the derate gave 0.2054 ns of setup slack. The routed sequencer has 153 standard cells in a core of 7,105 µm², 2,502 µm² of them cells: 26 flip-flops (Yosys recodes the phase one-hot), 95 logic cells and inverters, 25 buffers from timing repair and 7 cells in the clock tree, with 1,303 fillers.
+
 ## Commands
 
 ```
@@ -136,7 +161,7 @@ make demo    # the whole converter at typical from enable: its transitions and d
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
+`bash flow/seq.sh` runs the sequencer's flow alone into `build/seq_flow/`. `make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, and `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`.
 
 ## Tools
 
@@ -150,5 +175,6 @@ The project is checked by `signoff`, the project's sign-off command. Only a run 
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3 with numpy, pytest and matplotlib | measurements, tests and the demo's plot |
 | KLayout's Python module, in `$PYTHON_EXE` | the layout scripts |
+| OpenROAD-flow-scripts under $FLOW_HOME, with Yosys 0.69, OpenROAD 26Q2 and KLayout | the sequencer's flow |
 
-`.ci/run` checks that the tools and KLayout's module are present, installs the Python packages and runs `make test`.
+`.ci/run` checks that the tools, the OpenROAD flow and KLayout's module are present, installs GNU time if it is missing, installs the Python packages and runs `make test`.
