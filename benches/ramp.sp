@@ -57,7 +57,7 @@ cwire in vss 10f
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
 * does not converge. It ends half a cycle after edge 167, which reads the last sample. With a
 * 400 ps maximum step the runs at tt and ff_hot stopped in the preset with a timestep too small.
-tran 20p 672n 0 100p uic
+tran 20p 672n 0 200p uic
 meas tran idd avg i(vsup) from=378n to=670n
 let idd_ma = -idd*1000
 echo "idd_ma = $&idd_ma"

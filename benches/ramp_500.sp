@@ -53,7 +53,7 @@ cwire in vss 10f
 
 .control
 * As the ramp bench, from zero. The run ends half a cycle after edge 255, which reads the last sample.
-tran 20p 515n 0 100p uic
+tran 20p 515n 0 200p uic
 meas tran idd avg i(vsup) from=368n to=514n
 let idd_ma = -idd*1000
 echo "idd_ma = $&idd_ma"

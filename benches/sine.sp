@@ -21,9 +21,9 @@ vgrant grant 0 pwl(0 0 {edge(95) + 2n} 0 {edge(95) + 2.1n} {vdd} {edge(96) + 2n}
 vrate rate 0 0
 
 * INPUT
-* Half a period of a 190 mV sine at 250/128 MHz from half a cycle after edge 123, 64 samples
-* from trough to crest. Its steepest slope, 2.3 mV/ns, lags a 110 MHz preamplifier by 3.4 mV.
-vdiff diff 0 sin(0 0.19 1.953125e6 {edge(123) + 2n} 0 -90)
+* Half a period of a 190 mV sine at 250/64 MHz from half a cycle after edge 123, 32 samples
+* from trough to crest. Its steepest slope, 4.7 mV/ns, lags a 110 MHz preamplifier by 6.8 mV.
+vdiff diff 0 sin(0 0.19 3.90625e6 {edge(123) + 2n} 0 -90)
 einp srcp 0 vol='0.8 + v(diff)/2'
 einm srcm 0 vol='0.8 - v(diff)/2'
 rinp srcp vinp 100
@@ -50,9 +50,9 @@ cwire in vss 10f
 
 .control
 * The run starts from zero, as at power-up: at ss_cold the operating point with en low
-* does not converge. It ends half a cycle after edge 188, which reads the last sample. With a
+* does not converge. It ends half a cycle after edge 156, which reads the last sample. With a
 * 400 ps maximum step the run at ff_hot stopped in the preset with a timestep too small.
-tran 20p 756n 0 100p uic
+tran 20p 628n 0 200p uic
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(vinp) v(vinm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(ready)

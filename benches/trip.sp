@@ -53,9 +53,9 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u
 cwire in vss 10f
 .ends
 
-* Gear integration: with the trapezoidal rule some mismatch samples stopped with a timestep
-* too small at the ladder's top node.
-.option method=gear
+* Default trapezoidal integration. Gear went in for an earlier channel whose samples stopped at
+* the ladder's top node. The drawn channel's samples run through without it in a sixth fewer
+* iterations.
 .save v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(window) v(cal_loop)
 .save v(xch6.cos) v(xch6.ccm) v(xch0.cos) v(xch0.ccm)
 

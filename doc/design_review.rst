@@ -184,3 +184,32 @@ below was checked against the first cut by the run or arithmetic named in its ro
        and one whose trip lies at least 2.04 µs later.
      - Bench ``hold`` prints the interval it measured; its measurement's test plants a
        linear drift over 2.04 µs.
+   * - R21
+     - The clean-clone run of the drawn channel took 53 minutes and 324 CPU minutes on
+       8 cores, against 174 to 196 for the same benches a day before. With the model,
+       ramp_500, the flow and the faults it would need about 210 minutes on 2 cores.
+     - Serious
+     - Cost is counted in ngspice's transient iterations, which do not depend on the
+       machine, by bench and by class beside CPU minutes. New benches are priced before
+       they land and paid for by cuts: the trapezoidal rule on the trip bench, a 200 ps
+       maximum step on ramp, sine and ramp_500, and a sine of 32 samples at 250/64 MHz.
+       The two longest single runs are listed first.
+     - Every transient deck prints its iterations. ``make iterations`` sums them from the
+       run folders into ``doc/iterations.md``. The clean-clone run's iterations, CPU
+       minutes and wall time are in the README.
+   * - R25
+     - At rate high the converter clocks the sequencer at 2 ns, and a flow closed at 4 ns
+       leaves that mode untimed.
+     - Moderate
+     - The sequencer's flow runs at a 2 ns clock, at the slow and fast corners with a 5%
+       derate.
+     - Bench ``seq_flow`` (``flow/seq.sh``), rows sequencer_setup, sequencer_hold and
+       sequencer_routing.
+   * - R28
+     - The trip rows ran their mismatch at ss_cold, but the preamplifier has least gain at
+       the ±150 mV thresholds at ff_hot (6.17 against 8.07), where the extracted channel's
+       trip sigma is 1.85 and 1.80 mV against 1.38 and 1.23 mV.
+     - Serious
+     - The trip rows run their 30 samples at ss_cold and at ff_hot. The settling row keeps
+       the ss_cold samples.
+     - Bench ``trip``, rows trip_sigma_p150 and trip_sigma_m150 at both corners.

@@ -26,7 +26,7 @@ The IP is sg13_lv devices only, runs from 1.08 to 1.32 V over -40 to 85 °C, and
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vinp, vinm | analog in | input pair, 0.8 V common mode, ±200 mV differential |
 | vreft, vrefb | analog in | ladder ends, 0.9 V and 0.7 V |
-| clk | digital in | sample clock, 250 MHz |
+| clk | digital in | sample clock, 250 MHz (500 MHz with rate high) |
 | en | digital in | enable, asynchronous; low powers the converter down and restarts calibration |
 | grant | digital in | dead time granted by the MCU for a refresh, synchronous to clk |
 | rate | digital in | doubles every sequencer count, read while en is low |
@@ -96,7 +96,8 @@ Each bench's resolution:
 | Bench | Resolution |
 |---|---|
 | ramp | 2 mV a sample from 9 mV below each threshold to 9 mV above, so a transition is placed to ±1 mV (0.02 LSB) |
-| sine | 64 samples of half a 190 mV sine at 250/128 MHz after one granted refresh; each sample's distance from its code's interval is exact |
+| ramp_500 | the ramp bench's steps at 500 MHz with rate high, from the first valid sample at edge 182 |
+| sine | 32 samples of half a 190 mV sine at 250/64 MHz after one granted refresh; each sample's distance from its code's interval is exact |
 | ready | settle_mv between the clock edges ten cycles and one cycle before cal_loop falls, with each channel's M1 shifted by 8 mV |
 | trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
 | hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |

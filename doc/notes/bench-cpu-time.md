@@ -63,3 +63,20 @@ ngspice adds up every tran run of one circuit, so a line after the last tran cou
 - Fault runs, which signoff keeps in their own folders, are not counted.
 
 Two trip samples at tt took 39,652 and 40,295 iterations and 124.1 and 129.7 CPU seconds in their transients (`signoff sim signoff/culflash.toml trip --corner tt --samples 2`, extracted channel, the two runs side by side).
+
+## Levers counted in iterations
+
+The lock added 30 trip samples at ff_hot, and ramp_500 is new, so both classes had to pay for them. We measured each lever by one run of the bench before and after it at one corner, on scratch copies of this tree with the extracted channel, and compared the bench's figures. The counts are ngspice's, so they do not depend on how many runs shared the machine.
+
+| Lever | Bench and corner | Iterations before | Iterations after | Figures before | Figures after | Taken |
+|---|---|---|---|---|---|---|
+| trapezoidal rule in place of gear | trip, ff_hot, samples 1 and 2 | 39,753 and 39,753 | 33,583 and 32,925 | four trips from -4.50 to +0.50 mV | the same within 0.0001 mV | yes |
+| trtol 14 with gear | trip, ff_hot, samples 1 and 2 | 39,753 and 39,753 | 33,769 and 34,106 | as above | the same within 0.0001 mV | no, the trapezoidal rule saves as much without gear |
+| 200 ps maximum step in place of 100 ps | ramp, tt | 64,200 | 59,399 | 0.042633 LSB, 3.6716 mA | 0.042627 LSB, 3.6716 mA | yes |
+| 200 ps maximum step | ramp_500, tt | 78,600 | 77,130 | 0.16744 LSB | 0.16684 LSB | yes |
+| sine of 32 samples at 250/64 MHz in place of 64 at 250/128 MHz | sine, ss_cold | 73,499 | 61,328 | 0.0237 LSB | 0.0557 LSB | yes |
+| 200 ps maximum step on the shorter sine | sine, ss_cold | 61,328 | 57,817 | 0.0557 LSB | 0.0557 LSB | yes |
+| trtol 14 | ramp_500 and sine, with the 200 ps step | 77,130 and 57,817 | 77,130 and 57,817 | | the same | no, no effect |
+| reltol 2e-3 | ready, ss_cold | 36,156 | stopped at 18 ns | 373.2 ns, 0.553 mV | none: "time reversal in Icarus Shim VPI" | no |
+
+The trapezoidal rule ran all 30 trip samples at ff_hot (993,853 iterations, 33,128 a sample, 55.9 CPU minutes of transient), with sigmas of 1.85 and 1.74 mV. In whole-converter decks the timestep is set by the latches and the sequencer's bridges, so trtol changes nothing there, and a looser reltol lets ngspice step back past a d_cosim event. The shorter sine is the harder case, with twice the slope, and its code error at ss_cold rose from 0.024 to 0.056 LSB.
