@@ -193,7 +193,6 @@ below was checked against the first cut by the run or arithmetic named in its ro
        machine, by bench and by class beside CPU minutes. New benches are priced before
        they land and paid for by cuts: the trapezoidal rule on the trip bench, a 200 ps
        maximum step on ramp, sine and ramp_500, and a sine of 32 samples at 250/64 MHz.
-       The two longest single runs are listed first.
      - Every transient deck prints its iterations. ``make iterations`` sums them from the
        run folders into ``doc/iterations.md``. The clean-clone run's iterations, CPU
        minutes and wall time are in the README.

@@ -13,6 +13,10 @@ export HOME=$work/home
 export XDG_RUNTIME_DIR=$work/runtime
 export TMPDIR=$work/scratch
 export NUM_CORES=${NUM_CORES:-2}
+
+# Yosys's ABC step waits on its input forever when TERM is unset or dumb, as it is in a batch
+# run, so the flow gets a terminal type of its own.
+export TERM=xterm
 cd "$work"
 
 orfs() {

@@ -39,7 +39,7 @@ def test_missing_deck_fails(tmp_path):
 
 def test_bench_list_from_the_configuration():
     names = [name for name, _ in timing.benches(ROOT / "signoff" / "culflash.toml")]
-    assert names[:4] == ["hold", "ramp_500", "ramp", "sine"]
+    assert names[:3] == ["ramp", "ramp_500", "sine"]
     assert "trip" in names and "hold" in names
 
 

@@ -80,3 +80,7 @@ The lock added 30 trip samples at ff_hot, and ramp_500 is new, so both classes h
 | reltol 2e-3 | ready, ss_cold | 36,156 | stopped at 18 ns | 373.2 ns, 0.553 mV | none: "time reversal in Icarus Shim VPI" | no |
 
 The trapezoidal rule ran all 30 trip samples at ff_hot (993,853 iterations, 33,128 a sample, 55.9 CPU minutes of transient), with sigmas of 1.85 and 1.74 mV. In whole-converter decks the timestep is set by the latches and the sequencer's bridges, so trtol changes nothing there, and a looser reltol lets ngspice step back past a d_cosim event. The shorter sine is the harder case, with twice the slope, and its code error at ss_cold rose from 0.024 to 0.056 LSB.
+
+KLU in place of Sparse on one trip run at tt took the same 33,602 iterations in 90.3 CPU seconds against 91.9, two runs side by side. That 2% is not worth a solver that .noise cannot use, so the decks keep Sparse.
+
+The clean-clone run of 55bbf85 counted 534,592 transient iterations in the whole-converter decks and 2,306,376 in the channel and block decks (`make iterations`), in 266 CPU minutes and 46 minutes 39 seconds on 8 cores. The trip bench's 30 samples at ss_cold took 1,035,867 iterations with the trapezoidal rule, against 1,207,499 with gear on 981f38d, and its settling row moved from 1.03 to 1.02 mV in sample 21. signoff started the runs in the order of the rows, not of the benches in the configuration, so the hold bench and ramp_500 started last and ended the run.
