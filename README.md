@@ -43,31 +43,31 @@ The culflash configuration simulates the same extraction wherever a bench holds 
 
 ## Results
 
-The ramp, sine, ready, trip, step and hold rows below come from the extracted channel (Magic's capacitance extraction of the drawn channel, fingers joined), with the ladder, bias, clock buffer, control buffer and sequencer on the schematic. The loop, follower and A1 rows come from the schematic with its estimated wire loads, because their benches take the channel apart. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 48edba8 on 2026-12-21 (the commits after it change only documents and the pending list), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip, settling and A1 offset rows. Rows below the specification's own are the project's rows. signoff labels every row "on the schematic" because the configuration's other cells have no layout. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`. The channel's own configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and its settling row at tt met at 0.013 mV.
+The ramp, ramp_500, sine, ready, trip, step and hold rows below come from the extracted channel (Magic's capacitance extraction of the drawn channel, fingers joined), with the ladder, bias, clock buffer, control buffer and sequencer on the schematic. The loop, follower and A1 rows come from the schematic with its estimated wire loads, because their benches take the channel apart. The sequencer rows come from its own benches in Icarus and its flow. The table is `spec/table.md` of the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 889e91d on 2026-12-21 (the commits after it change only documents, `doc/iterations.md` and the pending list), with the three corners of the specification (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples for the trip rows at ss_cold and at ff_hot, the settling row at ss_cold and the A1 offset row. Rows below the specification's own are the project's rows. signoff labels every transistor row "on the schematic" because the configuration's other cells have no layout. The run ends SIGNOFF OPEN: every row that is not met stands in `signoff/pending`. The channel's own configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and its settling row at tt met at 0.013 mV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.042633 | LSB | tt | 0.042633 | 0.042633 | met on the schematic |
-| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.083022 | LSB | ff_hot | 0.0026076 | 0.083022 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.011843 | LSB | tt | 0.011843 | 0.011843 | met on the schematic |
-| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.023685 | LSB | ss_cold | 0.011843 | 0.023685 | met on the schematic |
+| Largest transition error after calibration, slow ramp, typical | at most 0.25 | 0.042627 | LSB | tt | 0.042627 | 0.042627 | met on the schematic |
+| Largest transition error after calibration, slow ramp, every corner | at most 0.5 | 0.083016 | LSB | ff_hot | 0.0026152 | 0.083016 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 | 0.054237 | LSB | tt | 0.054237 | 0.054237 | met on the schematic |
+| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 | 0.055657 | LSB | ss_cold | 0.052547 | 0.055657 | met on the schematic |
 | Supply current at 250 MS/s with A1 and A2 biased | at most 5 | 3.6716 | mA | tt | 3.6716 | 3.6716 | met on the schematic |
 | READY after EN rises | at most 400 | 373.2 | ns | ss_cold | 373.12 | 373.2 | met on the schematic |
 | Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 | 0.55343 | mV | ss_cold | 0.0096096 | 0.55343 | met on the schematic |
 | Bias reference within 10% of its design current after EN rises | at most 100 | 51.455 | ns | ss_cold | 39.048 | 51.455 | met on the schematic |
 | Phase margin of the offset loop (A1) in CAL mode | at least 55 | 62.445 | deg | ff_hot | 62.445 | 68.922 | met on the schematic |
 | Phase margin of the common-mode loop (A2) in CAL mode | at least 55 | 63.749 | deg | ss_cold | 63.749 | 79.322 | met on the schematic |
-| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 1.383 | mV | ss_cold, sigma of 30 samples | 1.383 | 1.383 | met on the schematic |
-| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.2299 | mV | ss_cold, sigma of 30 samples | 1.2299 | 1.2299 | met on the schematic |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 | 1.8474 | mV | ff_hot, sigma of 30 samples | 1.2794 | 1.8474 | met on the schematic |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 | 1.7354 | mV | ff_hot, sigma of 30 samples | 1.2077 | 1.7354 | met on the schematic |
 | Threshold shift over a 2 us hold, from just after CAL falls | at most 5 | 0.50001 | mV | ff_hot | 0.50001 | 0.50001 | met on the schematic |
 | Largest gap between model and transistor transition levels | at most 3 |  | mV |  |  |  | not measured |
 | SNDR from a long sine record, model | at least 17.5 |  | dB |  |  |  | not measured (stretch) |
-| Largest transition error at 500 MS/s, typical | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
-| Failed checks in the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Largest transition error at 500 MS/s, typical | at most 0.25 | 0.16684 | LSB | tt | 0.16684 | 0.16684 | met on the schematic (stretch) |
+| Failed checks in the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 0.1147 | ns | tt | 0.1147 | 0.1147 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1033 | ns | tt | 0.1033 | 0.1033 | met |
+| Routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 | 3.0334 | mV | ss_cold, sigma of 30 samples | 3.0334 | 3.0334 | met on the schematic |
 | A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 | 63.39 | dB | ff_hot | 63.39 | 66.104 | met on the schematic |
 | Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 71.794 | deg | ff_hot | 71.794 | 87.678 | met on the schematic |
@@ -75,16 +75,18 @@ The ramp, sine, ready, trip, step and hold rows below come from the extracted ch
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 | 77.544 | deg | ff_hot | 77.544 | 78.864 | met on the schematic |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 | 99.297 | deg | ff_hot | 99.297 | 101.78 | met on the schematic |
 | Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 |  | ss_cold | 0 | 3 | missed on the schematic |
-| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 1.0281 | mV | ss_cold sample 21 | 0.018296 | 1.0281 | missed on the schematic |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 | 1.0203 | mV | ss_cold sample 21 | 0.018292 | 1.0203 | missed on the schematic |
 | Time between the early and late trips of the hold bench | at least 2.04 | 2.168 | us | ff_hot | 2.168 | 2.168 | met on the schematic |
 
 The channel's own configuration, from the same run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, extracted, no mismatch | at most 1 | 0.012996 | mV | tt | 0.012996 | 0.012996 | met |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, extracted, no mismatch | at most 1 | 0.012836 | mV | tt | 0.012836 | 0.012836 | met |
 
-On the extracted channel every row of the specification that has its bench is met at all its corners: the trip-point sigma is 1.38 and 1.23 mV at ss_cold over 30 samples, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.03 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The planted faults, A1's sense inputs crossed and M7 drawn in place of half of M6, fail the a1_gain row and LVS. The model and the 500 MS/s ramp are not built yet. The sequencer's bench, reset test and flow came after that run, and their own runs are below.
+On the extracted channel every row of the specification that has its bench is met at all its corners. The trip-point sigma is 1.85 and 1.74 mV at ff_hot and 1.28 and 1.21 mV at ss_cold, over 30 samples each, the threshold shift over 2 µs at ff_hot is one 0.5 mV step, and READY rises at 373 ns, with the loops settled to 0.55 mV. Two project rows miss on the extraction and stand in `signoff/pending`: the trip bench's settling, 1.02 mV in 1 of 30 samples after three attempts, and the step row, 3 wrong decisions of 18 at ss_cold. Both come from the drawn circuit's wiring, inside A1 and inside the latch, and `doc/notes/extracted-channel.md` gives the runs that show it. The sequencer's bench, reset test and flow meet their five rows. The planted faults, A1's sense inputs crossed, M7 drawn in place of half of M6 and the sequencer's phase counter one bit short, fail the a1_gain row, LVS and the sequencer_bench row. The model is not built yet.
+
+The stretch row at 500 MS/s reads 0.167 LSB at tt. That figure is one wrong sample, not a threshold. The first valid sample after calibration comes one 2 ns cycle after the input gates switch to the signal, and channel -3 reads it high at -165 mV, while every later sample of channel -3 changes code between -151.2 and -149.2 mV (`doc/notes/ramp-500.md`, listed in `signoff/pending`).
 
 The ramp bench also gives the checks of design review R1, which are plan targets and not rows of the specification. Both stand in `signoff/pending`.
 
@@ -108,12 +110,12 @@ The sequencer's logic has two benches in Icarus, which run the RTL itself and ha
 - `benches/seq_bench.sv` runs `rtl/seq.sv` beside a model of the phase table (`benches/seq_model.sv`) and compares all four outputs after every clock edge and just after every fall of en. It runs the directed cases that the architecture lists under Sequencer verification, at both rates, and three fixed-seed random patterns of grant, en and rate, and it holds the model's own control edges to the specification's. Each sample that differs is one failure.
 - `benches/seq_reset.sv` starts four copies with every register unknown, reaches reset with en unknown, low, high or floating, and counts every output that is unknown once en has been low for one clock edge. grant and rate are unknown while en is low.
 
-| Bench | Figure | Result | Run |
-|---|---|---|---|
-| seq_bench | failures | 0 of 179,319 samples in 375 cases | `signoff sim signoff/culflash.toml seq_bench` on commit 1f9db44, 4.9 s of CPU |
-| seq_reset | unknown_outputs | 0 in 8,474 checks | `signoff sim signoff/culflash.toml seq_reset` on commit 1f9db44 |
+| Bench | Figure | Result |
+|---|---|---|
+| seq_bench | failures | 0 of 179,319 samples in 375 cases |
+| seq_reset | unknown_outputs | 0 in 8,474 checks |
 
-The planted logic fault, a phase counter one bit short (`tests/faults/seq_counter_short.patch`), gave 2,220 failures when applied by hand to a clone of commit 1f9db44 and rebuilt with `make rtl`. At rate high it starts the watchdog's refresh 508 cycles after the loop opens instead of 1020. A stored grant level that resets to 0 instead of 1 is no fault that any bench can catch in this design, because a grant counts only while ready is high, and by then the stored level has followed grant since the third edge after en rose.
+Both come from the clean-clone run above. The planted logic fault, a phase counter one bit short (`tests/faults/seq_counter_short.patch`), fails the sequencer_bench row in that run's faults check with 2,220 failures. At rate high it starts the watchdog's refresh 508 cycles after the loop opens instead of 1020. A stored grant level that resets to 0 instead of 1 is no fault that any bench can catch in this design, because a grant counts only while ready is high, and by then the stored level has followed grant since the third edge after en rose.
 
 Block benches, run with `make blocks` on 2026-12-21 before the channel was extracted (schematic; their cells and decks are unchanged since, but they were not run again). The seq_cosim row comes from `signoff sim signoff/culflash.toml seq_cosim` on the tree with the 56-cycle calibration:
 
@@ -138,9 +140,18 @@ The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays list
 
 The hold row's shift on the extracted channel is one step of the hold bench's 0.5 mV steps, on channel +3; on the schematic both sweeps of each channel tripped at the same step.
 
-The whole `.ci/run` on a clean clone of commit 48edba8 with an empty HOME ran green on 2026-12-21 in 32 minutes 54 seconds and 196 CPU minutes on 8 cores (`/usr/bin/time`), and gave these tables. A second run, on a clean clone of 0a3f59f (documents and the pending list's text changed since), gave the same tables in 28 minutes 45 seconds and 174 CPU minutes. Both miss the budget of 25 minutes and 150 CPU minutes, and `ci-time` stands in `signoff/pending`. The schematic's run took 21 minutes 40 seconds and 141 CPU minutes (a6b1900). The extracted channel, even with its fingers joined, costs about 1.4 times the schematic's, and the 56-cycle calibration adds 32 ns to every channel and converter bench (`doc/notes/bench-cpu-time.md`). `doc/bench_times.md` was made by `make timing` during the redesign, before the extraction, so its figures are older than this tree's.
-
 ![Codes of the ramp at typical, schematic](doc/ramp_codes.png)
+
+## CI cost
+
+We count the cost of a run in ngspice's transient iterations, which do not depend on the machine, beside its CPU minutes. Every transient deck prints its iterations, and `make iterations` sums them by bench and by class from the run folders into `doc/iterations.md`, which is the table of the clean-clone run of 889e91d. The counts to keep are those of the benches on 981f38d, with one trip sample at ss_cold for each sample at ff_hot that the locked limits added, and ramp_500 inside the whole-converter count.
+
+| Class | Count to keep | Clean-clone run of 889e91d | Transient CPU (min) |
+|---|---|---|---|
+| whole-converter decks (ramp, ramp_500, sine, ready) | 518,735 | 534,592 | 108.7 |
+| channel and block decks (trip, hold, step, startup, followers) | 2,680,564 | 2,306,376 | 150.1 |
+
+The trip bench's trapezoidal rule paid for the 30 samples at ff_hot. A 200 ps maximum step and a sine of 32 samples at 250/64 MHz paid for most of ramp_500, and the whole-converter decks stay 3.1% over, after four recorded levers (`doc/notes/bench-cpu-time.md`). The whole `.ci/run` took 46 minutes 12 seconds and 267 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 137 pytest tests passed, the channel's configuration at SIGNOFF PASS and the culflash configuration at SIGNOFF OPEN. A first clean-clone run, of 55bbf85, counted the same iterations in 266 CPU minutes and 46 minutes 39 seconds, and failed because the flow hung. Priced at 3.1 ms a channel iteration (two trip samples side by side) and 12.2 ms a converter iteration (this run, eight runs side by side), the benches alone would take about 115 minutes on 2 cores, close to CI's 120. Both stand in `signoff/pending` under ci-time. signoff starts the runs in the order of the rows, so the hold bench and ramp_500 start last and end the run.
 
 ## Sequencer flow
 
@@ -157,7 +168,7 @@ The ports are constrained as the converter uses them:
 | cal_in, cal_loop, cal_sense | output delay 0 to 1.0 ns, 10 fF | the control buffer's break-before-make starts from their edge |
 | ready | output delay 0 to 1.0 ns, 10 fF | captured by a register of the MCU on clk |
 
-Its run with `bash flow/seq.sh` on a clean clone of commit 72697ad with an empty HOME (the commits after it change only comments and documents) took 1 minute 43 seconds and 115 CPU seconds (`/usr/bin/time -v`, two threads) and gave these figures, from the routed layout with its extracted parasitics:
+The clean-clone run of 889e91d gave these figures, from the routed layout with its extracted parasitics. Run alone with `bash flow/seq.sh` on a clean clone of 72697ad with an empty HOME, the flow took 1 minute 43 seconds and 115 CPU seconds (`/usr/bin/time -v`, two threads) and gave the same figures. In a batch run with TERM unset, Yosys's ABC step never finished, so the script sets TERM itself (`doc/notes/seq-flow-term.md`).
 
 | Figure | Worst | Corner | Row |
 |---|---|---|---|

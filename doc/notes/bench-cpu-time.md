@@ -84,3 +84,5 @@ The trapezoidal rule ran all 30 trip samples at ff_hot (993,853 iterations, 33,1
 KLU in place of Sparse on one trip run at tt took the same 33,602 iterations in 90.3 CPU seconds against 91.9, two runs side by side. That 2% is not worth a solver that .noise cannot use, so the decks keep Sparse.
 
 The clean-clone run of 55bbf85 counted 534,592 transient iterations in the whole-converter decks and 2,306,376 in the channel and block decks (`make iterations`), in 266 CPU minutes and 46 minutes 39 seconds on 8 cores. The trip bench's 30 samples at ss_cold took 1,035,867 iterations with the trapezoidal rule, against 1,207,499 with gear on 981f38d, and its settling row moved from 1.03 to 1.02 mV in sample 21. signoff started the runs in the order of the rows, not of the benches in the configuration, so the hold bench and ramp_500 started last and ended the run.
+
+Leaving the 607 wiring capacitors under 0.1 fF out of the joined netlist (of 1242) did not help either. One trip run at tt took 33,689 iterations against 33,602, in no less CPU time, and channel +3's trip moved by one 1 mV step, from -3.50 to -2.50 mV, while channel -3's stayed at -1.50 mV (scratch copy, extracted channel, no mismatch). Those small couplings are part of channel +3's systematic offset, so the benches keep them.
