@@ -43,11 +43,11 @@ def one_value(pattern, log, what, folder):
     return found[0]
 
 
-def counts(folder):
+def counts(folder, log_name="run.log"):
     """Transient iterations and CPU seconds that ngspice's rusage printed in a run's log."""
-    log_path = folder / "run.log"
+    log_path = folder / log_name
     if not log_path.is_file():
-        raise RunError(f"{folder}: no run.log")
+        raise RunError(f"{folder}: no {log_name}")
     log = log_path.read_text(errors="replace")
 
     iterations_text = one_value(ITERATIONS, log, "Transient iterations", folder)
@@ -67,6 +67,26 @@ def counts(folder):
     return iterations, seconds
 
 
+def command_benches(name, runs):
+    """A command bench's own ngspice decks, each DECK.sp beside its DECK.log, counted by class."""
+    by_kind = {}
+    for run in runs:
+        if (run / "run.sp").is_file():
+            raise RunError(f"{run}: a deck run among the command bench's runs")
+        for deck_path in sorted(run.rglob("*.sp")):
+            kind = kind_of(deck_path.read_text(errors="replace"))
+            if kind is None:
+                continue
+            bench = by_kind.setdefault(kind, Bench(name, kind))
+            iterations, seconds = counts(deck_path.parent, deck_path.with_suffix(".log").name)
+            bench.runs += 1
+            bench.iterations += iterations
+            bench.seconds += seconds
+    if not by_kind:
+        return [Bench(name, "command", runs=len(runs))]
+    return [by_kind[kind] for kind in (WHOLE, CHANNEL) if kind in by_kind]
+
+
 def read_benches(root):
     spec = Path(root) / "spec"
     if not spec.is_dir():
@@ -76,11 +96,15 @@ def read_benches(root):
         runs = sorted(path for path in bench_folder.iterdir() if path.is_dir())
         if not runs:
             raise RunError(f"{bench_folder}: no run folders")
+        if not (runs[0] / "run.sp").is_file():
+            benches += command_benches(bench_folder.name, runs)
+            continue
         bench = None
         for run in runs:
             deck_path = run / "run.sp"
-            # A command bench leaves no deck of its own, and its simulations are not counted here.
-            kind = kind_of(deck_path.read_text(errors="replace")) if deck_path.is_file() else "command"
+            if not deck_path.is_file():
+                raise RunError(f"{run}: no run.sp among the bench's deck runs")
+            kind = kind_of(deck_path.read_text(errors="replace"))
             if bench is None:
                 bench = Bench(bench_folder.name, kind)
             elif kind != bench.kind:
@@ -109,7 +133,7 @@ def table(benches, source):
     for bench in counted:
         lines.append(f"| {bench.name} | {bench.kind} | {bench.runs} | {bench.iterations:,} | {bench.seconds / 60:.1f} |")
     for bench in others:
-        shown = "no transient" if bench.kind is None else "command, not counted"
+        shown = "no transient" if bench.kind is None else "command, no transient deck"
         lines.append(f"| {bench.name} | {shown} | {bench.runs} | | |")
 
     # TOTALS

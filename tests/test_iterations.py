@@ -67,7 +67,31 @@ def test_command_bench_is_listed_and_not_counted(tmp_path):
     (command / "run.log").write_text("model_sigma_mv = 1.2\n")
     output = tmp_path / "iterations.md"
     assert iterations.main([str(tmp_path), str(output)]) == 0
-    assert "| model | command, not counted | 1 | | |" in output.read_text()
+    assert "| model | command, no transient deck | 1 | | |" in output.read_text()
+
+
+def test_command_bench_decks_counted_by_class(tmp_path):
+    typical = tmp_path / "spec" / "model" / "tt"
+    for folder, name, deck, log in [
+        (typical / "converter", "run", CONVERTER_DECK, rusage(78000, 900.0)),
+        (typical / "blocks" / "seed_1", "latch", CHANNEL_DECK, rusage(3000, 6.0)),
+        (typical / "blocks" / "seed_1", "preamp", AC_DECK, "gain = 7.9\n"),
+        (tmp_path / "spec" / "model" / "ss_cold_sample_1" / "blocks", "latch", CHANNEL_DECK, rusage(2500, 4.0)),
+    ]:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        (folder / f"{name}.log").write_text(log)
+    benches = iterations.read_benches(tmp_path)
+    assert [(bench.name, bench.kind, bench.runs, bench.iterations) for bench in benches] == [
+        ("model", iterations.WHOLE, 1, 78000), ("model", iterations.CHANNEL, 2, 5500)]
+
+
+def test_command_bench_deck_without_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt" / "converter"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(CONVERTER_DECK)
+    with pytest.raises(iterations.RunError, match="no run.log"):
+        iterations.read_benches(tmp_path)
 
 
 @pytest.mark.parametrize("log", [
