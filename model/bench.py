@@ -245,14 +245,12 @@ def main():
         corner = environment("SIGNOFF_CORNER")
         seed = environment("SIGNOFF_SEED")
 
-        # Mismatch samples run the block decks alone. The typical corner without mismatch
-        # also draws its own 30 seeds and runs the transistor comparison.
-        if seed:
-            figures = sample_figures(channel_terms(blocks.run(header, netlist, folder / "blocks", vdd)))
-        elif corner == "tt":
+        # Mismatch samples and the extreme corners run the block decks alone. The typical
+        # corner without mismatch also draws its own 30 seeds and runs the transistor comparison.
+        if corner == "tt" and not seed:
             figures = typical(header, netlist, folder, vdd)
         else:
-            raise BenchError(f"corner {corner} without mismatch has no figures in the model bench")
+            figures = sample_figures(channel_terms(blocks.run(header, netlist, folder / "blocks", vdd)))
     except (BenchError, blocks.BlockError, equations.ModelError, measure.MeasureError,
             OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import carve
+
 DECKS = Path(__file__).resolve().parent / "decks"
 CHANNELS = tuple(range(-3, 4))
 TIMEOUT_S = 600
@@ -13,8 +15,8 @@ TIMEOUT_S = 600
 MISMATCH_FAMILIES = ("mos", "res", "cap", "hbt")
 
 # Bisection range of the latch deck, and how close to it a result may come.
-LATCH_RANGE_MV = 40.0
-LATCH_RESOLUTION_MV = 80.0 / 2**11
+LATCH_RANGE_MV = 80.0
+LATCH_RESOLUTION_MV = 160.0 / 2**12
 
 # Convergence of the calibrated operating point and of the offset before calibration.
 NULL_LIMIT_MV = 1e-3
@@ -121,8 +123,9 @@ def check_sections(text):
 
 # DECKS
 
-def write_deck(folder, name, header, netlist, bodies):
+def write_deck(folder, name, header, netlist, bodies, includes=()):
     parts = [f"culflash model blocks, {name}", f".include {header}", f".include {netlist}"]
+    parts += [f".include {path}" for path in includes]
     for body in bodies:
         path = DECKS / f"{body}.sp"
         if not path.is_file():
@@ -302,14 +305,23 @@ def characterise(header, netlist, folder, vdd, seed=None, noise=False):
     own_header = folder / "header.spice"
     own_header.write_text(text)
 
+    # The latch deck simulates the drawn latch, carved with its wiring from the extracted channel
+    # in the netlist, because its layout sets a systematic offset that the schematic lacks.
+    try:
+        drawn, _, _ = carve.drawn_latch(netlist.read_text(errors="replace"))
+    except carve.CarveError as error:
+        raise BlockError(f"{netlist}: {error}") from None
+    drawn_latch = folder / "latch_drawn.spice"
+    drawn_latch.write_text(drawn)
+
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     logs = {}
-    for name, bodies in (
-        ("a1", ["a1"]),
-        ("preamp", ["preamp", "noise"] if noise else ["preamp"]),
-        ("latch", ["latch"]),
+    for name, bodies, includes in (
+        ("a1", ["a1"], []),
+        ("preamp", ["preamp", "noise"] if noise else ["preamp"], []),
+        ("latch", ["latch"], [drawn_latch]),
     ):
-        logs[name] = simulate(write_deck(folder, name, own_header, netlist, bodies))
+        logs[name] = simulate(write_deck(folder, name, own_header, netlist, bodies, includes))
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = {name: read_log(log) for name, log in logs.items()}

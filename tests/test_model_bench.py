@@ -39,14 +39,15 @@ def test_pwl_text_in_volts_and_nanoseconds():
 
 
 # COMPARISON RECORD
-# Sample n of records.converter_record is taken at rising edge n + 1, so edge e reads vin[e - 1].
+# records.converter_record takes sample n at t = (n + 1) PERIOD, which is the record's rising
+# edge n once the clock edge at t = 0 goes uncounted, as in a deck whose clock starts low.
 
 def comparison_record(thresholds, centres=CENTRES):
-    vin = sweep_at_edges(centres)[1:]
-    ready = np.arange(len(vin)) + 1 >= bench.FIRST_EDGE - 1
+    vin = sweep_at_edges(centres)
+    ready = np.arange(len(vin)) >= bench.FIRST_EDGE - 1
     table = records.converter_record(vin, thresholds, ready=ready)
     t = table["time"]
-    edges = records.PERIOD * np.arange(len(vin) + 2)
+    edges = records.PERIOD * (np.arange(len(vin) + 2) + 1)
     opening = edges[bench.LOOP_OPEN_EDGE] + 0.3e-9
     table["xdut.cal_loop"] = np.where(t < opening, records.VDD, 0.0)
     for k in range(7):

@@ -160,8 +160,8 @@ def test_latch_within_search_passes():
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"latch_offset_ch2_mv": 39.98}, "edge"),
-    ({"latch_offset_ch6_mv": -39.98}, "edge"),
+    ({"latch_offset_ch2_mv": 79.98}, "edge"),
+    ({"latch_offset_ch6_mv": -79.98}, "edge"),
     ({"one_sided": 1}, "no decision of one kind"),
     ({"silent": 2}, "did not fire"),
 ])

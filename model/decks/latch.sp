@@ -12,6 +12,10 @@ cseq ckseq 0 2f
 * puts the pole at the 142 MHz that the preamp bench measured on the channel in conversion.
 vcommon common 0 {0.6*vdd}
 
+* The latches are the drawn one, with its wiring, that the runner carves from the extracted
+* channel. Its layout gives it an offset of about -25 mV without mismatch, which the schematic
+* latch lacks, so the search spans +-80 mV.
+
 * CHANNELS
 * Channel k is j = k - 3, each with its own differential source.
 vdiff0 diff0 0 0
@@ -21,7 +25,7 @@ rsource_p0 source_p0 inp0 15k
 rsource_m0 source_m0 inm0 15k
 csource_p0 inp0 0 70f
 csource_m0 inm0 0 70f
-xlatch0 inp0 inm0 ck d0 vdd 0 latch
+xlatch0 inp0 inm0 ck d0 vdd 0 latch_drawn
 cload0 d0 0 10f
 
 vdiff1 diff1 0 0
@@ -31,7 +35,7 @@ rsource_p1 source_p1 inp1 15k
 rsource_m1 source_m1 inm1 15k
 csource_p1 inp1 0 70f
 csource_m1 inm1 0 70f
-xlatch1 inp1 inm1 ck d1 vdd 0 latch
+xlatch1 inp1 inm1 ck d1 vdd 0 latch_drawn
 cload1 d1 0 10f
 
 vdiff2 diff2 0 0
@@ -41,7 +45,7 @@ rsource_p2 source_p2 inp2 15k
 rsource_m2 source_m2 inm2 15k
 csource_p2 inp2 0 70f
 csource_m2 inm2 0 70f
-xlatch2 inp2 inm2 ck d2 vdd 0 latch
+xlatch2 inp2 inm2 ck d2 vdd 0 latch_drawn
 cload2 d2 0 10f
 
 vdiff3 diff3 0 0
@@ -51,7 +55,7 @@ rsource_p3 source_p3 inp3 15k
 rsource_m3 source_m3 inm3 15k
 csource_p3 inp3 0 70f
 csource_m3 inm3 0 70f
-xlatch3 inp3 inm3 ck d3 vdd 0 latch
+xlatch3 inp3 inm3 ck d3 vdd 0 latch_drawn
 cload3 d3 0 10f
 
 vdiff4 diff4 0 0
@@ -61,7 +65,7 @@ rsource_p4 source_p4 inp4 15k
 rsource_m4 source_m4 inm4 15k
 csource_p4 inp4 0 70f
 csource_m4 inm4 0 70f
-xlatch4 inp4 inm4 ck d4 vdd 0 latch
+xlatch4 inp4 inm4 ck d4 vdd 0 latch_drawn
 cload4 d4 0 10f
 
 vdiff5 diff5 0 0
@@ -71,7 +75,7 @@ rsource_p5 source_p5 inp5 15k
 rsource_m5 source_m5 inm5 15k
 csource_p5 inp5 0 70f
 csource_m5 inm5 0 70f
-xlatch5 inp5 inm5 ck d5 vdd 0 latch
+xlatch5 inp5 inm5 ck d5 vdd 0 latch_drawn
 cload5 d5 0 10f
 
 vdiff6 diff6 0 0
@@ -81,14 +85,14 @@ rsource_p6 source_p6 inp6 15k
 rsource_m6 source_m6 inm6 15k
 csource_p6 inp6 0 70f
 csource_m6 inm6 0 70f
-xlatch6 inp6 inm6 ck d6 vdd 0 latch
+xlatch6 inp6 inm6 ck d6 vdd 0 latch_drawn
 cload6 d6 0 10f
 .save v(vdd) v(xlatch0.outp) v(xlatch0.outm) v(xlatch1.outp) v(xlatch1.outm) v(xlatch2.outp) v(xlatch2.outm) v(xlatch3.outp) v(xlatch3.outm) v(xlatch4.outp) v(xlatch4.outm) v(xlatch5.outp) v(xlatch5.outm) v(xlatch6.outp) v(xlatch6.outm)
 
 .control
 * Vectors made before the first analysis belong to the constant plot and outlast every analysis.
-let low = 0*vector(7) - 0.04
-let high = 0*vector(7) + 0.04
+let low = 0*vector(7) - 0.08
+let high = 0*vector(7) + 0.08
 let above = 0*vector(7)
 let below = 0*vector(7)
 let stopped = 0*vector(7)
@@ -100,13 +104,13 @@ let silent = 0
 option trtol=1
 
 * BISECTION
-* outp above outm means the input lies above the latch's offset. Eleven halvings of 80 mV leave
+* outp above outm means the input lies above the latch's offset. Twelve halvings of 160 mV leave
 * 39 uV. The StrongARM is read at 1.8 ns, 1.5 ns after the edge reaches it at ss_cold and
 * before the clock falls. A latch that has fired but whose outputs have not split by a
 * hundredth of the supply by then is metastable, so its input sits on its offset and its
 * search stops there. A matched latch does this at once, at 0 mV. A latch that has not fired
 * at all, or that decides only one way, is an error.
-repeat 11
+repeat 12
   foreach k 0 1 2 3 4 5 6
     alter vdiff{$k} dc = (low[$k] + high[$k])/2
   end
