@@ -9,7 +9,7 @@ DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias
 CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 
-.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings clean
+.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings figures clean
 
 all: rtl layout
 
@@ -95,6 +95,11 @@ iterations:
 
 crossings: rtl gds
 	$(PYTHON) -m culflash.crossings signoff/crossings/crossings.toml doc/crossings.md
+
+# Reads the run folders that make test's sign-off leaves, and runs nothing itself. Once make
+# offset has written build/offset, trips.png shows the trips before calibration too.
+figures:
+	$(PYTHON) -m culflash.figures build/signoff/culflash doc $(if $(wildcard build/offset),--before build/offset)
 
 clean:
 	rm -rf build
