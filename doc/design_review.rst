@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand calculation against the
-requirements and the kit's process data. Each finding below was fixed in the plan, and the
-table names the test or run in this repository that covers it. Figures from those runs are
-in the README and in doc/notes/.
+requirements and the kit's process data. Findings R21 to R29 come from a second review, of
+the drawn and extracted channel and of the revised plan for the model, the sequencer's
+verification, the planted faults and CI's cost. Each finding was fixed in the plan, and the
+table names the test or run in this repository that covers it. R26, R27 and R29 are faults
+of the drawn channel that are not mended yet, and each stands in signoff/pending. Figures
+from those runs are in the datasheet and in doc/notes/.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +199,39 @@ below was checked against the first cut by the run or arithmetic named in its ro
      - Every transient deck prints its iterations. ``make iterations`` sums them from the
        run folders into ``doc/iterations.md``. The clean-clone run's iterations, CPU
        minutes and wall time are in the README.
+   * - R22
+     - At tt the extracted converter lies within about 2.5 mV of the ideal thresholds, so a
+       model that returned 50j mV would meet the 3 mV agreement row. The error lies in the
+       layout, which the schematic's block decks cannot see.
+     - Serious
+     - Every systematic term comes from the netlist that the comparison simulates. The
+       latch deck runs the drawn latch carved from the extracted channel, and C_os, vaux
+       and op - om are probed by net name in the comparison run. The equation has a vaux
+       term. A project row holds the gap to 1 mV, and the bench prints the transistors'
+       gap from the ideal thresholds beside it.
+     - Bench ``model`` at tt, rows model_agreement and model_agreement_project.
+       ``tests/test_model_levels.py`` runs the model with every measured term zeroed
+       against the transistor levels recorded from that bench and checks that it fails
+       the 1 mV row.
+   * - R23
+     - A slip in a block that the model reads moves model and transistors together, so
+       the agreement row does not catch it, and a fault in a drawn cell's schematic alone
+       leaves the simulated extraction unchanged.
+     - Serious
+     - Project rows on the model's trip-point sigma at ±150 mV, 30 samples at ss_cold and
+       ff_hot from its block decks. The circuit fault is planted in schematic and layout
+       together and built with the GDS.
+     - Bench ``model``, rows model_trip_sigma_p150 and model_trip_sigma_m150, and the
+       circuit fault in ``signoff/culflash.toml``.
+   * - R24
+     - By device area A1's offset would be 1 to 2 mV sigma against the 3.03 mV that the
+       kit's mismatch gives, and no run gave the offset before calibration.
+     - Moderate
+     - Each block's offset comes from seeded mismatch runs of the model's own block decks
+       at the corner. The offset before calibration is a transistor run of channels +3
+       and -3 with the hold nodes left at their preset.
+     - Row model_a1_sigma at ss_cold. ``make offset`` writes ``doc/offset.md``, and the
+       datasheet gives both offsets beside the model's.
    * - R25
      - At rate high the converter clocks the sequencer at 2 ns, and a flow closed at 4 ns
        leaves that mode untimed.
@@ -204,6 +240,22 @@ below was checked against the first cut by the run or arithmetic named in its ro
        derate.
      - Bench ``seq_flow`` (``flow/seq.sh``), rows sequencer_setup, sequencer_hold and
        sequencer_routing.
+   * - R26
+     - After a full-scale step the latch decides too late at ss_cold on the extracted
+       channel, 3 wrong decisions of 18.
+     - Serious, open
+     - Bound the preamplifier's swing in overdrive, or give the latch a pair that decides
+       at 0.43 V, and draw the latch with less wiring on its own nodes. Not done yet.
+     - Row step at every corner. Pending as ``culflash:spec:step``.
+   * - R27
+     - Without mismatch the extracted channel +3 trips 2.5 to 4.8 mV below its threshold
+       at tt and ff_hot, and each channel's vaux moves 7 to 25 mV over the ramp.
+     - Moderate, open
+     - The model names the cause of the offset. The drawn latch has -25 mV of offset at tt
+       from its clock wiring (``doc/notes/drawn-latch-offset.md``). The latch is not
+       redrawn and vaux is not buffered yet.
+     - Bench ``model`` at tt prints each channel's terms. Pending as
+       transition-asymmetry and vaux-stability.
    * - R28
      - The trip rows ran their mismatch at ss_cold, but the preamplifier has least gain at
        the ±150 mV thresholds at ff_hot (6.17 against 8.07), where the extracted channel's
@@ -212,3 +264,10 @@ below was checked against the first cut by the run or arithmetic named in its ro
      - The trip rows run their 30 samples at ss_cold and at ff_hot. The settling row keeps
        the ss_cold samples.
      - Bench ``trip``, rows trip_sigma_p150 and trip_sigma_m150 at both corners.
+   * - R29
+     - At ff_hot the preamplifier's gain at the ±150 mV thresholds is 6.17 against 8.07 at
+       ss_cold, and the extracted trip sigma there is 1.85 mV.
+     - Serious, open
+     - A gain of at least 8 at every corner, or a latch with less offset. Not done yet.
+     - Rows trip_sigma_p150 and trip_sigma_m150 at ff_hot. Pending as
+       crossing-preamp-gain.

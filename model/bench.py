@@ -46,6 +46,9 @@ def edge_ns(n):
 
 def channel_terms(figures, systematic=None):
     """Terms of each channel from one run of the block decks, with the layout's terms if given."""
+    # The latch's offset in a rising sweep, where the block decks measured it, is the one that
+    # the transistor comparison's staircase sees.
+    latch = figures.get("latch_sweep_offset_mv", figures["latch_offset_mv"])
     terms = {}
     for j in CHANNELS:
         extra = systematic[j] if systematic else {}
@@ -54,7 +57,7 @@ def channel_terms(figures, systematic=None):
             gain=figures["gain"][j],
             gain_cos=figures["gain_cos"][j],
             a1_offset_mv=extra.get("balance_mv", figures["a1_offset_mv"][j]),
-            latch_offset_mv=figures["latch_offset_mv"][j],
+            latch_offset_mv=latch[j],
             offset_before_mv=figures["offset_before_mv"][j],
             open_step_mv=extra.get("open_step_mv", 0.0),
             aux_change_mv=extra.get("aux_change_mv", 0.0),
@@ -185,7 +188,7 @@ def systematic_terms(table, vdd):
 # TYPICAL CORNER
 
 def typical(header, netlist, folder, vdd):
-    nominal = blocks.run(header, netlist, folder / "blocks", vdd, noise=True)
+    nominal = blocks.run(header, netlist, folder / "blocks", vdd, noise=True, sweep=True)
     seeds = [blocks.run(header, netlist, folder / "blocks", vdd, seed=seed) for seed in SEEDS]
     spread = equations.Spread.from_seeds(seeds)
 
@@ -209,6 +212,8 @@ def typical(header, netlist, folder, vdd):
         "transition_delta_mv": float(np.max(np.abs(model_levels - measured))),
         "ideal_delta_mv": float(np.max(np.abs(measured - ideal))),
         "block_delta_mv": float(np.max(np.abs(block_levels - measured))),
+        "latch_edge_offset_mv": nominal["latch_offset_mv"][3],
+        "latch_sweep_offset_mv": nominal["latch_sweep_offset_mv"][3],
         "sndr_db": summary["sndr_db"],
         "resistor_noise_share": nominal["resistor_noise_share"],
     }

@@ -283,7 +283,7 @@ def check_latch(figures, source):
 
 # RUN
 
-def characterise(header, netlist, folder, vdd, seed=None, noise=False):
+def characterise(header, netlist, folder, vdd, seed=None, noise=False, sweep=False):
     header = Path(header).resolve()
     netlist = Path(netlist).resolve()
     if not header.is_file():
@@ -319,7 +319,8 @@ def characterise(header, netlist, folder, vdd, seed=None, noise=False):
     for name, bodies, includes in (
         ("a1", ["a1"], []),
         ("preamp", ["preamp", "noise"] if noise else ["preamp"], []),
-        ("latch", ["latch"], [drawn_latch]),
+        ("latch", ["latch_edge", "latch"], [drawn_latch]),
+        *([("latch_sweep", ["latch_sweep", "latch"], [drawn_latch])] if sweep else []),
     ):
         logs[name] = simulate(write_deck(folder, name, own_header, netlist, bodies, includes))
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -327,11 +328,18 @@ def characterise(header, netlist, folder, vdd, seed=None, noise=False):
     figures = {name: read_log(log) for name, log in logs.items()}
     check_preamp(figures["preamp"], logs["preamp"])
     check_latch(figures["latch"], logs["latch"])
+    if sweep:
+        check_latch(figures["latch_sweep"], logs["latch_sweep"])
 
     result = {}
     for key, (deck, pattern) in PER_CHANNEL.items():
         result[key] = {
             k - 3: figure(figures[deck], pattern.format(k=k), logs[deck]) for k in range(7)
+        }
+
+    if sweep:
+        result["latch_sweep_offset_mv"] = {
+            k - 3: figure(figures["latch_sweep"], f"latch_offset_ch{k}_mv", logs["latch_sweep"]) for k in range(7)
         }
 
     if noise:
@@ -354,8 +362,8 @@ def characterise(header, netlist, folder, vdd, seed=None, noise=False):
     return result, cost
 
 
-def run(header, netlist, folder, vdd, seed=None, noise=False):
-    result, _ = characterise(header, netlist, folder, vdd, seed, noise)
+def run(header, netlist, folder, vdd, seed=None, noise=False, sweep=False):
+    result, _ = characterise(header, netlist, folder, vdd, seed, noise, sweep)
     return result
 
 

@@ -7,6 +7,8 @@ xclkbuf clk ck ckseq vdd 0 clkbuf
 cseq ckseq 0 2f
 
 * PREAMPLIFIER-LIKE SOURCES
+* Each input is the search value plus the history step, which holds until 2.5 ns, between the
+* first edge and the second. A deck read at the first edge sets the step to zero.
 * Each side is 15 kOhm and 70 fF, the preamplifier's output at tt. Half the differential output
 * resistance at channel +3's calibrated point is 15.0 kOhm, and 70 fF with the latch's own 4 fF
 * puts the pole at the 142 MHz that the preamp bench measured on the channel in conversion.
@@ -18,7 +20,8 @@ vcommon common 0 {0.6*vdd}
 
 * CHANNELS
 * Channel k is j = k - 3, each with its own differential source.
-vdiff0 diff0 0 0
+vdiff0 search0 0 0
+vhistory0 diff0 search0 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p0 source_p0 common diff0 0 0.5
 esource_m0 source_m0 common diff0 0 -0.5
 rsource_p0 source_p0 inp0 15k
@@ -28,7 +31,8 @@ csource_m0 inm0 0 70f
 xlatch0 inp0 inm0 ck d0 vdd 0 latch_drawn
 cload0 d0 0 10f
 
-vdiff1 diff1 0 0
+vdiff1 search1 0 0
+vhistory1 diff1 search1 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p1 source_p1 common diff1 0 0.5
 esource_m1 source_m1 common diff1 0 -0.5
 rsource_p1 source_p1 inp1 15k
@@ -38,7 +42,8 @@ csource_m1 inm1 0 70f
 xlatch1 inp1 inm1 ck d1 vdd 0 latch_drawn
 cload1 d1 0 10f
 
-vdiff2 diff2 0 0
+vdiff2 search2 0 0
+vhistory2 diff2 search2 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p2 source_p2 common diff2 0 0.5
 esource_m2 source_m2 common diff2 0 -0.5
 rsource_p2 source_p2 inp2 15k
@@ -48,7 +53,8 @@ csource_m2 inm2 0 70f
 xlatch2 inp2 inm2 ck d2 vdd 0 latch_drawn
 cload2 d2 0 10f
 
-vdiff3 diff3 0 0
+vdiff3 search3 0 0
+vhistory3 diff3 search3 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p3 source_p3 common diff3 0 0.5
 esource_m3 source_m3 common diff3 0 -0.5
 rsource_p3 source_p3 inp3 15k
@@ -58,7 +64,8 @@ csource_m3 inm3 0 70f
 xlatch3 inp3 inm3 ck d3 vdd 0 latch_drawn
 cload3 d3 0 10f
 
-vdiff4 diff4 0 0
+vdiff4 search4 0 0
+vhistory4 diff4 search4 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p4 source_p4 common diff4 0 0.5
 esource_m4 source_m4 common diff4 0 -0.5
 rsource_p4 source_p4 inp4 15k
@@ -68,7 +75,8 @@ csource_m4 inm4 0 70f
 xlatch4 inp4 inm4 ck d4 vdd 0 latch_drawn
 cload4 d4 0 10f
 
-vdiff5 diff5 0 0
+vdiff5 search5 0 0
+vhistory5 diff5 search5 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p5 source_p5 common diff5 0 0.5
 esource_m5 source_m5 common diff5 0 -0.5
 rsource_p5 source_p5 inp5 15k
@@ -78,7 +86,8 @@ csource_m5 inm5 0 70f
 xlatch5 inp5 inm5 ck d5 vdd 0 latch_drawn
 cload5 d5 0 10f
 
-vdiff6 diff6 0 0
+vdiff6 search6 0 0
+vhistory6 diff6 search6 pwl(0 {history} 2.4n {history} 2.5n 0)
 esource_p6 source_p6 common diff6 0 0.5
 esource_m6 source_m6 common diff6 0 -0.5
 rsource_p6 source_p6 inp6 15k
@@ -114,7 +123,7 @@ repeat 12
   foreach k 0 1 2 3 4 5 6
     alter vdiff{$k} dc = (low[$k] + high[$k])/2
   end
-  tran 25p 1.8n 0 25p
+  tran 25p $&read_at 0 25p
   let last = length(v(vdd)) - 1
   let supply = v(vdd)
   foreach k 0 1 2 3 4 5 6
