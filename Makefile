@@ -4,12 +4,13 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 TIMING_WORKERS ?= 3
+OFFSET_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias
 CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 
-.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings clean
+.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings offset clean
 
 all: rtl layout
 
@@ -95,6 +96,13 @@ iterations:
 
 crossings: rtl gds
 	$(PYTHON) -m culflash.crossings signoff/crossings/crossings.toml doc/crossings.md
+
+# No row reads the offset_before bench, so signoff run leaves it out and only this target runs it.
+offset: rtl gds
+	@for corner in ss_cold ff_hot; do \
+		signoff sim signoff/culflash.toml offset_before --corner $$corner --samples 30 -j $(OFFSET_WORKERS) --out build/offset/$$corner || exit 1; \
+	done
+	$(PYTHON) -m culflash.offset build/offset doc/offset.md
 
 clean:
 	rm -rf build

@@ -57,6 +57,15 @@ def trip(folder, vdd):
             "settle_mv": measure.settle_mv(table, vdd, ("cos6", "ccm6", "cos0", "ccm0"))}
 
 
+OFFSET_BEFORE_COLUMNS = ("clk", "vinp6", "vinm6", "vinp0", "vinm0", "d0", "d6", "window")
+
+
+def offset_before(folder, vdd):
+    table = measure.read_table(folder / "offset_before.txt", OFFSET_BEFORE_COLUMNS)
+    return {"trip_p150_mv": window_trip(table, vdd, "d6", "window", 150.0, ("vinp6", "vinm6")),
+            "trip_m150_mv": window_trip(table, vdd, "d0", "window", -150.0, ("vinp0", "vinm0"))}
+
+
 HOLD_COLUMNS = ("clk", "vinp6", "vinm6", "vinp0", "vinm0", "d0", "d6", "early_window", "late_window")
 HOLD_CHANNELS = (("p150", "d6", ("vinp6", "vinm6"), 150.0), ("m150", "d0", ("vinp0", "vinm0"), -150.0))
 
@@ -105,8 +114,8 @@ def step(folder, vdd):
     return {"wrong_decisions": wrong, "checked_decisions": checked}
 
 
-BENCHES = {"ramp": ramp, "sine": sine, "ready": ready, "startup": startup, "trip": trip, "hold": hold,
-           "step": step}
+BENCHES = {"ramp": ramp, "sine": sine, "ready": ready, "startup": startup, "trip": trip,
+           "offset_before": offset_before, "hold": hold, "step": step}
 
 
 def environment(name):
