@@ -451,6 +451,47 @@ def test_settle_mv_missing_column_fails():
         measure.settle_mv(records.ready_case(), VDD, ())
 
 
+# OFFSET BEFORE CALIBRATION
+
+def offset_before_post(monkeypatch, capsys, folder, table):
+    records.write_table(folder / "offset_before.txt", table)
+    return run_post(monkeypatch, capsys, "offset_before", folder=folder)
+
+
+def test_post_offset_before_known_answer(monkeypatch, capsys, tmp_path):
+    # +3 trips between 157 and 158 mV, -3 between -162 and -161 mV
+    status, figures, _ = offset_before_post(monkeypatch, capsys, tmp_path, records.offset_before_case())
+    assert status == 0
+    assert figures == pytest.approx({"trip_p150_mv": 7.5, "trip_m150_mv": -11.5})
+
+
+def test_post_offset_before_ends_of_the_sweep(monkeypatch, capsys, tmp_path):
+    # +3 between the sweep's last two samples, -3 between its first two
+    table = records.offset_before_case(threshold6_mv=189.6, threshold0_mv=-189.4)
+    status, figures, _ = offset_before_post(monkeypatch, capsys, tmp_path, table)
+    assert status == 0
+    assert figures == pytest.approx({"trip_p150_mv": 39.5, "trip_m150_mv": -39.5})
+
+
+@pytest.mark.parametrize("threshold6, threshold0, bit", [
+    (190.5, -161.6, "d6"), (109.0, -161.6, "d6"),
+    (157.3, -109.5, "d0"), (157.3, -191.0, "d0"),
+])
+def test_post_offset_before_trip_outside_the_sweep_fails(monkeypatch, capsys, tmp_path, threshold6, threshold0, bit):
+    table = records.offset_before_case(threshold6, threshold0)
+    status, figures, err = offset_before_post(monkeypatch, capsys, tmp_path, table)
+    assert status != 0 and figures == {}
+    assert f"{bit} in window: transition not crossed" in err
+
+
+def test_post_offset_before_missing_column_fails(monkeypatch, capsys, tmp_path):
+    table = records.offset_before_case()
+    del table["window"]
+    status, figures, err = offset_before_post(monkeypatch, capsys, tmp_path, table)
+    assert status != 0 and figures == {}
+    assert "window" in err
+
+
 # HOLD
 
 def hold_post(monkeypatch, capsys, folder, **case):

@@ -153,6 +153,32 @@ def trip_case(threshold6_mv=151.3, threshold0_mv=-152.2, cos_mv=(0.3, -0.2), ccm
     return table
 
 
+OFFSET_SWEEP = -40.0 + np.arange(81)
+OFFSET_PRESET = 12
+
+
+def offset_before_case(threshold6_mv=157.3, threshold0_mv=-161.6, vdd=VDD):
+    """Channels +3 and -3 on their own inputs: 12 samples in the preset, then the offset_before bench's sweep.
+
+    During the preset the decisions toggle and the window is low, so they must not count.
+    """
+    offsets = np.concatenate([np.full(OFFSET_PRESET, OFFSET_SWEEP[0]), OFFSET_SWEEP])
+    count = len(offsets)
+    t = time_grid(count + 1)
+    window = np.arange(count) >= OFFSET_PRESET
+    toggling = np.arange(count) % 2 == 0
+
+    vin6 = 150.0 + offsets
+    vin0 = -150.0 + offsets
+    table = {"time": t, "clk": clock(t, vdd)}
+    table.update(differential(sampled(t, vin6), "6"))
+    table.update(differential(sampled(t, vin0), "0"))
+    table["d0"] = registered(t, np.where(window, vin0 > threshold0_mv, toggling), vdd)
+    table["d6"] = registered(t, np.where(window, vin6 > threshold6_mv, ~toggling), vdd)
+    table["window"] = registered(t, window, vdd)
+    return table
+
+
 HOLD_SWEEP = -8 + 0.5 * np.arange(33)
 HOLD_GAP = 509          # the late sweep starts 542 edges after the early one, as in the bench
 
