@@ -98,14 +98,15 @@ crossings: rtl gds
 	$(PYTHON) -m culflash.crossings signoff/crossings/crossings.toml doc/crossings.md
 
 # No row reads the offset_before bench, so signoff run leaves it out and only this target runs it.
-# The stamp names the commit and date that doc/offset.md cites.
+# The stamp names the commit and date that doc/offset.md cites. A sample whose trip lies outside
+# the sweep fails its run, and culflash/offset.py, not signoff's exit status, then decides: it
+# records such a trip as outside the sweep and fails on any other failure or a missing figure.
 offset: rtl gds
 	mkdir -p build/offset
 	echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')" > build/offset/run.txt
 	echo "date = $$(date -u +%Y-%m-%d)" >> build/offset/run.txt
-	@for corner in ss_cold ff_hot; do \
-		signoff sim signoff/culflash.toml offset_before --corner $$corner --samples 30 -j $(OFFSET_WORKERS) --out build/offset/$$corner || exit 1; \
-	done
+	-signoff sim signoff/culflash.toml offset_before --corner ss_cold --samples 30 -j $(OFFSET_WORKERS) --out build/offset/ss_cold
+	-signoff sim signoff/culflash.toml offset_before --corner ff_hot --samples 30 -j $(OFFSET_WORKERS) --out build/offset/ff_hot
 	$(PYTHON) -m culflash.offset build/offset doc/offset.md
 
 clean:

@@ -50,15 +50,18 @@ cseq ckseq 0 5f
 
 * INPUTS
 * Each channel has its own source, so both sweeps run at once. From the first valid sample, two
-* edges after the loop opens, each input steps 1 mV a cycle from 40 mV below its ideal threshold
-* to 40 mV above. Without calibration the raw offsets of the preamplifier and of the auxiliary
-* pair and the latch's offset over the gain all reach the input, several times the calibrated
-* sigma of 1.2 to 1.9 mV, so the sweep is twice as wide as the trip bench's. A channel that trips
-* outside it fails the run.
+* edges after the loop opens, each input steps 8 mV a cycle from 200 mV below its ideal threshold
+* to 40 mV below, 2 mV a cycle to 20 mV below, 1 mV a cycle to 20 mV above, 2 mV a cycle to 40 mV
+* above and 8 mV a cycle to 200 mV above. Without calibration the preamplifier's output common
+* mode is not regulated, and with mismatch it can sit far enough from vcm_ref that the gain
+* collapses and the latch barely conducts, so some samples trip more than 100 mV from the
+* threshold. A channel that trips outside the sweep fails the run.
 .param first = {loop_open_edge + 2}
-.param sweep_end = {first + 80}
-vdiff6 diff6 0 pwl(0 0.110 {edge(first)} 0.110 {edge(sweep_end)} 0.190)
-vdiff0 diff0 0 pwl(0 -0.190 {edge(first)} -0.190 {edge(sweep_end)} -0.110)
+.param sweep_end = {first + 100}
+vdiff6 diff6 0 pwl(0 -0.050 {edge(first)} -0.050 {edge(first + 20)} 0.110 {edge(first + 30)} 0.130
++ {edge(first + 70)} 0.170 {edge(first + 80)} 0.190 {edge(sweep_end)} 0.350)
+vdiff0 diff0 0 pwl(0 -0.350 {edge(first)} -0.350 {edge(first + 20)} -0.190 {edge(first + 30)} -0.170
++ {edge(first + 70)} -0.130 {edge(first + 80)} -0.110 {edge(sweep_end)} 0.050)
 einp6 srcp6 0 vol='0.8 + v(diff6)/2'
 einm6 srcm6 0 vol='0.8 - v(diff6)/2'
 einp0 srcp0 0 vol='0.8 + v(diff0)/2'
@@ -87,9 +90,9 @@ cwire in vss 10f
 .save v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(window)
 
 .control
-* From zero, as the trip bench starts. The run ends half a cycle after edge 119, which reads the
+* From zero, as the trip bench starts. The run ends half a cycle after edge 139, which reads the
 * last decision of the sweep.
-tran 20p 480n 0 100p uic
+tran 20p 560n 0 100p uic
 set wr_singlescale
 set wr_vecnames
 wrdata offset_before.txt v(clk) v(vinp6) v(vinm6) v(vinp0) v(vinm0) v(d0) v(d6) v(window)

@@ -465,17 +465,26 @@ def test_post_offset_before_known_answer(monkeypatch, capsys, tmp_path):
     assert figures == pytest.approx({"trip_p150_mv": 7.5, "trip_m150_mv": -11.5})
 
 
-def test_post_offset_before_ends_of_the_sweep(monkeypatch, capsys, tmp_path):
-    # +3 between the sweep's last two samples, -3 between its first two
-    table = records.offset_before_case(threshold6_mv=189.6, threshold0_mv=-189.4)
+def test_post_offset_before_coarse_part_of_the_sweep(monkeypatch, capsys, tmp_path):
+    # 32.5 mV above the threshold lies in the 2 mV steps, between 32 and 34 mV; 51 mV below lies
+    # in the 8 mV steps, between -56 and -48 mV
+    table = records.offset_before_case(threshold6_mv=182.5, threshold0_mv=-201.0)
     status, figures, _ = offset_before_post(monkeypatch, capsys, tmp_path, table)
     assert status == 0
-    assert figures == pytest.approx({"trip_p150_mv": 39.5, "trip_m150_mv": -39.5})
+    assert figures == pytest.approx({"trip_p150_mv": 33.0, "trip_m150_mv": -52.0})
+
+
+def test_post_offset_before_ends_of_the_sweep(monkeypatch, capsys, tmp_path):
+    # +3 between the sweep's last two samples, -3 between its first two
+    table = records.offset_before_case(threshold6_mv=345.0, threshold0_mv=-347.0)
+    status, figures, _ = offset_before_post(monkeypatch, capsys, tmp_path, table)
+    assert status == 0
+    assert figures == pytest.approx({"trip_p150_mv": 196.0, "trip_m150_mv": -196.0})
 
 
 @pytest.mark.parametrize("threshold6, threshold0, bit", [
-    (190.5, -161.6, "d6"), (109.0, -161.6, "d6"),
-    (157.3, -109.5, "d0"), (157.3, -191.0, "d0"),
+    (350.5, -161.6, "d6"), (-51.0, -161.6, "d6"),
+    (157.3, 50.5, "d0"), (157.3, -351.0, "d0"),
 ])
 def test_post_offset_before_trip_outside_the_sweep_fails(monkeypatch, capsys, tmp_path, threshold6, threshold0, bit):
     table = records.offset_before_case(threshold6, threshold0)

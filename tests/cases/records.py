@@ -153,7 +153,8 @@ def trip_case(threshold6_mv=151.3, threshold0_mv=-152.2, cos_mv=(0.3, -0.2), ccm
     return table
 
 
-OFFSET_SWEEP = -40.0 + np.arange(81)
+OFFSET_SWEEP = np.concatenate([-200 + 8.0 * np.arange(20), -40 + 2.0 * np.arange(10), -20 + np.arange(40),
+                               20 + 2.0 * np.arange(10), 40 + 8.0 * np.arange(21)])
 OFFSET_PRESET = 12
 
 
