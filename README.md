@@ -102,6 +102,7 @@ Each bench's resolution:
 | sine | 32 samples of half a 190 mV sine at 250/64 MHz after one granted refresh; each sample's distance from its code's interval is exact |
 | ready | settle_mv between the clock edges ten cycles and one cycle before cal_loop falls, with each channel's M1 shifted by 8 mV |
 | trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
+| offset_before | 1 mV a cycle within ±20 mV of the ideal threshold, 2 mV a cycle out to ±40 mV and 8 mV a cycle out to ±200 mV |
 | hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
 | step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold |
 
@@ -137,6 +138,8 @@ Block benches, run with `make blocks` on 2026-12-21 before the channel was extra
 The conversion pole falls short of the plan's 110 MHz at ss_cold, and stays listed in `signoff/pending`. The step row, which the pole serves, makes no wrong decision on the schematic, and 3 at ss_cold on the extracted channel, where the latch decides too late after the preamplifier's overdrive (see above).
 
 `make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-21 is in `doc/crossings.md` (schematic). One block misses there and stands in `signoff/pending`: the preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode. The offset loop and the common-mode loop, which missed 55° with ss devices and bcs passives in the run before, now have 57.1° and 55.4° there, after A1's follow sources moved behind switches and its input pair shrank (`doc/notes/a1-offset-and-gain.md`). The step bench makes no wrong decision at any crossing.
+
+The offset before calibration comes from `make offset`, which runs the offset_before bench on channels +3 and -3 of the extracted channel with the hold nodes left at their preset, 30 samples at ss_cold and at ff_hot, and writes `doc/offset.md` (run at 4a0f4e9 on 2026-12-21). No row reads that bench, so `signoff run` leaves it out. At ff_hot the trips before calibration have a mean of -10.5 and -11.6 mV and a sigma of 11.3 and 11.9 mV at +150 and -150 mV, against 1.85 and 1.74 mV after calibration. At ss_cold 26 of 30 samples of each channel trip within ±20 mV, and the rest lie 27 to 180 mV above the threshold, or beyond the 200 mV sweep in one sample of channel +3. Channel +3 has no sigma at ss_cold for that reason, and channel -3's 21.2 mV comes from those few samples. Before calibration nothing regulates the preamplifier's output common mode, which sat near 0.4 V in the two far-off samples that we probed (`doc/notes/offset-before.md`).
 
 The hold row's shift on the extracted channel is one step of the hold bench's 0.5 mV steps, on channel +3; on the schematic both sweeps of each channel tripped at the same step.
 
@@ -185,7 +188,7 @@ make demo    # the whole converter at typical from enable: its transitions and d
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`bash flow/seq.sh` runs the sequencer's flow alone into `build/seq_flow/`. `make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, with its bench and reset test (`build/seq_bench.vvp`, `build/seq_reset.vvp`), and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`, and `make iterations` sums ngspice's transient iterations and CPU time of the last sign-off run by bench and by class into `doc/iterations.md`.
+`bash flow/seq.sh` runs the sequencer's flow alone into `build/seq_flow/`. `make` alone builds the sequencer from source (`build/seq.vvp`), which every whole-converter deck needs, with its bench and reset test (`build/seq_bench.vvp`, `build/seq_reset.vvp`), and the layout: `make gds` draws every cell into `build/gds/` with `$PYTHON_EXE`, writes the channel's LVS netlist and its joined extraction into `build/lvs/` and `build/extracted/`, and `make layout` also redraws `doc/channel_layout.png`. `make loops` runs the loop bench at every corner, `make blocks` runs the block benches that no row uses (preamp, gates, latch, ctrlbuf, seq_cosim), `make crossings` runs the shortest bench of each block at the crossings into `doc/crossings.md`, `make timing` times one run of every bench at ss_cold into `doc/bench_times.md`, `make offset` runs the offset_before bench with 30 samples at ss_cold and at ff_hot into `doc/offset.md`, and `make iterations` sums ngspice's transient iterations and CPU time of the last sign-off run by bench and by class into `doc/iterations.md`.
 
 ## Tools
 
