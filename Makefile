@@ -4,12 +4,13 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 TIMING_WORKERS ?= 3
+OFFSET_WORKERS ?= 3
 
 DESIGN_BENCHES := preamp gates latch ctrlbuf seq_cosim
 LAYOUT_CELLS := preamp ota_a1 ota_a2 hold latch input_gate channel_bias
 CHANNEL_PARTS := tgate preamp ota_a1 ota_a2 hold latch channel
 
-.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings figures clean
+.PHONY: all rtl gds layout demo test pytest signoff pending loops blocks timing iterations crossings figures offset clean
 
 all: rtl layout
 
@@ -100,6 +101,18 @@ crossings: rtl gds
 # offset has written build/offset, trips.png shows the trips before calibration too.
 figures:
 	$(PYTHON) -m culflash.figures build/signoff/culflash doc $(if $(wildcard build/offset),--before build/offset)
+
+# No row reads the offset_before bench, so signoff run leaves it out and only this target runs it.
+# The stamp names the commit and date that doc/offset.md cites. A sample whose trip lies outside
+# the sweep fails its run, and culflash/offset.py, not signoff's exit status, then decides: it
+# records such a trip as outside the sweep and fails on any other failure or a missing figure.
+offset: rtl gds
+	mkdir -p build/offset
+	echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')" > build/offset/run.txt
+	echo "date = $$(date -u +%Y-%m-%d)" >> build/offset/run.txt
+	-signoff sim signoff/culflash.toml offset_before --corner ss_cold --samples 30 -j $(OFFSET_WORKERS) --out build/offset/ss_cold
+	-signoff sim signoff/culflash.toml offset_before --corner ff_hot --samples 30 -j $(OFFSET_WORKERS) --out build/offset/ff_hot
+	$(PYTHON) -m culflash.offset build/offset doc/offset.md
 
 clean:
 	rm -rf build
