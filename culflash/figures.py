@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from culflash import measure
+from culflash import measure, offset
 from culflash.post import RAMP_COLUMNS
 from model import equations
 
@@ -117,8 +117,14 @@ def read_trips(run, before=None):
     for corner in TRIP_CORNERS:
         groups = {}
         if before is not None:
-            found = sample_trips(Path(before) / corner / "spec" / "offset_before", corner)
-            groups.update({(channel, "before"): values for channel, values in found.items()})
+            # make offset's reader marks a trip beyond its +-200 mV sweep as None, shown here as NaN
+            try:
+                samples = [offset.sample_trips(folder) for folder in offset.sample_folders(Path(before), corner)]
+            except offset.RunError as error:
+                raise FigureError(str(error)) from None
+            for channel, _ in TRIP_CHANNELS:
+                values = [sample[channel] for sample in samples]
+                groups[(channel, "before")] = np.array([np.nan if value is None else value for value in values])
         found = sample_trips(Path(run) / "spec" / "trip", corner)
         groups.update({(channel, "after"): values for channel, values in found.items()})
         trips[corner] = groups
@@ -128,6 +134,14 @@ def read_trips(run, before=None):
 def sigma(values):
     # one degree of freedom taken by the mean, as in signoff's sigma rows
     return float(np.std(values, ddof=1))
+
+
+def legend(channel, phase, values):
+    inside = values[np.isfinite(values)]
+    outside = len(values) - len(inside)
+    if outside:
+        return f"{channel} {phase}, {outside} beyond 200 mV"
+    return f"{channel} {phase}, σ {sigma(inside):.2f} mV"
 
 
 def read_model(run):
@@ -247,13 +261,16 @@ def draw_trips(trips, output, source):
             # spread in sample order, so that the plot is the same on every run
             spread = position + np.linspace(-0.25, 0.25, len(values))
             channel, phase = group
-            panel.plot(spread, values, "o", markersize=3, color=colours[group],
-                       label=f"{channel} {phase}, σ {sigma(values):.2f} mV")
+            panel.plot(spread, values, "o", markersize=3, color=colours[group], label=legend(channel, phase, values))
         panel.axhline(0.0, color="0.6", linewidth=0.8)
         panel.set_xticks(range(len(order)))
         panel.set_xticklabels([f"{channel}\n{phase}" for channel, phase in order], fontsize=8)
         panel.set_title(corner, fontsize=9)
         panel.legend(fontsize=7, loc="best")
+    # Before calibration the trips reach 180 mV and after it a few mV, so the axis is linear
+    # within 5 mV only.
+    if "before" in {phase for groups in trips.values() for _, phase in groups}:
+        axes[0].set_yscale("symlog", linthresh=5.0)
     axes[0].set_ylabel("trip less ideal threshold (mV)")
     phases = {phase for groups in trips.values() for _, phase in groups}
     calibration = "before and after calibration" if "before" in phases else "after calibration"

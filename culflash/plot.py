@@ -33,7 +33,7 @@ def main(argv):
         axes.axvline(measure.ideal_level_mv(k), color="0.8", linewidth=0.8)
     axes.set_xlabel("vinp - vinm at the sampling edge (mV)")
     axes.set_ylabel("thermometer code")
-    axes.set_title("Ramp at typical, schematic")
+    axes.set_title("Ramp at typical, extracted channel")
     figure.tight_layout()
     figure.savefig(output)
     return 0

@@ -221,8 +221,9 @@ below was checked against the first cut by the run or arithmetic named in its ro
      - Project rows on the model's trip-point sigma at ±150 mV, 30 samples at ss_cold and
        ff_hot from its block decks. The circuit fault is planted in schematic and layout
        together and built with the GDS.
-     - Bench ``model``, rows model_trip_sigma_p150 and model_trip_sigma_m150, and the
-       circuit fault in ``signoff/culflash.toml``.
+     - Bench ``model``, rows model_trip_sigma_p150 and model_trip_sigma_m150. The fault
+       latch_pair_short, the StrongARM's input pair at minimum length, fails the +150 mV row
+       at ff_hot with 2.68 mV in the clean-clone run of c1ed46d.
    * - R24
      - By device area A1's offset would be 1 to 2 mV sigma against the 3.03 mV that the
        kit's mismatch gives, and no run gave the offset before calibration.

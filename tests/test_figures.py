@@ -142,12 +142,12 @@ def test_missing_post_log_fails(run):
 
 def test_missing_sample_fails(before):
     shutil.rmtree(before / "ss_cold" / "spec" / "offset_before" / "ss_cold_sample_30")
-    with pytest.raises(FigureError, match=r"missing \[30\]"):
+    with pytest.raises(FigureError, match=r"29\], expected 1 to 30"):
         figures.read_trips(RUN, before)
 
 
 def test_missing_before_folder_fails(tmp_path):
-    with pytest.raises(FigureError, match="no such folder"):
+    with pytest.raises(FigureError, match="no run of offset_before at ss_cold"):
         figures.read_trips(RUN, tmp_path / "offset")
 
 
@@ -248,3 +248,8 @@ def test_spectrum_with_nothing_beside_the_signal_fails():
     power[1021] = 1.0
     with pytest.raises(FigureError, match="no noise or distortion"):
         figures.spectrum_sndr_db(power, 1021)
+
+
+def test_legend_counts_trips_beyond_the_sweep():
+    assert figures.legend("+3", "before", np.array([1.0, np.nan, 3.0])) == "+3 before, 1 beyond 200 mV"
+    assert figures.legend("-3", "after", np.array([1.0, 3.0])) == "-3 after, σ 1.41 mV"

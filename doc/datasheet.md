@@ -75,13 +75,13 @@ The sequencer calibrates all seven channels at once after en rises and again in 
 Start-up at rate low, counted in rising clock edges after en rises and passes its two-flop synchroniser:
 
 ```
-edge        0   4                36                         92  93  94
-            |   |                 |                          |   |   |
-en       __/--------------------------------------------------------------
-cal_in   -----------------------------------------------------+__________
-cal_loop ______/------------------------------------------+______________
-cal_sense ______________________/--------------------------------+__________
-ready    ________________________________________________________/-------
+edge        0    4            36                  92   93   94
+            |    |            |                   |    |    |
+en         _/-------------------------------------------------------
+cal_in     --------------------------------------------\____________
+cal_loop   ______/--------------------------------\_________________
+cal_sense  ___________________/------------------------\____________
+ready      _________________________________________________/-------
 ```
 
 ready rises 94 edges after en, 373 ns at 250 MHz. With rate high every count doubles, so ready rises at edge 182 of a 2 ns clock.
@@ -93,3 +93,181 @@ ready rises 94 edges after en, 373 ns at 250 MHz. With rate high every count dou
 - Hold rate steady from before en rises. The sequencer reads it while en is low.
 - If no grant comes within 510 cycles (2.04 µs) of the loop opening, ready falls and the watchdog starts a refresh at once. A grant on time always comes first, because the 2 µs are counted from ready, two cycles after the loop opens.
 - grant is ignored during start and refresh, with nothing queued.
+
+## Performance
+
+Every figure below comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit c1ed46d on 2026-12-21, at the specification's three corners, with 30 fixed-seed mismatch samples where a row says so. "Extracted channel" means the drawn channel, extracted, in a converter whose ladder, bias block, buffers and sequencer are on the schematic. "Schematic" rows take the channel apart and run its schematic with estimated wire loads. The rows from the A1 offset on are the project's own. signoff labels every transistor row "on the schematic" because the converter's other cells have no layout.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Largest transition error after calibration, slow ramp, typical | at most 0.25 LSB | 0.042627 LSB | tt | extracted channel | met |
+| Largest transition error after calibration, slow ramp, every corner | at most 0.5 LSB | 0.083016 LSB | ff_hot | extracted channel | met |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 LSB | 0.054237 LSB | tt | extracted channel | met |
+| Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 LSB | 0.055657 LSB | ss_cold | extracted channel | met |
+| Supply current at 250 MS/s with A1 and A2 biased | at most 5 mA | 3.6716 mA | tt | extracted channel | met |
+| READY after EN rises | at most 400 ns | 373.2 ns | ss_cold | extracted channel | met |
+| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 mV | 0.55343 mV | ss_cold | extracted channel | met |
+| Bias reference within 10% of its design current after EN rises | at most 100 ns | 51.455 ns | ss_cold | schematic | met |
+| Phase margin of the offset loop (A1) in CAL mode | at least 55 deg | 62.445 deg | ff_hot | schematic | met |
+| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 deg | 63.749 deg | ss_cold | schematic | met |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 mV | 1.8474 mV | ff_hot, sigma of 30 samples | extracted channel | met |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 mV | 1.7354 mV | ff_hot, sigma of 30 samples | extracted channel | met |
+| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 mV | 0.50001 mV | ff_hot | extracted channel | met |
+| Largest gap between model and transistor transition levels | at most 3 mV | 0.3277 mV | tt | model against the extracted converter | met |
+| SNDR from a long sine record, model | at least 17.5 dB | 19.852 dB | tt | model | met (stretch) |
+| Largest transition error at 500 MS/s, typical | at most 0.25 LSB | 0.16684 LSB | tt | extracted channel | met (stretch) |
+| Failed checks in the sequencer's self-checking bench | at most 0 | 0 | none | RTL in Icarus | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | none | RTL in Icarus | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.1147 ns | slow and fast Liberty | routed layout | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.1033 ns | slow and fast Liberty | routed layout | met |
+| Routing violations of the sequencer | at most 0 | 0 | slow and fast Liberty | routed layout | met |
+| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 mV | 3.0334 mV | ss_cold, sigma of 30 samples | schematic | met |
+| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 dB | 63.39 dB | ff_hot | schematic | met |
+| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 71.794 deg | ff_hot | schematic | met |
+| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 85.71 deg | ff_hot | schematic | met |
+| Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 77.544 deg | ff_hot | schematic | met |
+| Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 deg | 99.297 deg | ff_hot | schematic | met |
+| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 1.0203 mV | ss_cold sample 21 | extracted channel | missed, pending |
+| Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
+| Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.3277 mV | tt | model against the extracted converter | met |
+| Model trip-point sigma after calibration at +150 mV, from its block decks | at most 2.5 mV | 1.7312 mV | ff_hot, sigma of 30 samples | model | met |
+| Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2496 mV | ff_hot, sigma of 30 samples | model | met |
+| Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1761 mV | ss_cold, sigma of 30 samples | model | met |
+
+Two project rows miss on the extracted channel and stand in `signoff/pending`, so the run ends SIGNOFF OPEN. The channel's own configuration, `signoff/channel.toml`, ends SIGNOFF PASS in the same run: no DRC error, an LVS match and its settling at tt within 0.013 mV. All four planted faults are caught: A1's sense inputs crossed by the a1_gain row, M7 drawn in place of half of M6 by LVS, the sequencer's phase counter one bit short by its bench, and the latch's input pair at minimum length by the model's trip-sigma row at ff_hot, 2.68 mV against 2.5 (`doc/notes/circuit-fault.md`).
+
+![The ramp's codes at tt, extracted channel](transfer.png)
+
+![Trips of channels +3 and -3 before and after calibration, extracted channel](trips.png)
+
+## The model
+
+`model/` is a Python model of the transition levels. After calibration channel j trips at
+
+    T_j = thr_j + (V_latch,j - B_j - G_cos,j (dV_open,j + dV_drift,j - dV_aux,j)) / A_j + v_noise
+
+| Term | Meaning | Measured on |
+|---|---|---|
+| thr_j | the ladder's tap difference, 50j mV ideally | the ladder cell, with mismatch |
+| A_j | the preamplifier's gain with both pairs steered by 50j mV, at its calibrated operating point | the preamplifier's deck, schematic |
+| G_cos,j | the gain from C_os to op - om, so G_cos/A is gm6/gm1 | the preamplifier's deck, schematic |
+| B_j | op - om at which A1 balances, where the loop leaves the preamplifier | A1's deck, schematic; at tt without mismatch, op - om probed in the comparison run, extracted |
+| V_latch,j | op - om at which the latch flips, with its kickback | the latch deck on the drawn latch, carved from the extraction |
+| dV_open,j, dV_drift,j | the step on C_os when the loop gate opens, and its drift until the channel's sample | C_os probed in the comparison run, extracted |
+| dV_aux,j | the change of vaux, M7's gate, between calibration and conversion | vaux probed in the comparison run, extracted |
+| v_noise | the input-referred noise of preamplifier and latch | .noise of the preamplifier and an estimate for the latch |
+
+Before calibration the hold nodes sit at their preset and the channel trips at thr_j + V_os,j + V_latch,j / A_j, where V_os,j is the preamplifier's input-referred offset there. The offsets come from seeded 30-sample mismatch runs of the model's own block decks at the bench's corner, not from device areas. A1's finite gain leaves (C_os - vaux)/G_A1 at op - om. With at least 60 dB and C_os within 150 mV of vaux that is under 0.15 mV there and under 0.02 mV at the input, so the model carries it only inside B_j where B_j is probed.
+
+The model bench runs the block decks at every corner and sample. At tt it also draws its own 30 seeds and runs the whole extracted converter without mismatch in 0.5 mV steps over ±3.5 mV about each level that the block decks predict. It prints the largest gap between the model's levels and the transistors', and beside it the transistors' largest gap from the ideal thresholds.
+
+In the run named above the model's levels lie within 0.33 mV of the transistors', whose largest gap from the ideal thresholds is 3.18 mV, so the ideal thresholds alone would miss the project's 1 mV row. `tests/test_model_levels.py` checks that against the levels recorded from an earlier run of the bench. The block decks' levels, before the comparison run adds the terms it probes, lie within 0.26 mV, since the probed terms move each level by less than 0.25 mV.
+
+## Systematic error by channel
+
+At tt without mismatch every extracted channel trips 1.5 to 3.2 mV below its ideal threshold. The model names the cause of each part. The table gives each term's share in mV at the input, from the model bench's comparison in the run named above (`python3 -m model.report` on its `model.json`).
+
+| Channel | Ladder | Drawn latch | A1 balance | C_os step | C_os drift | vaux | Model | Transistors | Left over |
+|---|---|---|---|---|---|---|---|---|---|
+| -3 | +0.96 | -2.50 | +0.01 | -0.14 | +0.01 | -0.12 | -1.79 | -1.78 | +0.01 |
+| -2 | +0.64 | -2.38 | +0.01 | -0.15 | +0.02 | +0.07 | -1.80 | -1.48 | +0.32 |
+| -1 | +0.32 | -2.32 | +0.01 | -0.16 | +0.04 | +0.07 | -2.04 | -1.73 | +0.31 |
+| 0 | +0.00 | -2.30 | +0.01 | -0.17 | +0.05 | +0.07 | -2.34 | -2.03 | +0.31 |
+| +1 | -0.32 | -2.32 | +0.01 | -0.18 | +0.06 | +0.07 | -2.68 | -2.37 | +0.31 |
+| +2 | -0.64 | -2.38 | +0.01 | -0.19 | +0.07 | +0.07 | -3.06 | -2.75 | +0.31 |
+| +3 | -0.96 | -2.50 | +0.01 | -0.22 | +0.08 | +0.07 | -3.51 | -3.18 | +0.33 |
+
+- The drawn latch has an offset of its own, -19.7 mV in a rising sweep and -25.2 mV at a single edge, against 0 for the schematic. Its clock wiring couples unequally onto the StrongARM's internal nodes (`doc/notes/drawn-latch-offset.md`). Over the preamplifier's gain it lowers every threshold by 2.3 to 2.5 mV, and this is the systematic error of channel +3 that the trip bench shows.
+- Without mismatch the ladder, driven as the benches drive it through 10 Ω from each reference, gives the outer channels thresholds of ±149.04 mV, so they sit about 1 mV nearer the middle. We have not split that between the sources and the ladder's own contacts.
+- The step on C_os when the loop gate opens, its drift while the loop is open and the change of vaux each move a threshold by less than 0.25 mV.
+- About 0.3 mV is left unexplained in channels -2 to +3. The latch deck drives the latch from ideal sources with the preamplifier's output resistance and capacitance, while in the converter the latch's kickback works into the drawn op and om nets, whose wiring differs by 9.5 fF.
+
+The latch's memory of its last decision is the largest effect that the model does not carry as an equation. A single edge and a rising sweep differ by 5.5 mV at the latch, 0.7 mV at the input. The comparison's staircase rises, so the model uses the rising sweep's figure.
+
+## Offset before and after calibration
+
+Calibration removes the preamplifier's offset at its output, so what remains is the latch's and A1's offsets over the preamplifier's gain. The table gives the trip error of channels +3 and -3 in mV over 30 fixed-seed samples, input-referred with the latch included.
+
+| Corner | Channel | Before, extracted (mean, sigma) | After, extracted (mean, sigma) | Before, model (sigma) | After, model (sigma) |
+|---|---|---|---|---|---|
+| ss_cold | +3 | 26 of 30 within ±20 mV, one beyond 200 mV, so no sigma | -1.63, 1.28 | 2.62 | 1.02 |
+| ss_cold | -3 | 10.34, 21.17 | -0.20, 1.21 | 3.07 | 1.43 |
+| ff_hot | +3 | -10.52, 11.27 | -3.87, 1.85 | 2.63 | 1.73 |
+| ff_hot | -3 | -11.56, 11.89 | -2.26, 1.74 | 3.06 | 2.25 |
+
+The transistor figures before calibration come from `make offset` on the extracted channel (`doc/offset.md`, run at 4a0f4e9), and those after it from the trip bench of the run named above. The model's figures come from its block decks in the same run, where the model bench draws each sample's offsets. After calibration the model's sigma lies within 0.5 mV of the transistors' at both corners. Its means, -2.8 and -1.3 mV at ss_cold and -6.0 and -4.8 mV at ff_hot, lie 1.1 to 2.5 mV below the transistors', because its samples take the latch's offset at a single edge, while the trip bench sweeps upwards, and at tt the drawn latch's offset in a rising sweep is 5.5 mV nearer zero at the latch.
+
+Before calibration the model and the transistors disagree by a factor of four to seven. The model takes the latch at its calibrated input common mode of 0.6 vdd. In the transistor run nothing regulates the preamplifier's output common mode before calibration, and we found it near 0.4 V in the far-off samples at ss_cold, where the StrongARM's input pair barely conducts and the latch keeps memory of its last decision (`doc/notes/offset-before.md`). The figure before calibration is therefore that of the converter as it leaves its preset, not of the preamplifier alone.
+
+## Linearity and SNDR
+
+In the model bench's run at tt in the run named above, the model draws 1000 converters from the spreads of its block decks, 30 seeds with seven channels each, around its nominal levels of the comparison. INL is each transition's distance from its ideal level, so it carries the systematic error of the next section.
+
+| Figure | Median of the converters | 99th percentile |
+|---|---|---|
+| Worst INL of a converter | 0.087 LSB | 0.133 LSB |
+| Worst DNL of a converter | 0.056 LSB | 0.115 LSB |
+
+The SNDR comes from a coherent sine of 190 mV at 1021 cycles in 8192 samples, quantized with each drawn converter's levels and the input-referred noise below, and reconstructed at each code's midpoint. Its median over the converters is 19.85 dB, against 19.93 dB for an ideal 3-bit quantizer with the same sine.
+
+![INL and DNL over the drawn converters, model at tt](linearity.png)
+
+![Spectrum of the model's sine record with its nominal levels at tt](spectrum.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise is an estimate. The preamplifier's input-referred noise is 246 µV rms from .noise at its calibrated operating point at tt, integrated from 500 kHz to 2.5 GHz, with the poly resistors making 1.7% of its output noise. The latch's noise is a hand estimate from the kT/C of its integrating nodes and its input pair's noise over a 100 ps integration, with round values of 5 fF and 60 µS read from the cell, about 2 mV at its own input. Referred through the preamplifier's gain, the two give 0.35 mV rms at the input, under a hundredth of an LSB.
+
+## Supply current and area
+
+The converter draws 3.67 mA at tt from a 1.2 V supply at 250 MS/s, with A1 and A2 biased (ramp bench, extracted channel). One channel measures 251.4 by 113.1 µm, 28,427 µm², drawn and extracted (`doc/channel_layout.png`). The routed sequencer has 153 cells in a core of 7,105 µm². The ladder, bias block and buffers are not drawn, so the converter's area is not known yet. Seven channels and the sequencer come to about 0.21 mm².
+
+![The channel's layout](channel_layout.png)
+
+## Known limitations
+
+These stand in `signoff/pending` with their best figures.
+
+- After a full-scale step the extracted latch decides too late at ss_cold: 3 wrong decisions of 18 on the step bench.
+- At ss_cold one of 30 trip samples moves its held correction by 1.02 mV over the last ten cycles of calibration, against a project row of 1 mV.
+- At 500 MS/s the first valid sample after calibration can read wrong.
+- The preamplifier's gain at the ±150 mV thresholds is 6.2 at ff_hot, and 3.5 with ff devices at 85 °C and 1.08 V.
+- vaux moves by 7 to 25 mV over a ramp on the extracted channel.
+
+## Benches
+
+Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` at the corners of its rows. The benches that hold a whole channel simulate the drawn channel extracted: Magic's capacitance extraction with each transistor's fingers joined (`culflash/extraction.py`). The loop, follower, A1 offset, preamplifier, gate and latch benches take the channel apart and run its schematic with estimated wire loads. The model bench runs its own block decks on the schematic's cells, with the drawn latch carved from the extraction, and the whole converter extracted.
+
+| Bench | Resolution |
+|---|---|
+| ramp | 2 mV a sample from 9 mV below each threshold to 9 mV above, so a transition is placed to ±1 mV (0.02 LSB) |
+| ramp_500 | the ramp bench's steps at 500 MHz with rate high, from the first valid sample at edge 182 |
+| sine | 32 samples of half a 190 mV sine at 250/64 MHz after one granted refresh; each sample's distance from its code's interval is exact |
+| ready | settle_mv between the clock edges ten cycles and one cycle before cal_loop falls, with each channel's M1 shifted by 8 mV |
+| trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
+| hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
+| step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold |
+| model | the whole converter in 0.5 mV steps over ±3.5 mV about each of the model's levels, so each transition is placed to ±0.25 mV |
+| offset_before | 1 mV a cycle within ±20 mV of the ideal threshold, 2 mV a cycle out to ±40 mV and 8 mV a cycle out to ±200 mV |
+
+Block benches, run with `make blocks` on 2026-12-21 before the channel was extracted (schematic; their cells and decks are unchanged since, but they were not run again). The seq_cosim row comes from `signoff sim signoff/culflash.toml seq_cosim` on the tree with the 56-cycle calibration.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| preamp | gain at the ±150 mV thresholds | 7.88 | 8.07 | 6.17 |
+| preamp | differential output pole in conversion, A1 and A2 following (MHz) | 142 | 99 | 206 |
+| preamp | differential output pole in calibration, A1 and A2 sensing (MHz) | 75 | 56 | 106 |
+| preamp | common-mode output pole (MHz) | 25.8 | 20.3 | 34.1 |
+| preamp | change of op - om for C_os and C_cm stepped together, per volt | 0.85 | 0.99 | 0.66 |
+| preamp | correction range at the input (mV) | ±14.6 | ±14.3 | ±15.1 |
+| gates | loop gates and every selector of A1 and A2, largest on-resistance from 0.3 to 0.9 V (kΩ) | 6.7 | 16.9 | 4.5 |
+| gates | input gate, largest on-resistance from 0.65 to 0.95 V (kΩ) | 0.66 | 1.74 | 0.43 |
+| latch | resolution of 10 mV after the clock edge (ps) | 529 | 866 | 401 |
+| latch | supply current at 250 MHz (µA) | 14.0 | 11.5 | 17.9 |
+| ctrlbuf | smallest break-before-make gap (ps) | 446 | 618 | 361 |
+| seq_cosim | en to ready through d_cosim (ns) | 375.6 | 375.6 | 375.6 |
+
+The preamp bench steps C_os and C_cm together when it measures the gain from the hold nodes. The model's preamplifier deck steps C_os alone and gives 0.841, 0.994 and 0.647, which the model uses. The conversion pole falls short of the plan's 110 MHz at ss_cold and stays listed in `signoff/pending`.
+
+`make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-21 is in `doc/crossings.md` (schematic). The preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode, and stands in `signoff/pending`. The offset loop and the common-mode loop have 57.1° and 55.4° with ss devices and bcs passives. The step bench makes no wrong decision at any crossing.

@@ -3,23 +3,25 @@ iterations and CPU time are the ones ngspice's rusage printed at the end of its 
 
 | Bench | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|---|
-| followers | channel and blocks | 3 | 11,090 | 0.4 |
-| hold | channel and blocks | 1 | 166,220 | 9.2 |
-| ramp | whole converter | 3 | 181,908 | 37.4 |
-| ramp_500 | whole converter | 1 | 77,130 | 15.6 |
-| ready | whole converter | 3 | 104,102 | 21.5 |
-| sine | whole converter | 3 | 171,452 | 34.2 |
+| followers | channel and blocks | 3 | 11,090 | 0.2 |
+| hold | channel and blocks | 1 | 166,220 | 6.3 |
+| model | whole converter | 1 | 72,919 | 10.0 |
+| model | channel and blocks | 92 | 365,401 | 5.8 |
+| ramp | whole converter | 3 | 181,908 | 24.8 |
+| ramp_500 | whole converter | 1 | 77,130 | 10.6 |
+| ready | whole converter | 3 | 104,102 | 14.1 |
+| sine | whole converter | 3 | 171,452 | 23.0 |
 | startup | channel and blocks | 3 | 12,363 | 0.0 |
-| step | channel and blocks | 3 | 86,983 | 7.4 |
-| trip | channel and blocks | 60 | 2,029,720 | 133.1 |
+| step | channel and blocks | 3 | 86,983 | 5.1 |
+| trip | channel and blocks | 60 | 2,029,720 | 74.3 |
 | a1_offset | no transient | 33 | | |
 | loops | no transient | 3 | | |
-| seq_bench | command, not counted | 1 | | |
-| seq_flow | command, not counted | 1 | | |
-| seq_reset | command, not counted | 1 | | |
+| seq_bench | command, no transient deck | 1 | | |
+| seq_flow | command, no transient deck | 1 | | |
+| seq_reset | command, no transient deck | 1 | | |
 
 | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|
-| whole converter | 10 | 534,592 | 108.7 |
-| channel and blocks | 70 | 2,306,376 | 150.1 |
-| all | 80 | 2,840,968 | 258.8 |
+| whole converter | 11 | 607,511 | 82.6 |
+| channel and blocks | 162 | 2,671,777 | 91.7 |
+| all | 173 | 3,279,288 | 174.3 |

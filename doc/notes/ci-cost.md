@@ -1,0 +1,33 @@
+# CI cost
+
+We count a run's cost in ngspice's transient iterations, which do not depend on the machine, beside its CPU minutes, because these machines' speed varies by 1.7 times from day to day. Every transient deck ends with `rusage traniter trantime`, and the model bench's own decks print theirs the same way. `make iterations` sums them by bench and by class from a sign-off run's folders into `doc/iterations.md`.
+
+## Counts
+
+The counts to keep are those of the benches on 981f38d, with one trip sample at ss_cold for each sample at ff_hot that the locked limits added, and ramp_500 inside the whole-converter count.
+
+| Class | Count to keep | Run of 889e91d | Run of c1ed46d |
+|---|---|---|---|
+| whole-converter decks | 518,735 | 534,592 | 607,511 |
+| channel and block decks | 2,680,564 | 2,306,376 | 2,671,777 |
+
+The model bench added 72,919 iterations of whole-converter decks, its one comparison run at tt, and 365,401 of block decks: 92 runs of its latch deck, 91 at a single edge for the tt seeds and the samples at ss_cold and ff_hot, and one in a rising sweep at tt. Its A1 and preamplifier decks have no transient.
+
+## Levers on the whole-converter class
+
+Four levers were measured on scratch copies before the model landed (`doc/notes/bench-cpu-time.md`). A 200 ps maximum step on ramp, sine and ramp_500 and a 32-sample sine were taken. trtol 14 had no effect, and reltol 2e-3 stopped the ready bench with a time reversal in d_cosim. The model's comparison was priced before it landed, as the architecture asks: its steps are centred on the block decks' levels, so ±3.5 mV covers each transition in 15 samples, and the fault aimed at the model reruns only its block decks.
+
+We also tried to take the model's layout terms from a cheaper deck of seven extracted channels that starts from the operating point with the loops closed, instead of from the converter's own calibration. Its transient ran at about 220 ms an iteration, against 12 ms for the converter from zero, and 273 iterations took 61 s, so we dropped it and read the terms from the comparison run.
+
+The largest lever left is a shorter calibration, which every channel and converter bench simulates and which is a design change.
+
+## Time
+
+| Run | Wall time | CPU | pytest |
+|---|---|---|---|
+| clean clone of 889e91d | 46 min 12 s | 267 min | 137 passed |
+| clean clone of c1ed46d | 39 min 4 s | 200 min | 347 passed |
+
+Both ran on 8 cores with an empty HOME under `/usr/bin/time`. The run of c1ed46d met a faster machine: its channel iterations cost 2.1 ms and its converter iterations 8.2 ms, against 3.1 and 12.2 ms on the day of 889e91d. On 2 cores it would need about 100 minutes at this run's prices and about 150 minutes at the slower day's, against CI's 120. That estimate is arithmetic on this run, not a run on a 2-core machine, and it stands in `signoff/pending` under ci-time.
+
+signoff starts the runs in the order of the rows. The model's run at tt is one worker for about 15 minutes, since it draws its 30 seeds and runs the comparison in turn, and it starts after the trip samples.
