@@ -45,9 +45,9 @@ Channel j compares vinp - vinm with the difference of two ladder taps, 50j mV. I
 | Temperature | -40 to 85 °C |
 | Input common mode | 0.8 V |
 | Differential input | ±200 mV |
-| Ladder ends | 0.9 V and 0.7 V, 100 µA through the ladder |
+| Ladder ends | 0.9 V and 0.7 V, about 64 µA through the ladder at tt |
 | Clock | 250 MHz, 50% duty, rate low; 500 MHz with rate high |
-| Output load | 10 fF and one minimum inverter on each output |
+| Output load | 10 fF and an inverter of 0.5 and 1 µm on each output, as in the benches |
 
 The benches run three corners: tt (typical devices, 1.2 V, 27 °C), ss_cold (slow devices, 1.08 V, -40 °C) and ff_hot (fast devices, 1.32 V, 85 °C).
 
@@ -179,7 +179,7 @@ At tt without mismatch every extracted channel trips 1.5 to 3.2 mV below its ide
 | +3 | -0.96 | -2.50 | +0.01 | -0.22 | +0.08 | +0.07 | -3.51 | -3.18 | +0.33 |
 
 - The drawn latch has an offset of its own, -19.7 mV in a rising sweep and -25.2 mV at a single edge, against 0 for the schematic. Its clock wiring couples unequally onto the StrongARM's internal nodes (`doc/notes/drawn-latch-offset.md`). Over the preamplifier's gain it lowers every threshold by 2.3 to 2.5 mV, and this is the systematic error of channel +3 that the trip bench shows.
-- Without mismatch the ladder, driven as the benches drive it through 10 Ω from each reference, gives the outer channels thresholds of ±149.04 mV, so they sit about 1 mV nearer the middle. We have not split that between the sources and the ladder's own contacts.
+- The benches drive the ladder's ends through 10 Ω from each reference. Its 64 µA drops 0.64 mV across each, so the ladder spans 198.7 mV and the outer thresholds, six of its eight segments, are ±149.05 mV, as the model's ladder deck gives. A system whose references drive the ladder harder loses less.
 - The step on C_os when the loop gate opens, its drift while the loop is open and the change of vaux each move a threshold by less than 0.25 mV.
 - About 0.3 mV is left unexplained in channels -2 to +3. The latch deck drives the latch from ideal sources with the preamplifier's output resistance and capacitance, while in the converter the latch's kickback works into the drawn op and om nets, whose wiring differs by 9.5 fF.
 
