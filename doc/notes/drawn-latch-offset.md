@@ -24,3 +24,7 @@ Calibration cancels the preamplifier's offset at its output, not the latch's, so
 ## Fix
 
 The model now reads the drawn latch in its latch deck at every corner, so its levels carry this offset. The layout itself is not changed here: the latch should be redrawn with its clock route symmetric about the pair and equal wiring on outp and outm, and the model's latch deck then shows what is left. The item stays open with the transition-asymmetry and layout rows in `signoff/pending`.
+
+## Memory of the last decision
+
+The first model with the drawn latch took its offset at a single edge from the operating point, -25.2 mV at tt, and missed the project's 1 mV agreement row at 1.015 mV: every model level lay 0.5 to 1 mV below the transistors'. Scratch runs of the latch deck with a first edge before the read showed why. With the first decision taken 80 mV below, the offset is -5.6 mV, with it taken 80 mV above, -34.2 mV, and with it taken 0.5 mV below the searched input, as in the comparison's rising staircase, -19.7 mV. The drawn latch therefore remembers its last decision by tens of mV at its input. The model bench now runs that rising-sweep deck once at tt for the comparison, which brings the gap to 0.33 mV, and keeps the single edge for the mismatch samples, whose sigma is what their rows hold. The memory itself is a fault of the drawn latch that the redraw should remove with the offset.
