@@ -18,7 +18,6 @@ SAMPLES = 30
 LEVELS = len(equations.CHANNELS)
 SAMPLE_RATE_MHZ = 250.0
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 DECK_VDD = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.I | re.M)
 
 MODEL_COUNTS = ("converters", "mismatch_seeds", "sndr_cycles", "sndr_points")
@@ -67,22 +66,10 @@ def post_figures(path):
     """Every figure of a post.log, where each line must read 'name = number'."""
     if not path.is_file():
         raise FigureError(f"{path}: no such file")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            raise FigureError(f"{path}:{number}: not a figure: '{line.strip()}'")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{path}:{number}: {name} is not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{path}:{number}: {name} is not finite")
-        if name in found:
-            raise FigureError(f"{path}:{number}: {name} printed twice")
-        found[name] = value
-    return found
+    try:
+        return offset.figures(path)
+    except offset.RunError as error:
+        raise FigureError(str(error)) from None
 
 
 def sample_trips(bench, corner):

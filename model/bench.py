@@ -1,6 +1,5 @@
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -118,13 +117,11 @@ def write_converter_deck(folder, header, netlist, centres_mv):
 
 
 def run_ngspice(deck, record):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                stderr=subprocess.STDOUT)
+    # The comparison runs for about ten minutes, so only signoff's bound on the bench applies.
+    log = blocks.simulate(deck, timeout=None)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Simulation interrupted" in text or "Transient iterations" not in text:
-        raise BenchError(f"{deck}: ngspice failed (exit {result.returncode}), see {log}")
+    if "Simulation interrupted" in text or "Transient iterations" not in text:
+        raise BenchError(f"{deck}: ngspice failed, see {log}")
     if not (deck.parent / record).is_file():
         raise BenchError(f"{deck}: ngspice wrote no {record}")
 

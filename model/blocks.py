@@ -137,21 +137,21 @@ def write_deck(folder, name, header, netlist, bodies, includes=()):
     return deck
 
 
-def simulate(deck):
+def simulate(deck, timeout=TIMEOUT_S):
     # Standard error goes to its own file, because the OSDI models' warnings would otherwise
-    # land inside figure lines.
+    # land inside figure lines. A timeout of None leaves the bound to signoff's.
     log = deck.with_suffix(".log")
     errors = deck.with_suffix(".err")
     try:
         with open(log, "w") as out, open(errors, "w") as err:
             completed = subprocess.run(
                 ["ngspice", "-b", deck.name], cwd=deck.parent,
-                stdout=out, stderr=err, timeout=TIMEOUT_S,
+                stdout=out, stderr=err, timeout=timeout,
             )
     except FileNotFoundError:
         raise BlockError("ngspice not found") from None
     except subprocess.TimeoutExpired:
-        raise BlockError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+        raise BlockError(f"{deck}: ngspice ran past {timeout} s") from None
     if completed.returncode != 0:
         raise BlockError(f"{deck}: ngspice exited with {completed.returncode}, see {log}")
     check_failures(errors)

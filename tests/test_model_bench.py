@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
 import records  # noqa: E402
-from model import bench, equations  # noqa: E402
+from model import bench, blocks, equations  # noqa: E402
 from model.bench import BenchError  # noqa: E402
 
 CENTRES = [-151.0, -99.0, -50.5, 0.25, 49.0, 101.0, 147.5]
@@ -139,3 +139,28 @@ def test_missing_block_figure_fails():
     del figures["gain_cos"][2]
     with pytest.raises(KeyError):
         bench.channel_terms(figures)
+
+
+# NGSPICE
+
+def test_converter_run_without_transient_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("no transient\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="ngspice failed"):
+        bench.run_ngspice(deck, "converter.txt")
+
+
+def test_converter_run_without_record_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("transient\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.control\n"
+                    "tran 1n 20n\nrusage traniter trantime\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="wrote no converter.txt"):
+        bench.run_ngspice(deck, "converter.txt")
+
+
+def test_converter_run_with_ngspice_error_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("broken\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 20n\nlet x = v(nowhere)\n"
+                    "rusage traniter trantime\n.endc\n.end\n")
+    with pytest.raises((BenchError, blocks.BlockError)):
+        bench.run_ngspice(deck, "converter.txt")
