@@ -79,7 +79,7 @@ We count a run's cost in ngspice's transient iterations, which do not depend on 
 | whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,511 | 82.6 |
 | channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 2,671,777 | 91.7 |
 
-The whole `.ci/run` took 39 minutes 4 seconds and 200 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 347 pytest tests passed. A second clean-clone run, of ecc513b, whose changes since c1ed46d are the documents, the plots and their script, gave the same table and the same iterations in 38 minutes 30 seconds and 194 CPU minutes, with 348 pytest tests passed. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 88,776 iterations (17%) over its count, and it stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`). The channel class is within its count by 8,787 iterations.
+The whole `.ci/run` took 39 minutes 4 seconds and 200 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 347 pytest tests passed. A second clean-clone run, of ecc513b, whose changes since c1ed46d are the documents, the plots and their script, gave the same table and the same iterations in 38 minutes 30 seconds and 194 CPU minutes, with 348 pytest tests passed. A third, of b285ee3, after the model's comparison run moved onto the block decks' ngspice runner, gave them again in 38 minutes 2 seconds and 195 CPU minutes, with 351 pytest tests passed. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 88,776 iterations (17%) over its count, and it stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`). The channel class is within its count by 8,787 iterations.
 
 ## Commands
 

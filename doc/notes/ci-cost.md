@@ -28,7 +28,8 @@ The largest lever left is a shorter calibration, which every channel and convert
 | clean clone of 889e91d | 46 min 12 s | 267 min | 137 passed |
 | clean clone of c1ed46d | 39 min 4 s | 200 min | 347 passed |
 | clean clone of ecc513b | 38 min 30 s | 194 min | 348 passed |
+| clean clone of b285ee3 | 38 min 2 s | 195 min | 351 passed |
 
-All ran on 8 cores with an empty HOME under `/usr/bin/time`. The runs of c1ed46d and ecc513b gave the same table and the same iterations. The run of c1ed46d met a faster machine: its channel iterations cost 2.1 ms and its converter iterations 8.2 ms, against 3.1 and 12.2 ms on the day of 889e91d. On 2 cores it would need about 100 minutes at this run's prices and about 150 minutes at the slower day's, against CI's 120. That estimate is arithmetic on this run, not a run on a 2-core machine, and it stands in `signoff/pending` under ci-time.
+All ran on 8 cores with an empty HOME under `/usr/bin/time`. The runs of c1ed46d, ecc513b and b285ee3 gave the same table and the same iterations. The run of c1ed46d met a faster machine: its channel iterations cost 2.1 ms and its converter iterations 8.2 ms, against 3.1 and 12.2 ms on the day of 889e91d. On 2 cores it would need about 100 minutes at this run's prices and about 150 minutes at the slower day's, against CI's 120. That estimate is arithmetic on this run, not a run on a 2-core machine, and it stands in `signoff/pending` under ci-time.
 
 signoff starts the runs in the order of the rows. The model's run at tt is one worker for about 15 minutes, since it draws its 30 seeds and runs the comparison in turn, and it starts after the trip samples.
