@@ -6,8 +6,9 @@ requirements and the kit's process data. Findings R21 to R29 come from a second 
 the drawn and extracted channel and of the revised plan for the model, the sequencer's
 verification, the planted faults and CI's cost. Each finding was fixed in the plan, and the
 table names the test or run in this repository that covers it. R26, R27 and R29 are faults
-of the drawn channel that are not mended yet, and each stands in signoff/pending. Figures
-from those runs are in the datasheet and in doc/notes/.
+of the drawn channel that are not mended yet, and each stands in signoff/pending. R30 came
+later, from a trip run at a crossing of the specification's ranges that no row held, and is
+open as well. Figures from those runs are in the datasheet and in doc/notes/.
 
 .. list-table::
    :header-rows: 1
@@ -270,5 +271,10 @@ below was checked against the first cut by the run or arithmetic named in its ro
        ss_cold, and the extracted trip sigma there is 1.85 mV.
      - Serious, open
      - A gain of at least 8 at every corner, or a latch with less offset. Not done yet.
-     - Rows trip_sigma_p150 and trip_sigma_m150 at ff_hot. Pending as
-       crossing-preamp-gain.
+     - Rows trip_sigma_p150 and trip_sigma_m150 at ff_hot. Pending with the rows of R30.
+   * - R30
+     - With ff devices at 1.08 V and 85 °C the preamplifier's gain falls to 3.5 and the
+       extracted trip sigma to 4.15 mV.
+     - Serious, open
+     - Three attempts missed. Not mended.
+     - Rows trip_sigma_p150_fast_low_supply and trip_sigma_m150_fast_low_supply, pending.
