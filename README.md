@@ -29,7 +29,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): ports, operating conditio
 
 ## Results
 
-The table comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit c1ed46d on 2026-12-21, with the specification's three corners (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C) and 30 fixed-seed mismatch samples where a row says so. The rows from the A1 offset on are the project's own. "Extracted channel" means the drawn channel, extracted, inside a converter whose other cells are on the schematic. The datasheet gives the other figures of the same run and what each one means.
+The table comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 56da3df on 2026-12-22, with the specification's three corners (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C), ff_hot with the supply at 1.08 V for two trip rows, and 30 fixed-seed mismatch samples where a row says so. The rows from the A1 offset on are the project's own. "Extracted channel" means the drawn channel, extracted, inside a converter whose other cells are on the schematic. The datasheet gives the other figures of the same run and what each one means.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -63,23 +63,25 @@ The table comes from the full `signoff run signoff/culflash.toml` that `.ci/run`
 | Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
 | Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 1.0203 mV | ss_cold sample 21 | extracted channel | missed, pending |
 | Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
+| Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 4.15 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
+| Trip-point sigma after calibration at -150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 3.39 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
 | Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.3277 mV | tt | model against the extracted converter | met |
 | Model trip-point sigma after calibration at +150 mV, from its block decks | at most 2.5 mV | 1.7312 mV | ff_hot, sigma of 30 samples | model | met |
 | Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2496 mV | ff_hot, sigma of 30 samples | model | met |
 | Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1761 mV | ss_cold, sigma of 30 samples | model | met |
 
-The run ends SIGNOFF OPEN. Its two missed rows, the step after a full-scale input at ss_cold and one trip sample's settling, stand in `signoff/pending` with every plan target that is not met yet, and `make test` prints that list. The channel's own configuration ends SIGNOFF PASS: no DRC error, an LVS match, and its settling row at tt met at 0.013 mV. All four planted faults are caught.
+The run ends SIGNOFF OPEN. Its four missed rows, the step after a full-scale input at ss_cold, one trip sample's settling and the trip sigma at both thresholds with ff devices at 1.08 V and 85 °C, stand in `signoff/pending` with every plan target that is not met yet, and `make test` prints that list. The channel's own configuration ends SIGNOFF PASS: no DRC error, an LVS match, and its settling row at tt met at 0.013 mV. All four planted faults are caught.
 
 ## CI cost
 
 We count a run's cost in ngspice's transient iterations, which do not depend on the machine, beside its CPU minutes. `make iterations` sums them by bench and by class from the run folders into `doc/iterations.md`, here from the run above. The counts to keep are those that the sequencer's work left: the benches of 981f38d, with one trip sample at ss_cold for each sample at ff_hot that the locked limits added, and ramp_500 inside the whole-converter count.
 
-| Class | Count to keep | Run of c1ed46d | Transient CPU (min) |
+| Class | Count to keep | Run of 56da3df | Transient CPU (min) |
 |---|---|---|---|
-| whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,511 | 82.6 |
-| channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 2,671,777 | 91.7 |
+| whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,511 | 177.4 |
+| channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 3,671,449 | 331.3 |
 
-The whole `.ci/run` took 39 minutes 4 seconds and 200 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 347 pytest tests passed. A second clean-clone run, of ecc513b, whose changes since c1ed46d are the documents, the plots and their script, gave the same table and the same iterations in 38 minutes 30 seconds and 194 CPU minutes, with 348 pytest tests passed. A third, of b285ee3, after the model's comparison run moved onto the block decks' ngspice runner, gave them again in 38 minutes 2 seconds and 195 CPU minutes, with 351 pytest tests passed. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 88,776 iterations (17%) over its count, and it stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`). The channel class is within its count by 8,787 iterations.
+The whole `.ci/run` took 85 minutes 52 seconds and 567 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 351 pytest tests passed. Earlier clean-clone runs without the trip rows at 1.08 V took 38 to 39 minutes and 194 to 200 CPU minutes with the same whole-converter iterations, so this run met a machine about twice as slow. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 17% over its count, and the 30 extracted trip samples at ff_hot with 1.08 V put the channel class 37% over. On 2 cores the run would need about 285 minutes at this run's prices and about 120 at the fastest day's, against CI's 120. This stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`).
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # culflash datasheet
 
-culflash is a self-calibrating 3-bit flash quantizer on IHP SG13G2 for the power-control loop of a microcontroller. It converts a ±200 mV differential error signal about a 0.8 V common mode at 250 MS/s into a seven-bit thermometer code, one LSB being 50 mV. Its main figure is the trip-point sigma after calibration, at most 2.5 mV.
+culflash is a self-calibrating 3-bit flash quantizer on IHP SG13G2 for the power-control loop of a microcontroller. It converts a ±200 mV differential error signal about a 0.8 V common mode at 250 MS/s into a seven-bit thermometer code, one LSB being 50 mV. Its main figure is the trip-point sigma after calibration, at most 2.5 mV. The extracted channel meets it at ss_cold and ff_hot and misses it with ff devices at 1.08 V and 85 °C (see Known limitations).
 
 Each of the seven channels removes its own offset at start-up and in every refresh. An auxiliary pair M6/M7 in the preamplifier, whose gate M6 is held on a 0.5 pF capacitor C_os, corrects the preamplifier's output. An offset loop A1 sets C_os and a common-mode loop A2 sets the output common mode on a second 0.5 pF capacitor C_cm. No capacitor sits in the signal path, so the input sees only the input gates and one clock serves. A StrongARM latch and an SR latch decide on every rising clock edge. A SystemVerilog sequencer runs the calibration and tells the microcontroller when the code is valid. Binary encoding belongs to the microcontroller.
 
@@ -49,7 +49,7 @@ Channel j compares vinp - vinm with the difference of two ladder taps, 50j mV. I
 | Clock | 250 MHz, 50% duty, rate low; 500 MHz with rate high |
 | Output load | 10 fF and an inverter of 0.5 and 1 µm on each output, as in the benches |
 
-The benches run three corners: tt (typical devices, 1.2 V, 27 °C), ss_cold (slow devices, 1.08 V, -40 °C) and ff_hot (fast devices, 1.32 V, 85 °C).
+The benches run three corners: tt (typical devices, 1.2 V, 27 °C), ss_cold (slow devices, 1.08 V, -40 °C) and ff_hot (fast devices, 1.32 V, 85 °C). The trip rows also run at ff_hot with the supply at 1.08 V, where the trip-point sigma misses its limit.
 
 ## Normal operation
 
@@ -96,7 +96,7 @@ ready rises 94 edges after en, 373 ns at 250 MHz. With rate high every count dou
 
 ## Performance
 
-Every figure below comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit c1ed46d on 2026-12-21, at the specification's three corners, with 30 fixed-seed mismatch samples where a row says so. "Extracted channel" means the drawn channel, extracted, in a converter whose ladder, bias block, buffers and sequencer are on the schematic. "Schematic" rows take the channel apart and run its schematic with estimated wire loads. The rows from the A1 offset on are the project's own. signoff labels every transistor row "on the schematic" because the converter's other cells have no layout.
+Every figure below comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 56da3df on 2026-12-22, at the specification's three corners and, for two trip rows, at ff_hot with the supply at 1.08 V, with 30 fixed-seed mismatch samples where a row says so. "Extracted channel" means the drawn channel, extracted, in a converter whose ladder, bias block, buffers and sequencer are on the schematic. "Schematic" rows take the channel apart and run its schematic with estimated wire loads. The rows from the A1 offset on are the project's own. signoff labels every transistor row "on the schematic" because the converter's other cells have no layout.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -130,12 +130,14 @@ Every figure below comes from the full `signoff run signoff/culflash.toml` that 
 | Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
 | Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 1.0203 mV | ss_cold sample 21 | extracted channel | missed, pending |
 | Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
+| Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 4.15 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
+| Trip-point sigma after calibration at -150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 3.39 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
 | Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.3277 mV | tt | model against the extracted converter | met |
 | Model trip-point sigma after calibration at +150 mV, from its block decks | at most 2.5 mV | 1.7312 mV | ff_hot, sigma of 30 samples | model | met |
 | Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2496 mV | ff_hot, sigma of 30 samples | model | met |
 | Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1761 mV | ss_cold, sigma of 30 samples | model | met |
 
-Two project rows miss on the extracted channel and stand in `signoff/pending`, so the run ends SIGNOFF OPEN. The channel's own configuration, `signoff/channel.toml`, ends SIGNOFF PASS in the same run: no DRC error, an LVS match and its settling at tt within 0.013 mV. All four planted faults are caught: A1's sense inputs crossed by the a1_gain row, M7 drawn in place of half of M6 by LVS, the sequencer's phase counter one bit short by its bench, and the latch's input pair at minimum length by the model's trip-sigma row at ff_hot, 2.68 mV against 2.5 (`doc/notes/circuit-fault.md`).
+Four project rows miss on the extracted channel and stand in `signoff/pending`, so the run ends SIGNOFF OPEN: the step at ss_cold, one trip sample's settling at ss_cold, and the trip sigma at +150 and -150 mV with ff devices at 1.08 V and 85 °C, where sample 16's channel -3 trips outside the sweep and the other 29 samples give 4.15 and 3.39 mV. The channel's own configuration, `signoff/channel.toml`, ends SIGNOFF PASS in the same run: no DRC error, an LVS match and its settling at tt within 0.013 mV. All four planted faults are caught: A1's sense inputs crossed by the a1_gain row, M7 drawn in place of half of M6 by LVS, the sequencer's phase counter one bit short by its bench, and the latch's input pair at minimum length by the model's trip-sigma row at ff_hot, 2.68 mV against 2.5 (`doc/notes/circuit-fault.md`).
 
 ![The ramp's codes at tt, extracted channel](transfer.png)
 
@@ -232,7 +234,7 @@ These stand in `signoff/pending` with their best figures.
 - After a full-scale step the extracted latch decides too late at ss_cold: 3 wrong decisions of 18 on the step bench.
 - At ss_cold one of 30 trip samples moves its held correction by 1.02 mV over the last ten cycles of calibration, against a project row of 1 mV.
 - At 500 MS/s the first valid sample after calibration can read wrong.
-- The preamplifier's gain at the ±150 mV thresholds is 6.2 at ff_hot, and 3.5 with ff devices at 85 °C and 1.08 V.
+- The trip-point sigma misses its 2.5 mV limit with ff devices at 1.08 V and 85 °C. There the preamplifier's outputs sit at 0.65 V, under the steered input device's gate, and its gain at the ±150 mV thresholds falls to 3.5, against 6.2 at ff_hot. The extracted channel's sigma is 4.15 mV at +150 mV and 3.39 mV at -150 mV over 29 samples, and in the thirtieth channel -3 trips outside the bench's sweep. Three attempts on the preamplifier's loads, vcm_ref and bias current did not meet the limit (`doc/notes/trip-sigma-low-supply.md`).
 - vaux moves by 7 to 25 mV over a ramp on the extracted channel.
 
 ## Benches

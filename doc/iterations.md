@@ -3,17 +3,17 @@ iterations and CPU time are the ones ngspice's rusage printed at the end of its 
 
 | Bench | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|---|
-| followers | channel and blocks | 3 | 11,090 | 0.2 |
-| hold | channel and blocks | 1 | 166,220 | 6.3 |
-| model | whole converter | 1 | 72,919 | 10.0 |
-| model | channel and blocks | 92 | 365,401 | 5.8 |
-| ramp | whole converter | 3 | 181,908 | 24.8 |
-| ramp_500 | whole converter | 1 | 77,130 | 10.6 |
-| ready | whole converter | 3 | 104,102 | 14.1 |
-| sine | whole converter | 3 | 171,452 | 23.0 |
-| startup | channel and blocks | 3 | 12,363 | 0.0 |
-| step | channel and blocks | 3 | 86,983 | 5.1 |
-| trip | channel and blocks | 60 | 2,029,720 | 74.3 |
+| followers | channel and blocks | 3 | 11,090 | 0.8 |
+| hold | channel and blocks | 1 | 166,220 | 15.1 |
+| model | whole converter | 1 | 72,919 | 18.4 |
+| model | channel and blocks | 92 | 365,401 | 14.6 |
+| ramp | whole converter | 3 | 181,908 | 55.7 |
+| ramp_500 | whole converter | 1 | 77,130 | 23.0 |
+| ready | whole converter | 3 | 104,102 | 31.0 |
+| sine | whole converter | 3 | 171,452 | 49.3 |
+| startup | channel and blocks | 3 | 12,363 | 0.1 |
+| step | channel and blocks | 3 | 86,983 | 12.1 |
+| trip | channel and blocks | 90 | 3,029,392 | 288.7 |
 | a1_offset | no transient | 33 | | |
 | loops | no transient | 3 | | |
 | seq_bench | command, no transient deck | 1 | | |
@@ -22,6 +22,6 @@ iterations and CPU time are the ones ngspice's rusage printed at the end of its 
 
 | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|
-| whole converter | 11 | 607,511 | 82.6 |
-| channel and blocks | 162 | 2,671,777 | 91.7 |
-| all | 173 | 3,279,288 | 174.3 |
+| whole converter | 11 | 607,511 | 177.4 |
+| channel and blocks | 192 | 3,671,449 | 331.3 |
+| all | 203 | 4,278,960 | 508.8 |

@@ -4,7 +4,7 @@ The trip rows ran their mismatch at ss_cold and ff_hot. The worst corner inside 
 
 ## The miss
 
-The trip bench, unchanged, on the tree of 55d6a1a with the new rows (`signoff sim signoff/culflash.toml trip --corner ff_hot --at vdd=1.08 --samples 30`, scratch runs):
+The trip bench, unchanged, gives the figures below. The extracted ones come from the clean-clone `.ci/run` of 56da3df, which repeated a scratch run of the same tree to the last digit, and the schematic ones from a scratch run (`signoff sim signoff/culflash.toml trip --corner ff_hot --at vdd=1.08 --samples 30 --schematic`).
 
 | Netlist | Sigma at +150 mV | Sigma at -150 mV | Means | Samples measured |
 |---|---|---|---|---|
