@@ -1,6 +1,6 @@
 # Trip-point sigma with ff devices at 1.08 V and 85 °C
 
-The trip rows ran their mismatch at ss_cold and ff_hot. The worst corner inside the specification's ranges is ff devices with bcs passives at 85 °C and the supply at its low end, 1.08 V, and two project rows now hold the trip sigma there: trip_sigma_p150_fast_low_supply and trip_sigma_m150_fast_low_supply, the ff_hot corner with vdd at 1.08 V. Both miss, and the design is unchanged.
+The trip rows ran their mismatch at ss_cold and ff_hot. A corner inside the specification's ranges that they left out is ff devices with bcs passives at 85 °C and the supply at its low end, 1.08 V, and two project rows now hold the trip sigma there: trip_sigma_p150_fast_low_supply and trip_sigma_m150_fast_low_supply, the ff_hot corner with vdd at 1.08 V. Both miss, and the design is unchanged.
 
 ## The miss
 
@@ -42,6 +42,6 @@ Every attempt kept the structure and was tried in worktrees that were not commit
 
 The sample that attempts 1 and 2 lost on the schematic stopped with a timestep too small at the clock node early in calibration (samples 5 and 2). The extracted figure of attempt 1 comes from today's extraction with the load devices, the replicas and the divider resistors edited to attempt 1's sizes, so it lacks the wider loads' own wiring.
 
-Before choosing attempt 1 we tried further sizings on the preamp bench alone: loads two to four times as wide and 0.67 to 1 µm long, input pairs 21 and 28 µm wide or 3 µm long, load resistors doubled, vcm_ref from 0.62 to 0.72 vdd and the preamplifier's current at 0.6 and 0.75 of its value, with and without the silicided bias resistor. The gain at this corner stayed between 3.2 and 6.2 in every one. Below 4.7 the loads or the input pairs were left at the edge of saturation, and above it the gain is held by the output conductance of the 2 µm pairs and 1 µm loads at this current. Raising vcm_ref without widening the loads puts the loads in triode, and widening the pairs lowers their sources by as much as their saturation voltage falls.
+Before choosing attempt 1 we tried further sizings on the preamp bench alone: loads two to four times as wide and 0.67 to 1 µm long, input pairs 21 and 28 µm wide or 3 µm long, load resistors doubled, vcm_ref from 0.62 to 0.72 vdd and the preamplifier's current at 0.6 and 0.75 of its value, with and without the silicided bias resistor. The gain at this corner stayed between 3.2 and 6.2 in every one. Below 4.7 the loads or the input pairs were left at the edge of saturation, and above it the gain is held by the output conductance of the 2 µm pairs and 1 µm loads at this current. Raising vcm_ref without widening the loads puts the loads in triode, and widening the pairs raises their sources by as much as their saturation voltage falls, so the room across them does not grow.
 
 None of the attempts meets the rows. Attempt 1 comes closest on the extracted channel, but it takes A1's phase margin at ff_hot to within 0.7 degrees of its row and slows the preamplifier at ss_cold, where the step and trip_settle rows already miss, so the design keeps its sizes and both rows stand in `signoff/pending`. The model's terms at a gain near 6 give 1.7 to 2.2 mV, while attempt 1's extracted channel lies about 0.9 mV above that, which we have not explained. Attempt 3 shows that less current does not help on the schematic, although its gain is the highest.
