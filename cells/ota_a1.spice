@@ -49,8 +49,8 @@ xspf1 f1 followb pf1 vdd sg13_lv_pmos w=2u l=0.13u       ; 20 mV at 10 uA
 xspf2 f2 followb pf2 vdd sg13_lv_pmos w=2u l=0.13u
 
 * CASCODES AND MIRROR
-xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=2u l=1u               ; small, for the folding pole
-xpc2 out vbpc f2 vdd sg13_lv_pmos w=2u l=1u
+xpc1 x1 vbpc f1 vdd sg13_lv_pmos w=2u l=0.4u             ; short, for the folding pole at -40 C and 1.32 V
+xpc2 out vbpc f2 vdd sg13_lv_pmos w=2u l=0.4u
 xnc1 x1 vbnc y1 vss sg13_lv_nmos w=2u l=2u               ; short, the mirror pole sits in the follower's loop
 xnc2 out vbnc y2 vss sg13_lv_nmos w=2u l=2u
 xn1 y1 x1 vss vss sg13_lv_nmos w=1u l=2u                 ; 1.6 uA at tt, a third of the input gm
@@ -81,7 +81,7 @@ xbin vbic vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2.7 uA at tt
 * the folding sources and the mirror keep their saturation voltage at every corner.
 xbt rc vbpc rt vdd sg13_lv_pmos w=1u l=1.5u              ; in triode
 xrbt vdd rt vss rhigh w=0.5u l=6u                        ; falls with temperature as the triode drop rises
-xbc vbpc vbpc rc vdd sg13_lv_pmos w=2u l=1u              ; replica of the PMOS cascodes
+xbc vbpc vbpc rc vdd sg13_lv_pmos w=2u l=0.4u            ; replica of the PMOS cascodes
 xbcn vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u           ; 2.5 uA at tt
 * While A1 follows, more current in the bias branch lowers the folding nodes, so the follow
 * sources have the headroom for their larger current.

@@ -76,12 +76,12 @@ P_LOW_LOAD = [
     ("load", "loopb", "vaux", 2.0, 0.5),
 ]
 P_LOW_CASCODE = [
-    ("vdd", "vdd", "vdd", 1.0, 1.0),
-    ("x1", "vbpc", "f1", 1.0, 1.0),
-    ("out", "vbpc", "f2", 1.0, 1.0),
-    ("out", "vbpc", "f2", 1.0, 1.0),
-    ("x1", "vbpc", "f1", 1.0, 1.0),
-    ("vdd", "vdd", "vdd", 1.0, 1.0),
+    ("vdd", "vdd", "vdd", 1.0, 0.4),
+    ("x1", "vbpc", "f1", 1.0, 0.4),
+    ("out", "vbpc", "f2", 1.0, 0.4),
+    ("out", "vbpc", "f2", 1.0, 0.4),
+    ("x1", "vbpc", "f1", 1.0, 0.4),
+    ("vdd", "vdd", "vdd", 1.0, 0.4),
 ]
 P_LOW_FOLLOW = [
     ("f1", "followb", "pf1", 2.0, 0.13),
@@ -98,7 +98,7 @@ P_LOW_FOLLOW = [
     ("vdd", "vdd", "vdd", 5.0, 1.0),
     ("vbpf", "vbpf", "vdd", 5.0, 1.0),
     ("vbpf", "vbpf", "vdd", 5.0, 1.0),
-    ("vbpc", "vbpc", "rc", 2.0, 1.0),
+    ("vbpc", "vbpc", "rc", 2.0, 0.4),
     ("rc", "vbpc", "rt", 1.0, 1.5),
 ]
 P_HIGH = [
@@ -117,7 +117,7 @@ P_HIGH = [
 BAND = RAIL + 4.0
 RDEG_X = 4.6
 RBI_X = 11.5
-TIE_DROP_X = 13.74
+TIE_DROP_X = 23.0
 JOIN_X = {
     "inp": 4.55, "inm": 6.15, "om": 2.23, "op": 3.83, "vaux": 5.43, "fb": 7.03, "out": 11.1,
     "load": 8.95, "f1": 25.15, "f2": 29.0, "vbp": 35.45, "vbpf": 38.55, "vbpc": 49.08, "vbnc": 53.41,
