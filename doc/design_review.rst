@@ -8,7 +8,7 @@ verification, the planted faults and CI's cost. Each finding was fixed in the pl
 table names the test or run in this repository that covers it. R26, R27 and R29 are faults
 of the drawn channel that are not mended yet, and each stands in signoff/pending. R30 came
 later, from a trip run at a crossing of the specification's ranges that no row held, and is
-open as well. Figures from those runs are in the datasheet and in doc/notes/.
+open as well. R31 came from a loop run at another such crossing and is mended. Figures from those runs are in the datasheet and in doc/notes/.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +278,9 @@ below was checked against the first cut by the run or arithmetic named in its ro
      - Serious, open
      - Three attempts missed. Not mended.
      - Rows trip_sigma_p150_fast_low_supply and trip_sigma_m150_fast_low_supply, pending.
+   * - R31
+     - At 1.32 V and -40 °C the offset loop crosses over at 20.9 MHz and has 53.4° of
+       margin with ff devices.
+     - Moderate
+     - A1's PMOS cascodes at 2/0.4 µm raise its folding pole.
+     - Rows pm_offset_loop_cold_high_supply and pm_cm_loop_cold_high_supply.

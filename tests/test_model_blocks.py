@@ -284,11 +284,11 @@ def kit(tmp_path, monkeypatch):
 
 
 def test_a1_deck_matches_a1_offset_bench(kit, tmp_path):
-    # The a1_offset bench prints offset_mv = -0.17897 at tt with no mismatch.
+    # The a1_offset bench prints offset_mv = -0.18325 at tt with no mismatch.
     header, netlist = kit
     figures = blocks.read_log(blocks.simulate(blocks.write_deck(tmp_path, "a1", header, netlist, ["a1"])))
     for k in range(7):
-        assert figures[f"a1_offset_ch{k}_mv"] == pytest.approx(-0.179, abs=0.002)
+        assert figures[f"a1_offset_ch{k}_mv"] == pytest.approx(-0.183, abs=0.002)
 
 
 def test_preamp_deck_matches_preamp_bench(kit, tmp_path):

@@ -49,7 +49,7 @@ Channel j compares vinp - vinm with the difference of two ladder taps, 50j mV. I
 | Clock | 250 MHz, 50% duty, rate low; 500 MHz with rate high |
 | Output load | 10 fF and an inverter of 0.5 and 1 µm on each output, as in the benches |
 
-The benches run three corners: tt (typical devices, 1.2 V, 27 °C), ss_cold (slow devices, 1.08 V, -40 °C) and ff_hot (fast devices, 1.32 V, 85 °C). The trip rows also run at ff_hot with the supply at 1.08 V, where the trip-point sigma misses its limit.
+The benches run three corners: tt (typical devices, 1.2 V, 27 °C), ss_cold (slow devices, 1.08 V, -40 °C) and ff_hot (fast devices, 1.32 V, 85 °C). The trip rows also run at ff_hot with the supply at 1.08 V, where the trip-point sigma misses its limit. The loop phase-margin rows also run with ff devices and bcs passives and with tt devices, both at 1.32 V and -40 °C, where the preamplifier's gain and with it each loop's crossover is highest.
 
 ## Normal operation
 
