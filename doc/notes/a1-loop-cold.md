@@ -36,6 +36,16 @@ Schematic benches before and after, channels -3, 0 and +3 where the bench prints
 
 The crossover itself moves up by 1 to 2%, since the folding nodes lose less signal. The layout draws the four cascodes, their dummies and the replica at the new length, and the well tie's drop in A1 moved to a free column of the shorter row. The channel passes DRC and LVS.
 
+The rows are held on the schematic. On the extracted channel the margins are 3 to 6° lower, and at 1.32 V and -40 °C they stay under 55°. We have not split that loss between the drawn A1's inner wiring (the a1-layout item in `signoff/pending`) and the wiring of op and om. We ran the loops deck with the extraction in place of the probed schematic, its hold nodes split at the gates of M6 and of the trim devices (scratch runs, not kept in the repository):
+
+| Corner | Extracted before | Extracted after |
+|---|---|---|
+| ff_hot at 1.32 V and -40 °C | 47.8° | 51.6° |
+| tt at 1.32 V and -40 °C | 48.4° | 51.9° |
+| tt | 59.1° | 61.9° |
+| ss_cold | 55.7° | 58.3° |
+| ff_hot | 58.7° | 61.4° |
+
 ## Attempts
 
 1. Taken: PMOS cascodes and replica at 2/0.4 µm, as above.
