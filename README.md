@@ -29,59 +29,61 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): ports, operating conditio
 
 ## Results
 
-The table comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 56da3df on 2026-12-22, with the specification's three corners (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C), ff_hot with the supply at 1.08 V for two trip rows, and 30 fixed-seed mismatch samples where a row says so. The rows from the A1 offset on are the project's own. "Extracted channel" means the drawn channel, extracted, inside a converter whose other cells are on the schematic. The datasheet gives the other figures of the same run and what each one means.
+The table comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 7c6a714 on 2026-12-23, with the specification's three corners (tt at 1.2 V and 27 °C, ss_cold at 1.08 V and -40 °C, ff_hot at 1.32 V and 85 °C), ff_hot with the supply at 1.08 V for two trip rows, ff_hot and tt at 1.32 V and -40 °C for two loop rows, and 30 fixed-seed mismatch samples where a row says so. The rows from the A1 offset on are the project's own. "Extracted channel" means the drawn channel, extracted, inside a converter whose other cells are on the schematic. The datasheet gives the other figures of the same run and what each one means.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Largest transition error after calibration, slow ramp, typical | at most 0.25 LSB | 0.042627 LSB | tt | extracted channel | met |
 | Largest transition error after calibration, slow ramp, every corner | at most 0.5 LSB | 0.083016 LSB | ff_hot | extracted channel | met |
-| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 LSB | 0.054237 LSB | tt | extracted channel | met |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 LSB | 0.054239 LSB | tt | extracted channel | met |
 | Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 LSB | 0.055657 LSB | ss_cold | extracted channel | met |
-| Supply current at 250 MS/s with A1 and A2 biased | at most 5 mA | 3.6716 mA | tt | extracted channel | met |
-| READY after EN rises | at most 400 ns | 373.2 ns | ss_cold | extracted channel | met |
-| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 mV | 0.55343 mV | ss_cold | extracted channel | met |
+| Supply current at 250 MS/s with A1 and A2 biased | at most 5 mA | 3.6728 mA | tt | extracted channel | met |
+| READY after EN rises | at most 400 ns | 373.29 ns | ss_cold | extracted channel | met |
+| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 mV | 0.55285 mV | ss_cold | extracted channel | met |
 | Bias reference within 10% of its design current after EN rises | at most 100 ns | 51.455 ns | ss_cold | schematic | met |
-| Phase margin of the offset loop (A1) in CAL mode | at least 55 deg | 62.445 deg | ff_hot | schematic | met |
-| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 deg | 63.749 deg | ss_cold | schematic | met |
-| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 mV | 1.8474 mV | ff_hot, sigma of 30 samples | extracted channel | met |
-| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 mV | 1.7354 mV | ff_hot, sigma of 30 samples | extracted channel | met |
-| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 mV | 0.50001 mV | ff_hot | extracted channel | met |
-| Largest gap between model and transistor transition levels | at most 3 mV | 0.3277 mV | tt | model against the extracted converter | met |
-| SNDR from a long sine record, model | at least 17.5 dB | 19.852 dB | tt | model | met (stretch) |
-| Largest transition error at 500 MS/s, typical | at most 0.25 LSB | 0.16684 LSB | tt | extracted channel | met (stretch) |
+| Phase margin of the offset loop (A1) in CAL mode | at least 55 deg | 65.256 deg | ff_hot | schematic | met |
+| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 deg | 63.761 deg | ss_cold | schematic | met |
+| Phase margin of the offset loop (A1) in CAL mode, ff_hot and tt at 1.32 V and -40 °C | at least 55 deg | 57.461 deg | ff_hot at 1.32 V and -40 °C | schematic | met |
+| Phase margin of the common-mode loop (A2) in CAL mode, ff_hot and tt at 1.32 V and -40 °C | at least 55 deg | 58.333 deg | ff_hot at 1.32 V and -40 °C | schematic | met |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 mV | 1.6523 mV | ff_hot, sigma of 30 samples | extracted channel | met |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 mV | 1.6607 mV | ff_hot, sigma of 30 samples | extracted channel | met |
+| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 mV | 0.50002 mV | ff_hot | extracted channel | met |
+| Largest gap between model and transistor transition levels | at most 3 mV | 0.32304 mV | tt | model against the extracted converter | met |
+| SNDR from a long sine record, model | at least 17.5 dB | 19.853 dB | tt | model | met (stretch) |
+| Largest transition error at 500 MS/s, typical | at most 0.25 LSB | 0.09577 LSB | tt | extracted channel | met (stretch) |
 | Failed checks in the sequencer's self-checking bench | at most 0 | 0 | none | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | none | RTL in Icarus | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.1147 ns | slow and fast Liberty | routed layout | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.1033 ns | slow and fast Liberty | routed layout | met |
 | Routing violations of the sequencer | at most 0 | 0 | slow and fast Liberty | routed layout | met |
-| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 mV | 3.0334 mV | ss_cold, sigma of 30 samples | schematic | met |
-| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 dB | 63.39 dB | ff_hot | schematic | met |
-| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 71.794 deg | ff_hot | schematic | met |
-| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 85.71 deg | ff_hot | schematic | met |
+| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 mV | 3.0245 mV | ss_cold, sigma of 30 samples | schematic | met |
+| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 dB | 63.612 dB | ff_hot | schematic | met |
+| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 74.946 deg | ff_hot | schematic | met |
+| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 88.414 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 77.544 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 deg | 99.297 deg | ff_hot | schematic | met |
 | Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
-| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 1.0203 mV | ss_cold sample 21 | extracted channel | missed, pending |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 0.69242 mV | ss_cold sample 2 | extracted channel | met |
 | Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
-| Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 4.15 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
-| Trip-point sigma after calibration at -150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 3.39 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
-| Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.3277 mV | tt | model against the extracted converter | met |
+| Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: in sample 6 channel -3 does not trip within the sweep, 3.61 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
+| Trip-point sigma after calibration at -150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: in sample 6 channel -3 does not trip within the sweep, 3.61 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
+| Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.32304 mV | tt | model against the extracted converter | met |
 | Model trip-point sigma after calibration at +150 mV, from its block decks | at most 2.5 mV | 1.7312 mV | ff_hot, sigma of 30 samples | model | met |
-| Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2496 mV | ff_hot, sigma of 30 samples | model | met |
-| Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1761 mV | ss_cold, sigma of 30 samples | model | met |
+| Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2487 mV | ff_hot, sigma of 30 samples | model | met |
+| Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1669 mV | ss_cold, sigma of 30 samples | model | met |
 
-The run ends SIGNOFF OPEN. Its four missed rows, the step after a full-scale input at ss_cold, one trip sample's settling and the trip sigma at both thresholds with ff devices at 1.08 V and 85 °C, stand in `signoff/pending` with every plan target that is not met yet, and `make test` prints that list. The channel's own configuration ends SIGNOFF PASS: no DRC error, an LVS match, and its settling row at tt met at 0.013 mV. All four planted faults are caught.
+The run ends SIGNOFF OPEN. Its three missed rows, the step after a full-scale input at ss_cold and the trip sigma at both thresholds with ff devices at 1.08 V and 85 °C, stand in `signoff/pending` with every plan target that is not met yet, and `make test` prints that list. The channel's own configuration ends SIGNOFF PASS: no DRC error, an LVS match, and its settling row at tt met at 0.013 mV. All four planted faults are caught.
 
 ## CI cost
 
 We count a run's cost in ngspice's transient iterations, which do not depend on the machine, beside its CPU minutes. `make iterations` sums them by bench and by class from the run folders into `doc/iterations.md`, here from the run above. The counts to keep are those that the sequencer's work left: the benches of 981f38d, with one trip sample at ss_cold for each sample at ff_hot that the locked limits added, and ramp_500 inside the whole-converter count.
 
-| Class | Count to keep | Run of 56da3df | Transient CPU (min) |
+| Class | Count to keep | Run of 7c6a714 | Transient CPU (min) |
 |---|---|---|---|
-| whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,511 | 177.4 |
-| channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 3,671,449 | 331.3 |
+| whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,307 | 198.2 |
+| channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 3,664,735 | 298.4 |
 
-The whole `.ci/run` took 85 minutes 52 seconds and 567 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 351 pytest tests passed. Earlier clean-clone runs without the trip rows at 1.08 V took 38 to 39 minutes and 194 to 200 CPU minutes with the same whole-converter iterations, so this run met a machine about twice as slow. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 17% over its count, and the 30 extracted trip samples at ff_hot with 1.08 V put the channel class 37% over. On 2 cores the run would need about 285 minutes at this run's prices and about 120 at the fastest day's, against CI's 120. This stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`).
+The whole `.ci/run` took 81 minutes 41 seconds and 498 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 351 pytest tests passed, while a crossing run shared the machine for its first hour. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 17% over its count, and the 30 extracted trip samples at ff_hot with 1.08 V put the channel class 37% over. On 2 cores the run would need about 250 minutes at this run's prices, against CI's 120. This stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`).
 
 ## Commands
 

@@ -96,48 +96,50 @@ ready rises 94 edges after en, 373 ns at 250 MHz. With rate high every count dou
 
 ## Performance
 
-Every figure below comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 56da3df on 2026-12-22, at the specification's three corners and, for two trip rows, at ff_hot with the supply at 1.08 V, with 30 fixed-seed mismatch samples where a row says so. "Extracted channel" means the drawn channel, extracted, in a converter whose ladder, bias block, buffers and sequencer are on the schematic. "Schematic" rows take the channel apart and run its schematic with estimated wire loads. The rows from the A1 offset on are the project's own. signoff labels every transistor row "on the schematic" because the converter's other cells have no layout.
+Every figure below comes from the full `signoff run signoff/culflash.toml` that `.ci/run` made on a clean clone of commit 7c6a714 on 2026-12-23, at the specification's three corners and, for two trip rows, at ff_hot with the supply at 1.08 V and, for two loop rows, at ff_hot and tt at 1.32 V and -40 °C, with 30 fixed-seed mismatch samples where a row says so. "Extracted channel" means the drawn channel, extracted, in a converter whose ladder, bias block, buffers and sequencer are on the schematic. "Schematic" rows take the channel apart and run its schematic with estimated wire loads. The rows from the A1 offset on are the project's own. signoff labels every transistor row "on the schematic" because the converter's other cells have no layout.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | Largest transition error after calibration, slow ramp, typical | at most 0.25 LSB | 0.042627 LSB | tt | extracted channel | met |
 | Largest transition error after calibration, slow ramp, every corner | at most 0.5 LSB | 0.083016 LSB | ff_hot | extracted channel | met |
-| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 LSB | 0.054237 LSB | tt | extracted channel | met |
+| Sine input: largest distance of a sample from its code's ideal interval, typical | at most 0.25 LSB | 0.054239 LSB | tt | extracted channel | met |
 | Sine input: largest distance of a sample from its code's ideal interval, every corner | at most 0.5 LSB | 0.055657 LSB | ss_cold | extracted channel | met |
-| Supply current at 250 MS/s with A1 and A2 biased | at most 5 mA | 3.6716 mA | tt | extracted channel | met |
-| READY after EN rises | at most 400 ns | 373.2 ns | ss_cold | extracted channel | met |
-| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 mV | 0.55343 mV | ss_cold | extracted channel | met |
+| Supply current at 250 MS/s with A1 and A2 biased | at most 5 mA | 3.6728 mA | tt | extracted channel | met |
+| READY after EN rises | at most 400 ns | 373.29 ns | ss_cold | extracted channel | met |
+| Largest change of any channel's held corrections over the last ten cycles of calibration | at most 1 mV | 0.55285 mV | ss_cold | extracted channel | met |
 | Bias reference within 10% of its design current after EN rises | at most 100 ns | 51.455 ns | ss_cold | schematic | met |
-| Phase margin of the offset loop (A1) in CAL mode | at least 55 deg | 62.445 deg | ff_hot | schematic | met |
-| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 deg | 63.749 deg | ss_cold | schematic | met |
-| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 mV | 1.8474 mV | ff_hot, sigma of 30 samples | extracted channel | met |
-| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 mV | 1.7354 mV | ff_hot, sigma of 30 samples | extracted channel | met |
-| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 mV | 0.50001 mV | ff_hot | extracted channel | met |
-| Largest gap between model and transistor transition levels | at most 3 mV | 0.3277 mV | tt | model against the extracted converter | met |
-| SNDR from a long sine record, model | at least 17.5 dB | 19.852 dB | tt | model | met (stretch) |
-| Largest transition error at 500 MS/s, typical | at most 0.25 LSB | 0.16684 LSB | tt | extracted channel | met (stretch) |
+| Phase margin of the offset loop (A1) in CAL mode | at least 55 deg | 65.256 deg | ff_hot | schematic | met |
+| Phase margin of the common-mode loop (A2) in CAL mode | at least 55 deg | 63.761 deg | ss_cold | schematic | met |
+| Phase margin of the offset loop (A1) in CAL mode, ff_hot and tt at 1.32 V and -40 °C | at least 55 deg | 57.461 deg | ff_hot at 1.32 V and -40 °C | schematic | met |
+| Phase margin of the common-mode loop (A2) in CAL mode, ff_hot and tt at 1.32 V and -40 °C | at least 55 deg | 58.333 deg | ff_hot at 1.32 V and -40 °C | schematic | met |
+| Trip-point sigma after calibration at +150 mV, latch included | at most 2.5 mV | 1.6523 mV | ff_hot, sigma of 30 samples | extracted channel | met |
+| Trip-point sigma after calibration at -150 mV, latch included | at most 2.5 mV | 1.6607 mV | ff_hot, sigma of 30 samples | extracted channel | met |
+| Threshold shift over a 2 us hold, from just after CAL falls | at most 5 mV | 0.50002 mV | ff_hot | extracted channel | met |
+| Largest gap between model and transistor transition levels | at most 3 mV | 0.32304 mV | tt | model against the extracted converter | met |
+| SNDR from a long sine record, model | at least 17.5 dB | 19.853 dB | tt | model | met (stretch) |
+| Largest transition error at 500 MS/s, typical | at most 0.25 LSB | 0.09577 LSB | tt | extracted channel | met (stretch) |
 | Failed checks in the sequencer's self-checking bench | at most 0 | 0 | none | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | none | RTL in Icarus | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.1147 ns | slow and fast Liberty | routed layout | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 ns | 0.1033 ns | slow and fast Liberty | routed layout | met |
 | Routing violations of the sequencer | at most 0 | 0 | slow and fast Liberty | routed layout | met |
-| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 mV | 3.0334 mV | ss_cold, sigma of 30 samples | schematic | met |
-| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 dB | 63.39 dB | ff_hot | schematic | met |
-| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 71.794 deg | ff_hot | schematic | met |
-| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 85.71 deg | ff_hot | schematic | met |
+| A1 input offset sigma in sense mode, inputs at vcm_ref and output at vaux | at most 5 mV | 3.0245 mV | ss_cold, sigma of 30 samples | schematic | met |
+| A1 open-loop DC gain in sense mode, inputs at vcm_ref and output at vaux | at least 60 dB | 63.612 dB | ff_hot | schematic | met |
+| Phase margin of A1 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 74.946 deg | ff_hot | schematic | met |
+| Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 88.414 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 77.544 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 deg | 99.297 deg | ff_hot | schematic | met |
 | Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
-| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 1.0203 mV | ss_cold sample 21 | extracted channel | missed, pending |
+| Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 0.69242 mV | ss_cold sample 2 | extracted channel | met |
 | Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
-| Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 4.15 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
-| Trip-point sigma after calibration at -150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: sample 16 trips outside the sweep, 3.39 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
-| Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.3277 mV | tt | model against the extracted converter | met |
+| Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: in sample 6 channel -3 does not trip within the sweep, 3.61 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
+| Trip-point sigma after calibration at -150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: in sample 6 channel -3 does not trip within the sweep, 3.61 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
+| Largest gap between model and transistor transition levels, held to 1 mV | at most 1 mV | 0.32304 mV | tt | model against the extracted converter | met |
 | Model trip-point sigma after calibration at +150 mV, from its block decks | at most 2.5 mV | 1.7312 mV | ff_hot, sigma of 30 samples | model | met |
-| Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2496 mV | ff_hot, sigma of 30 samples | model | met |
-| Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1761 mV | ss_cold, sigma of 30 samples | model | met |
+| Model trip-point sigma after calibration at -150 mV, from its block decks | at most 2.5 mV | 2.2487 mV | ff_hot, sigma of 30 samples | model | met |
+| Model A1 input offset sigma, within 10% of the a1_offset bench | at least 2.73, at most 3.34 mV | 3.1669 mV | ss_cold, sigma of 30 samples | model | met |
 
-Four project rows miss on the extracted channel and stand in `signoff/pending`, so the run ends SIGNOFF OPEN: the step at ss_cold, one trip sample's settling at ss_cold, and the trip sigma at +150 and -150 mV with ff devices at 1.08 V and 85 °C, where sample 16's channel -3 trips outside the sweep and the other 29 samples give 4.15 and 3.39 mV. The channel's own configuration, `signoff/channel.toml`, ends SIGNOFF PASS in the same run: no DRC error, an LVS match and its settling at tt within 0.013 mV. All four planted faults are caught: A1's sense inputs crossed by the a1_gain row, M7 drawn in place of half of M6 by LVS, the sequencer's phase counter one bit short by its bench, and the latch's input pair at minimum length by the model's trip-sigma row at ff_hot, 2.68 mV against 2.5 (`doc/notes/circuit-fault.md`).
+Three project rows miss on the extracted channel and stand in `signoff/pending`, so the run ends SIGNOFF OPEN: the step at ss_cold and the trip sigma at +150 and -150 mV with ff devices at 1.08 V and 85 °C, where sample 6's channel -3 does not trip within the sweep and the other 29 samples give 3.61 mV at both thresholds. The channel's own configuration, `signoff/channel.toml`, ends SIGNOFF PASS in the same run: no DRC error, an LVS match and its settling at tt within 0.013 mV. All four planted faults are caught: A1's sense inputs crossed by the a1_gain row, M7 drawn in place of half of M6 by LVS, the sequencer's phase counter one bit short by its bench, and the latch's input pair at minimum length by the model's trip-sigma row at ff_hot, 2.68 mV against 2.5 (`doc/notes/circuit-fault.md`).
 
 ![The ramp's codes at tt, extracted channel](transfer.png)
 
@@ -164,7 +166,7 @@ Before calibration the hold nodes sit at their preset and the channel trips at t
 
 The model bench runs the block decks at every corner and sample. At tt it also draws its own 30 seeds and runs the whole extracted converter without mismatch in 0.5 mV steps over ±3.5 mV about each level that the block decks predict. It prints the largest gap between the model's levels and the transistors', and beside it the transistors' largest gap from the ideal thresholds.
 
-In the run named above the model's levels lie within 0.33 mV of the transistors', whose largest gap from the ideal thresholds is 3.18 mV, so the ideal thresholds alone would miss the project's 1 mV row. `tests/test_model_levels.py` checks that against the levels recorded from an earlier run of the bench. The block decks' levels, before the comparison run adds the terms it probes, lie within 0.26 mV, since the probed terms move each level by less than 0.25 mV.
+In the run named above the model's levels lie within 0.32 mV of the transistors', whose largest gap from the ideal thresholds is 3.18 mV, so the ideal thresholds alone would miss the project's 1 mV row. `tests/test_model_levels.py` checks that against the levels recorded from an earlier run of the bench. The block decks' levels, before the comparison run adds the terms it probes, lie within 0.26 mV, since the probed terms move each level by less than 0.25 mV.
 
 ## Systematic error by channel
 
@@ -172,13 +174,13 @@ At tt without mismatch every extracted channel trips 1.5 to 3.2 mV below its ide
 
 | Channel | Ladder | Drawn latch | A1 balance | C_os step | C_os drift | vaux | Model | Transistors | Left over |
 |---|---|---|---|---|---|---|---|---|---|
-| -3 | +0.96 | -2.50 | +0.01 | -0.14 | +0.01 | -0.12 | -1.79 | -1.78 | +0.01 |
-| -2 | +0.64 | -2.38 | +0.01 | -0.15 | +0.02 | +0.07 | -1.80 | -1.48 | +0.32 |
-| -1 | +0.32 | -2.32 | +0.01 | -0.16 | +0.04 | +0.07 | -2.04 | -1.73 | +0.31 |
-| 0 | +0.00 | -2.30 | +0.01 | -0.17 | +0.05 | +0.07 | -2.34 | -2.03 | +0.31 |
-| +1 | -0.32 | -2.32 | +0.01 | -0.18 | +0.06 | +0.07 | -2.68 | -2.37 | +0.31 |
+| -3 | +0.96 | -2.50 | +0.01 | -0.14 | +0.01 | -0.13 | -1.79 | -1.77 | +0.02 |
+| -2 | +0.64 | -2.38 | +0.01 | -0.15 | +0.02 | +0.07 | -1.79 | -1.48 | +0.31 |
+| -1 | +0.32 | -2.32 | +0.01 | -0.15 | +0.04 | +0.07 | -2.04 | -1.73 | +0.30 |
+| 0 | +0.00 | -2.30 | +0.01 | -0.16 | +0.05 | +0.07 | -2.33 | -2.03 | +0.30 |
+| +1 | -0.32 | -2.32 | +0.01 | -0.17 | +0.06 | +0.07 | -2.67 | -2.37 | +0.30 |
 | +2 | -0.64 | -2.38 | +0.01 | -0.19 | +0.07 | +0.07 | -3.06 | -2.75 | +0.31 |
-| +3 | -0.96 | -2.50 | +0.01 | -0.22 | +0.08 | +0.07 | -3.51 | -3.18 | +0.33 |
+| +3 | -0.96 | -2.50 | +0.01 | -0.21 | +0.08 | +0.07 | -3.50 | -3.18 | +0.32 |
 
 - The drawn latch has an offset of its own, -19.7 mV in a rising sweep and -25.2 mV at a single edge, against 0 for the schematic. Its clock wiring couples unequally onto the StrongARM's internal nodes (`doc/notes/drawn-latch-offset.md`). Over the preamplifier's gain it lowers every threshold by 2.3 to 2.5 mV, and this is the systematic error of channel +3 that the trip bench shows.
 - The benches drive the ladder's ends through 10 Ω from each reference. Its 64 µA drops 0.64 mV across each, so the ladder spans 198.7 mV and the outer thresholds, six of its eight segments, are ±149.05 mV, as the model's ladder deck gives. A system whose references drive the ladder harder loses less.
@@ -193,12 +195,12 @@ Calibration removes the preamplifier's offset at its output, so what remains is 
 
 | Corner | Channel | Before, extracted (mean, sigma) | After, extracted (mean, sigma) | Before, model (sigma) | After, model (sigma) |
 |---|---|---|---|---|---|
-| ss_cold | +3 | 26 of 30 within ±20 mV, one beyond 200 mV, so no sigma | -1.63, 1.28 | 2.62 | 1.02 |
-| ss_cold | -3 | 10.34, 21.17 | -0.20, 1.21 | 3.07 | 1.43 |
-| ff_hot | +3 | -10.52, 11.27 | -3.87, 1.85 | 2.63 | 1.73 |
-| ff_hot | -3 | -11.56, 11.89 | -2.26, 1.74 | 3.06 | 2.25 |
+| ss_cold | +3 | 26 of 30 within ±20 mV, one beyond 200 mV, so no sigma | -1.90, 1.28 | 2.62 | 1.02 |
+| ss_cold | -3 | 10.34, 21.17 | -0.36, 1.33 | 3.07 | 1.43 |
+| ff_hot | +3 | -10.52, 11.27 | -4.10, 1.65 | 2.63 | 1.73 |
+| ff_hot | -3 | -11.56, 11.89 | -2.50, 1.66 | 3.06 | 2.25 |
 
-The transistor figures before calibration come from `make offset` on the extracted channel (`doc/offset.md`, run at 4a0f4e9), and those after it from the trip bench of the run named above. The model's figures come from its block decks in the same run, where the model bench draws each sample's offsets. After calibration the model's sigma lies within 0.5 mV of the transistors' at both corners. Its means, -2.8 and -1.3 mV at ss_cold and -6.0 and -4.8 mV at ff_hot, lie 1.1 to 2.5 mV below the transistors', because its samples take the latch's offset at a single edge, while the trip bench sweeps upwards, and at tt the drawn latch's offset in a rising sweep is 5.5 mV nearer zero at the latch.
+The transistor figures before calibration come from `make offset` on the extracted channel (`doc/offset.md`, run at 4a0f4e9), and those after it from the trip bench of the run named above. The model's figures come from its block decks in the same run, where the model bench draws each sample's offsets. After calibration the model's sigma lies within 0.5 mV of the transistors' at both corners. Its means, -2.8 and -1.3 mV at ss_cold and -6.0 and -4.8 mV at ff_hot, lie 0.9 to 2.3 mV below the transistors', because its samples take the latch's offset at a single edge, while the trip bench sweeps upwards, and at tt the drawn latch's offset in a rising sweep is 5.5 mV nearer zero at the latch.
 
 Before calibration the model and the transistors disagree by a factor of four to seven. The model takes the latch at its calibrated input common mode of 0.6 vdd. In the transistor run nothing regulates the preamplifier's output common mode before calibration, and we found it near 0.4 V in the far-off samples at ss_cold, where the StrongARM's input pair barely conducts and the latch keeps memory of its last decision (`doc/notes/offset-before.md`). The figure before calibration is therefore that of the converter as it leaves its preset, not of the preamplifier alone.
 
@@ -232,9 +234,8 @@ The converter draws 3.67 mA at tt from a 1.2 V supply at 250 MS/s, with A1 and A
 These stand in `signoff/pending` with their best figures.
 
 - After a full-scale step the extracted latch decides too late at ss_cold: 3 wrong decisions of 18 on the step bench.
-- At ss_cold one of 30 trip samples moves its held correction by 1.02 mV over the last ten cycles of calibration, against a project row of 1 mV.
 - At 500 MS/s the first valid sample after calibration can read wrong.
-- The trip-point sigma misses its 2.5 mV limit with ff devices at 1.08 V and 85 °C. There the preamplifier's outputs sit at 0.65 V, under the steered input device's gate, and its gain at the ±150 mV thresholds falls to 3.5, against 6.2 at ff_hot. The extracted channel's sigma is 4.15 mV at +150 mV and 3.39 mV at -150 mV over 29 samples, and in the thirtieth channel -3 trips outside the bench's sweep. Three attempts on the preamplifier's loads, vcm_ref and bias current did not meet the limit (`doc/notes/trip-sigma-low-supply.md`).
+- The trip-point sigma misses its 2.5 mV limit with ff devices at 1.08 V and 85 °C. There the preamplifier's outputs sit at 0.65 V, under the steered input device's gate, and its gain at the ±150 mV thresholds falls to 3.5, against 6.2 at ff_hot. The extracted channel's sigma is 3.61 mV at both thresholds over 29 samples, and in the thirtieth channel -3 does not trip within the bench's sweep. Three attempts on the preamplifier's loads, vcm_ref and bias current did not meet the limit (`doc/notes/trip-sigma-low-supply.md`).
 - vaux moves by 7 to 25 mV over a ramp on the extracted channel.
 
 ## Benches
@@ -253,7 +254,7 @@ Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` a
 | model | the whole converter in 0.5 mV steps over ±3.5 mV about each of the model's levels, so each transition is placed to ±0.25 mV |
 | offset_before | 1 mV a cycle within ±20 mV of the ideal threshold, 2 mV a cycle out to ±40 mV and 8 mV a cycle out to ±200 mV |
 
-Block benches, run with `make blocks` on 2026-12-21 before the channel was extracted (schematic; their cells and decks are unchanged since, but they were not run again). The seq_cosim row comes from `signoff sim signoff/culflash.toml seq_cosim` on the tree with the 56-cycle calibration.
+Block benches, run with `make blocks` on 2026-12-21 before the channel was extracted (schematic; they were not run again). Since then A1's PMOS cascodes, which the preamp bench contains, went from 2/1 to 2/0.4 µm, and the sequencer model's output delay in d_cosim from 10 to 100 ps. The seq_cosim row comes from `signoff sim signoff/culflash.toml seq_cosim` on the tree with the 56-cycle calibration and the 10 ps delay.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -272,4 +273,4 @@ Block benches, run with `make blocks` on 2026-12-21 before the channel was extra
 
 The preamp bench steps C_os and C_cm together when it measures the gain from the hold nodes. The model's preamplifier deck steps C_os alone and gives 0.841, 0.994 and 0.647, which the model uses. The conversion pole falls short of the plan's 110 MHz at ss_cold and stays listed in `signoff/pending`.
 
-`make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-21 is in `doc/crossings.md` (schematic). The preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode, and stands in `signoff/pending`. The offset loop and the common-mode loop have 57.1° and 55.4° with ss devices and bcs passives. The step bench makes no wrong decision at any crossing.
+`make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-23, at 7c6a714 with the documents of this page still open, is in `doc/crossings.md` (schematic). The preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode, and stands in `signoff/pending`. The offset loop and the common-mode loop have 60.5° and 55.4° with ss devices and bcs passives. The step bench makes 2 wrong decisions of 18 with ss devices at -40 °C and 1.08 V, with typical and with bcs passives, and none at the other two crossings. Before A1's cascodes were shortened it made none.

@@ -3,25 +3,25 @@ iterations and CPU time are the ones ngspice's rusage printed at the end of its 
 
 | Bench | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|---|
-| followers | channel and blocks | 3 | 11,090 | 0.8 |
-| hold | channel and blocks | 1 | 166,220 | 15.1 |
-| model | whole converter | 1 | 72,919 | 18.4 |
-| model | channel and blocks | 92 | 365,401 | 14.6 |
-| ramp | whole converter | 3 | 181,908 | 55.7 |
-| ramp_500 | whole converter | 1 | 77,130 | 23.0 |
-| ready | whole converter | 3 | 104,102 | 31.0 |
-| sine | whole converter | 3 | 171,452 | 49.3 |
-| startup | channel and blocks | 3 | 12,363 | 0.1 |
-| step | channel and blocks | 3 | 86,983 | 12.1 |
-| trip | channel and blocks | 90 | 3,029,392 | 288.7 |
+| followers | channel and blocks | 3 | 11,073 | 0.5 |
+| hold | channel and blocks | 1 | 166,285 | 13.6 |
+| model | whole converter | 1 | 73,148 | 15.8 |
+| model | channel and blocks | 92 | 365,401 | 11.3 |
+| ramp | whole converter | 3 | 182,016 | 64.2 |
+| ramp_500 | whole converter | 1 | 76,908 | 20.1 |
+| ready | whole converter | 3 | 103,563 | 37.3 |
+| sine | whole converter | 3 | 171,672 | 60.9 |
+| startup | channel and blocks | 3 | 12,363 | 0.0 |
+| step | channel and blocks | 3 | 87,088 | 11.1 |
+| trip | channel and blocks | 90 | 3,022,525 | 261.8 |
 | a1_offset | no transient | 33 | | |
-| loops | no transient | 3 | | |
+| loops | no transient | 5 | | |
 | seq_bench | command, no transient deck | 1 | | |
 | seq_flow | command, no transient deck | 1 | | |
 | seq_reset | command, no transient deck | 1 | | |
 
 | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|
-| whole converter | 11 | 607,511 | 177.4 |
-| channel and blocks | 192 | 3,671,449 | 331.3 |
-| all | 203 | 4,278,960 | 508.8 |
+| whole converter | 11 | 607,307 | 198.2 |
+| channel and blocks | 192 | 3,664,735 | 298.4 |
+| all | 203 | 4,272,042 | 496.7 |

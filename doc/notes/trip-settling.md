@@ -26,4 +26,4 @@ Since the channel is simulated extracted, the same row runs on Magic's extractio
 | 7 | attempt 6 with 56 cycles of calibration | 1 of 30 | 1.03 mV |
 | 8 | attempt 7 with A1's PMOS cascodes at 2/0.4 µm instead of 2/1 µm | 0 of 30 | 0.69 mV |
 
-Attempt 6 mends the operating point of the common-mode loop, and the samples left are slowed by the wiring inside the drawn A1 (see the note on the extracted channel). Attempt 7 gives the loops 8 more cycles, and READY rises at 373 ns. Its figures come from the full sign-off run on a clean clone of a73b157 (extracted channel). The one sample over, sample 21, overshoots on C_os of channel +3 by 13 mV and then creeps back by 1 mV over the last ten cycles. Attempt 8 came from the offset loop's phase margin at 1.32 V and -40 °C (see the note on that loop). The shorter cascodes raise A1's folding pole, and in the drawn A1 each folding node carries 15 to 16 fF of wiring. In the full sign-off run on a clean clone of 05faec5 sample 21 moves by 0.12 mV, the worst sample is sample 2 at 0.69 mV, and the row is met.
+Attempt 6 mends the operating point of the common-mode loop, and the samples left are slowed by the wiring inside the drawn A1 (see the note on the extracted channel). Attempt 7 gives the loops 8 more cycles, and READY rises at 373 ns. Its figures come from the full sign-off run on a clean clone of a73b157 (extracted channel). The one sample over, sample 21, overshoots on C_os of channel +3 by 13 mV and then creeps back by 1 mV over the last ten cycles. Attempt 8 came from the offset loop's phase margin at 1.32 V and -40 °C (see the note on that loop). The shorter cascodes raise A1's folding pole, and in the drawn A1 each folding node carries 15 to 16 fF of wiring. In the full sign-off run on a clean clone of 7c6a714 sample 21 moves by 0.12 mV, the worst sample is sample 2 at 0.69 mV, and the row is met.

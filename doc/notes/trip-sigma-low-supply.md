@@ -13,6 +13,8 @@ The trip bench, unchanged, gives the figures below. The extracted ones come from
 
 In sample 16 of the extracted channel, channel -3 trips beyond the ±12 mV sweep, so the post-processing stops and both rows lack a value, which fails them.
 
+After A1's PMOS cascodes were shortened to 2/0.4 µm for the offset loop's margin (see the note on that loop at -40 °C and 1.32 V), the clean-clone `.ci/run` of 7c6a714 gives 3.61 mV at both thresholds over 29 samples, with means of -6.75 and -5.78 mV. There sample 16 trips at -13.0 mV, and in sample 6 channel -3 does not trip within the sweep, so the rows still lack a value.
+
 The model bench at the same corner (`signoff sim signoff/culflash.toml model --corner ff_hot --at vdd=1.08 --samples 30`, scratch run) puts the latch's offset at 9.72 mV sigma, A1's at 3.15 mV and the preamplifier's gain at the thresholds at 3.52, for a model trip sigma of 2.93 and 3.83 mV. The same bench at ff_hot gives 10.34 mV, 3.12 mV and a gain of 6.19, for 1.76 and 2.24 mV. The latch and A1 therefore change little between the two corners, and the preamplifier's gain decides.
 
 ## Cause
