@@ -273,4 +273,4 @@ Block benches, run with `make blocks` on 2026-12-21 before the channel was extra
 
 The preamp bench steps C_os and C_cm together when it measures the gain from the hold nodes. The model's preamplifier deck steps C_os alone and gives 0.841, 0.994 and 0.647, which the model uses. The conversion pole falls short of the plan's 110 MHz at ss_cold and stays listed in `signoff/pending`.
 
-`make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-23, at 7c6a714 with the documents of this page still open, is in `doc/crossings.md` (schematic). The preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode, and stands in `signoff/pending`. The offset loop and the common-mode loop have 60.5° and 55.4° with ss devices and bcs passives. The step bench makes 2 wrong decisions of 18 with ss devices at -40 °C and 1.08 V, with typical and with bcs passives, and none at the other two crossings. Before A1's cascodes were shortened it made none.
+`make crossings` runs the shortest bench of each block once at four crossings of the specification's ranges: ss devices at -40 °C and 1.08 V with typical passives and with bcs passives, ff devices at 85 °C and 1.08 V, and ff devices at 85 °C and 1.32 V with wcs passives. Its run on 2026-12-23 at 7c6a714 is in `doc/crossings.md` (schematic). The preamplifier's gain at the ±150 mV thresholds falls to 3.5 with ff devices at 85 °C and 1.08 V, where the steered input device sits at the edge of triode, and stands in `signoff/pending`. The offset loop and the common-mode loop have 60.5° and 55.4° with ss devices and bcs passives. The step bench makes 2 wrong decisions of 18 with ss devices at -40 °C and 1.08 V, with typical and with bcs passives, and none at the other two crossings. Before A1's cascodes were shortened it made none.
