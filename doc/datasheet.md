@@ -166,7 +166,7 @@ Before calibration the hold nodes sit at their preset and the channel trips at t
 
 The model bench runs the block decks at every corner and sample. At tt it also draws its own 30 seeds and runs the whole extracted converter without mismatch in 0.5 mV steps over ±3.5 mV about each level that the block decks predict. It prints the largest gap between the model's levels and the transistors', and beside it the transistors' largest gap from the ideal thresholds.
 
-In the run named above the model's levels lie within 0.32 mV of the transistors', whose largest gap from the ideal thresholds is 3.18 mV, so the ideal thresholds alone would miss the project's 1 mV row. `tests/test_model_levels.py` checks that against the levels recorded from an earlier run of the bench. The block decks' levels, before the comparison run adds the terms it probes, lie within 0.26 mV, since the probed terms move each level by less than 0.25 mV.
+In the run named above the model's levels lie within 0.32 mV of the transistors', whose largest gap from the ideal thresholds is 3.18 mV, so the ideal thresholds alone would miss the project's 1 mV row. `tests/test_model_levels.py` checks that against the levels recorded from an earlier run of the bench. In the run of 56da3df the block decks' levels, before the comparison run adds the terms it probes, lay within 0.26 mV. In the run named above the probed terms again move each level by less than 0.25 mV, and the block decks' levels alone were not compared.
 
 ## Systematic error by channel
 

@@ -13,3 +13,7 @@ With the preamplifier rebuilt for speed (about 99 MHz at ss_cold with A1 and A2 
 The first run of the bench with the new channel at tt stopped with "timestep too small" at the clock node, 206 ns into calibration. The channel benches drive the clock buffer's input through 50 Ω with nothing else on it, so the node's time constant was under a picosecond, far stiffer than anything else in the deck. The shared calibration include now puts capacitance on that node for the route to a clock pin. 20 fF served the step bench, but the hold bench at ff_hot still stopped there 202 ns into its run, with gear and with the default integration, and 60 fF let it run through. The include has 60 fF.
 
 With 60 fF the step bench at tt then stopped at the clock node with gear, at 238 ns, with or without a higher iteration limit a time point (itl4 of 40). With the default integration it runs at every corner with no wrong decision (`signoff sim signoff/culflash.toml step --corner C`, schematic), so the bench no longer sets gear.
+
+## Crossings after the shorter A1 cascodes
+
+After A1's PMOS cascodes went from 2/1 to 2/0.4 µm (see the note on the offset loop at -40 °C and 1.32 V), `make crossings` at 7c6a714 counts 2 wrong decisions of 18 on the schematic with ss devices at -40 °C and 1.08 V, with typical and with bcs passives, where the run of 2026-12-21 counted none. The step row at ss_cold on the extracted channel stays at 3 of 18. We have not traced which decisions these are or why the cascodes change them, and nothing is mended yet.
