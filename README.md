@@ -62,7 +62,7 @@ The table comes from the full `signoff run signoff/culflash.toml` that `.ci/run`
 | Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 88.414 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 77.544 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 deg | 99.297 deg | ff_hot | schematic | met |
-| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
+| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold and arrive 3.7 ns before the sampling edge | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
 | Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 0.69242 mV | ss_cold sample 2 | extracted channel | met |
 | Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
 | Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: in sample 6 channel -3 does not trip within the sweep, 3.61 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |

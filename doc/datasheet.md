@@ -91,6 +91,7 @@ ready rises 94 edges after en, 373 ns at 250 MHz. With rate high every count dou
 - Give a grant at least every 2 µs, counted from the rise of ready. A refresh starts on a rising edge of grant seen while ready is high.
 - Make each dead time last at least REFRESH + 3 cycles, 27 cycles at rate low. The code is not valid from the edge after grant rises until ready rises again.
 - Hold rate steady from before en rises. The sequencer reads it while en is low.
+- Hold en low until vdd is within its range. en low is the sequencer's only reset, so with en high through power-up ready can rise before any calibration.
 - If no grant comes within 510 cycles (2.04 µs) of the loop opening, ready falls and the watchdog starts a refresh at once. A grant on time always comes first, because the 2 µs are counted from ready, two cycles after the loop opens.
 - grant is ignored during start and refresh, with nothing queued.
 
@@ -129,7 +130,7 @@ Every figure below comes from the full `signoff run signoff/culflash.toml` that 
 | Phase margin of A1 as a follower driving C_os through the closed loop gate, channels -3 and +3 | at least 55 deg | 88.414 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower with its loop gate open, channels -3 and +3 | at least 55 deg | 77.544 deg | ff_hot | schematic | met |
 | Phase margin of A2 as a follower driving C_cm through the closed loop gate, channels -3 and +3 | at least 55 deg | 99.297 deg | ff_hot | schematic | met |
-| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
+| Wrong decisions of channels -3, 0 and +3 after full-scale steps that end 0.5 LSB beyond the threshold and arrive 3.7 ns before the sampling edge | at most 0 | 3 | ss_cold | extracted channel | missed, pending |
 | Largest change of the held corrections of channels +3 and -3 over the last ten cycles of calibration, mismatch samples | at most 1 mV | 0.69242 mV | ss_cold sample 2 | extracted channel | met |
 | Time between the early and late trips of the hold bench | at least 2.04 us | 2.168 us | ff_hot | extracted channel | met |
 | Trip-point sigma after calibration at +150 mV, latch included, ff_hot at 1.08 V | at most 2.5 mV | not measured: in sample 6 channel -3 does not trip within the sweep, 3.61 mV over the other 29 | ff_hot at 1.08 V, 30 samples | extracted channel | missed, pending |
@@ -233,7 +234,7 @@ The converter draws 3.67 mA at tt from a 1.2 V supply at 250 MS/s, with A1 and A
 
 These stand in `signoff/pending` with their best figures.
 
-- After a full-scale step the extracted latch decides too late at ss_cold: 3 wrong decisions of 18 on the step bench.
+- After a full-scale step that arrives 3.7 ns before the sampling edge, the extracted latch decides too late at ss_cold. The step bench counts 3 wrong decisions of 18.
 - At 500 MS/s the first valid sample after calibration can read wrong.
 - The trip-point sigma misses its 2.5 mV limit with ff devices at 1.08 V and 85 °C. There the preamplifier's outputs sit at 0.65 V, under the steered input device's gate, and its gain at the ±150 mV thresholds falls to 3.5, against 6.2 at ff_hot. The extracted channel's sigma is 3.61 mV at both thresholds over 29 samples, and in the thirtieth channel -3 does not trip within the bench's sweep. Three attempts on the preamplifier's loads, vcm_ref and bias current did not meet the limit (`doc/notes/trip-sigma-low-supply.md`).
 - vaux moves by 7 to 25 mV over a ramp on the extracted channel.
@@ -250,7 +251,7 @@ Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` a
 | ready | settle_mv between the clock edges ten cycles and one cycle before cal_loop falls, with each channel's M1 shifted by 8 mV |
 | trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
 | hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
-| step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold |
+| step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold and arrive 3.7 ns before the sampling edge. A step that arrives 2 ns before the edge gives wrong decisions at tt and ff_hot too. |
 | model | the whole converter in 0.5 mV steps over ±3.5 mV about each of the model's levels, so each transition is placed to ±0.25 mV |
 | offset_before | 1 mV a cycle within ±20 mV of the ideal threshold, 2 mV a cycle out to ±40 mV and 8 mV a cycle out to ±200 mV |
 
