@@ -76,14 +76,14 @@ The run ends SIGNOFF OPEN. Its three missed rows, the step after a full-scale in
 
 ## CI cost
 
-We count a run's cost in ngspice's transient iterations, which do not depend on the machine, beside its CPU minutes. `make iterations` sums them by bench and by class from the run folders into `doc/iterations.md`, here from the run above. The counts to keep are those that the sequencer's work left: the benches of 981f38d, with one trip sample at ss_cold for each sample at ff_hot that the locked limits added, and ramp_500 inside the whole-converter count.
+We count a run's cost in ngspice's transient iterations, which do not depend on the machine, beside its CPU minutes. `make iterations` sums them by bench and by class from the run folders into `doc/iterations.md`, here from the run of 592b76b. The counts to keep are those that the sequencer's work left: the benches of 981f38d, with one trip sample at ss_cold for each sample at ff_hot that the locked limits added, and ramp_500 inside the whole-converter count.
 
-| Class | Count to keep | Run of 7c6a714 | Transient CPU (min) |
+| Class | Count to keep | Run of 592b76b | Transient CPU (min) |
 |---|---|---|---|
-| whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,307 | 198.2 |
-| channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 3,664,735 | 298.4 |
+| whole-converter decks (ramp, ramp_500, sine, ready, the model's comparison) | 518,735 | 607,307 | 162.7 |
+| channel and block decks (trip, hold, step, startup, followers, the model's block decks) | 2,680,564 | 3,664,735 | 309.8 |
 
-The whole `.ci/run` took 81 minutes 41 seconds and 498 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 351 pytest tests passed, while a crossing run shared the machine for its first hour. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 17% over its count, and the 30 extracted trip samples at ff_hot with 1.08 V put the channel class 37% over. On 2 cores the run would need about 250 minutes at this run's prices, against CI's 120. This stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`).
+The whole `.ci/run` on a clean clone of 592b76b took 81 minutes 58 seconds and 528 CPU minutes on 8 cores (`/usr/bin/time`, empty HOME), with 351 pytest tests passed and nothing else on the machine. Its table and figures are those of the run of 7c6a714 above. The model's comparison, one run of the whole converter at tt, puts the whole-converter class 17% over its count, and the 30 extracted trip samples at ff_hot with 1.08 V put the channel class 37% over. On 2 cores the run would need about 265 minutes at this run's prices, against CI's 120. This stands in `signoff/pending` under ci-time with the levers tried (`doc/notes/ci-cost.md`).
 
 ## Commands
 

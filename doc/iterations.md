@@ -3,17 +3,17 @@ iterations and CPU time are the ones ngspice's rusage printed at the end of its 
 
 | Bench | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|---|
-| followers | channel and blocks | 3 | 11,073 | 0.5 |
-| hold | channel and blocks | 1 | 166,285 | 13.6 |
-| model | whole converter | 1 | 73,148 | 15.8 |
-| model | channel and blocks | 92 | 365,401 | 11.3 |
-| ramp | whole converter | 3 | 182,016 | 64.2 |
-| ramp_500 | whole converter | 1 | 76,908 | 20.1 |
-| ready | whole converter | 3 | 103,563 | 37.3 |
-| sine | whole converter | 3 | 171,672 | 60.9 |
-| startup | channel and blocks | 3 | 12,363 | 0.0 |
-| step | channel and blocks | 3 | 87,088 | 11.1 |
-| trip | channel and blocks | 90 | 3,022,525 | 261.8 |
+| followers | channel and blocks | 3 | 11,073 | 0.6 |
+| hold | channel and blocks | 1 | 166,285 | 14.9 |
+| model | whole converter | 1 | 73,148 | 16.2 |
+| model | channel and blocks | 92 | 365,401 | 12.5 |
+| ramp | whole converter | 3 | 182,016 | 50.8 |
+| ramp_500 | whole converter | 1 | 76,908 | 20.3 |
+| ready | whole converter | 3 | 103,563 | 28.9 |
+| sine | whole converter | 3 | 171,672 | 46.5 |
+| startup | channel and blocks | 3 | 12,363 | 0.1 |
+| step | channel and blocks | 3 | 87,088 | 11.5 |
+| trip | channel and blocks | 90 | 3,022,525 | 270.3 |
 | a1_offset | no transient | 33 | | |
 | loops | no transient | 5 | | |
 | seq_bench | command, no transient deck | 1 | | |
@@ -22,6 +22,6 @@ iterations and CPU time are the ones ngspice's rusage printed at the end of its 
 
 | Class | Runs | Transient iterations | Transient CPU (min) |
 |---|---|---|---|
-| whole converter | 11 | 607,307 | 198.2 |
-| channel and blocks | 192 | 3,664,735 | 298.4 |
-| all | 203 | 4,272,042 | 496.7 |
+| whole converter | 11 | 607,307 | 162.7 |
+| channel and blocks | 192 | 3,664,735 | 309.8 |
+| all | 203 | 4,272,042 | 472.6 |

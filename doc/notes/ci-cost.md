@@ -32,9 +32,13 @@ The largest lever left is a shorter calibration, which every channel and convert
 | clean clone of ecc513b | 38 min 30 s | 194 min | 348 passed |
 | clean clone of b285ee3 | 38 min 2 s | 195 min | 351 passed |
 | clean clone of 56da3df | 85 min 52 s | 567 min | 351 passed |
+| clean clone of 7c6a714 | 81 min 41 s | 498 min | 351 passed |
+| clean clone of 592b76b | 81 min 58 s | 528 min | 351 passed |
 
 All ran on 8 cores with an empty HOME under `/usr/bin/time`. The runs of c1ed46d, ecc513b and b285ee3 gave the same table and the same iterations. The run of c1ed46d met a faster machine: its channel iterations cost 2.1 ms and its converter iterations 8.2 ms, against 3.1 and 12.2 ms on the day of 889e91d. On 2 cores it would need about 100 minutes at this run's prices and about 150 minutes at the slower day's, against CI's 120. That estimate is arithmetic on this run, not a run on a 2-core machine.
 
 The run of 56da3df has the trip rows at ff_hot with 1.08 V and met the slowest machine yet: its channel iterations cost 5.4 ms and its converter iterations 17.5 ms, with the same converter iterations as before. On 2 cores it would need about 285 minutes at its own prices, about 120 minutes at the prices of c1ed46d and about 175 at those of 889e91d, against CI's 120. This stands in `signoff/pending` under ci-time.
+
+The runs of 7c6a714 and 592b76b have A1's shorter cascodes and the two loop rows at 1.32 V and -40 °C, and both counted 607,307 converter and 3,664,735 channel iterations. A crossing run shared the machine for the first hour of the run of 7c6a714, so we take the prices of 592b76b, which ran alone: 5.1 ms a channel iteration and 16.1 ms a converter iteration. On 2 cores that run would need about 265 minutes, against CI's 120.
 
 signoff starts the runs in the order of the rows. The model's run at tt is one worker for about 15 minutes, since it draws its 30 seeds and runs the comparison in turn, and it starts after the trip samples.
