@@ -251,7 +251,7 @@ Every transistor bench is a plain ngspice deck in `benches/`, run by `signoff` a
 | ready | settle_mv between the clock edges ten cycles and one cycle before cal_loop falls, with each channel's M1 shifted by 8 mV |
 | trip | 1 mV a cycle within ±12 mV of the ideal threshold and 2 mV a cycle out to ±20 mV, so each trip is placed to ±0.5 mV |
 | hold | 0.5 mV a cycle over ±8 mV, two sweeps at least 2.04 µs apart |
-| step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold and arrive 3.7 ns before the sampling edge. A step that arrives 2 ns before the edge gives wrong decisions at tt and ff_hot too. |
+| step | 18 decisions of channels -3, 0 and +3 around full-scale steps that end 25 mV beyond the threshold and arrive 3.7 ns before the sampling edge. A step that arrives 1.9 ns before the edge gives wrong decisions at tt and ff_hot too (extracted channel, `doc/notes/step-after-full-scale.md`). |
 | model | the whole converter in 0.5 mV steps over ±3.5 mV about each of the model's levels, so each transition is placed to ±0.25 mV |
 | offset_before | 1 mV a cycle within ±20 mV of the ideal threshold, 2 mV a cycle out to ±40 mV and 8 mV a cycle out to ±200 mV |
 

@@ -8,6 +8,21 @@ The cause is the preamplifier's differential output pole, 29 MHz at ss_cold, or 
 
 With the preamplifier rebuilt for speed (about 99 MHz at ss_cold with A1 and A2 following, see the note on preamplifier speed) the bench counts no wrong decision at ss_cold, tt or ff_hot (`signoff sim signoff/culflash.toml step --corner C`, schematic).
 
+## Steps nearer the sampling edge
+
+No requirement sets a step response, and the step row holds the bench's 3.7 ns. To see how much of that time the channel needs, we moved the bench's three step times later in scratch copies of the deck, keeping the 100 ps rise, and ran `signoff sim signoff/culflash.toml step --corner C` on 592b76b (extracted channel). The table gives the wrong decisions of 18.
+
+| Step arrives before the sampling edge | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3.7 ns, the bench | 0 | 3 | 0 |
+| 2.0 ns | 0 | 5 | 0 |
+| 1.9 ns | 2 | not run | 1 |
+| 1.8 ns | 2 | not run | 2 |
+| 1.5 ns | 4 | not run | 3 |
+| 1.0 ns | 6 | not run | 5 |
+
+The 3.7 ns figures come from the clean-clone `.ci/run` of 592b76b. At 0.5 ns the bench's post gave no figure at tt, because the input at the pins lay within 20 mV of the threshold at the checked edge (-169.2 mV against -150 mV). The circuit stays as it is.
+
 ## Timestep at the clock node
 
 The first run of the bench with the new channel at tt stopped with "timestep too small" at the clock node, 206 ns into calibration. The channel benches drive the clock buffer's input through 50 Ω with nothing else on it, so the node's time constant was under a picosecond, far stiffer than anything else in the deck. The shared calibration include now puts capacitance on that node for the route to a clock pin. 20 fF served the step bench, but the hold bench at ff_hot still stopped there 202 ns into its run, with gear and with the default integration, and 60 fF let it run through. The include has 60 fF.
